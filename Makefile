@@ -6,10 +6,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := $(wildcard tech/*.tcl layout/*.tcl layout/cells/*.tcl sizing/*.tcl)
 
-.PHONY: all layout gds lef check test signoff pending clean
+.PHONY: all layout gds lef study check test signoff pending clean
 .SECONDARY:
 
-all: gds lef
+all: gds
 
 # LAYOUT (one magic run a cell, each in its own run folder)
 build/mag/%.mag build/raw/%.gds build/lef/%.lef: $(LAYOUT_SOURCES)
@@ -20,33 +20,47 @@ build/mag/%.mag build/raw/%.gds build/lef/%.lef: $(LAYOUT_SOURCES)
 
 layout: $(CELLS:%=build/mag/%.mag)
 
+build/lef/ectile_site.lef: $(LAYOUT_SOURCES)
+	@mkdir -p build/lef
+	tclsh layout/site.tcl $@
+
 # GDS with EXTBlock over rppd
 build/gds/%.gds: build/raw/%.gds layout/extblock.rb
 	@mkdir -p build/gds
 	klayout -zz -r layout/extblock.rb -rd input=$< -rd output=$@
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/lef/ectile_site.lef
 
-# LEF, committed copies
+# LEF, committed copies (signoff's rebuilt check holds them to build/lef)
 lef/%.lef: build/lef/%.lef
 	cp $< $@
 
-lef/ectile_site.lef: build/lef/ectile_tap.lef
-	cp build/lef/ectile_site.lef $@
 
 lef: $(CELLS:%=lef/%.lef) lef/ectile_site.lef
 
+# STUDY (one run folder a deck, one thread)
+STUDY := x1_op x1_chain_op
+build/study/%.out: study/%.sp
+	@mkdir -p build/run/study_$* build/study
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run/study_$*/
+	cd build/run/study_$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > ngspice.out 2>&1 || { cat ngspice.out; exit 1; }
+	grep " = " build/run/study_$*/ngspice.out | grep -v "^Doing" > $@
+	@cat $@
+
+study: $(STUDY:%=build/study/%.out)
+
 # TESTS AND SIGNOFF
-test:
+test: all
 	tclsh tests/all.tcl
 
-signoff: all
+# Sign-off runs after the tests, so their output never interleaves.
+signoff: all test
 	signoff run signoff/ectile.toml
 
 pending:
 	@cat signoff/pending
 
-check: test signoff
+check: study test signoff
 
 clean:
 	rm -rf build

@@ -188,5 +188,4 @@ proc ::ectile::draw::finish {name width magdir gdsdir} {
     set lefdir [file join [file dirname [file normalize $gdsdir]] lef]
     file mkdir $lefdir
     ::ectile::lef::cell $name $width $pins [file join $lefdir $name.lef]
-    ::ectile::lef::site [file join $lefdir ectile_site.lef]
 }

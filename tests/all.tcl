@@ -63,14 +63,18 @@ foreach path $files {
         incr failed $skip
     }
     incr passed $pass
-    foreach test $failures {
+    set shown 0
+    foreach test [lsort -unique $failures] {
         dict set seen $test 1
         if {[dict exists $misses $test]} {
             incr listed
             puts "listed miss: $test ([dict get $misses $test])"
         } else {
             incr failed
-            puts [string trim $output]
+            if {!$shown} {
+                puts [string trim $output]
+                set shown 1
+            }
         }
     }
     puts "$name: $pass of $total passed in $seconds s"

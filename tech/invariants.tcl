@@ -1,0 +1,214 @@
+# Template invariants of a drawn row cell, read from its .mag and LEF views.
+# Each check returns a list of problems; an empty list is a clean cell.  A
+# view that can't be read is an error, never a clean cell.
+
+namespace eval ::ectile::invariants {}
+
+# MAG READER
+# Returns a dict: unit (um per internal unit), bbox, rects {layer {x0 y0 x1 y1} ...},
+# labels {name {layer x0 y0 x1 y1} ...}.
+proc ::ectile::invariants::read_mag {path} {
+    if {![file readable $path]} {
+        error "mag view $path is missing"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    if {[lindex $lines 0] ne "magic"} {
+        error "$path: not a Magic file"
+    }
+    set scale_a 1
+    set scale_b 1
+    set layer ""
+    set rects {}
+    set labels {}
+    set bbox ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        switch -- [lindex $words 0] {
+            magic - tech - timestamp - port - use - transform - box - string {
+                if {[lindex $words 0] eq "string" && [lindex $words 1] eq "FIXED_BBOX"} {
+                    set bbox [lrange $words 2 5]
+                }
+            }
+            magscale {
+                lassign [lrange $words 1 2] scale_a scale_b
+            }
+            << {
+                set layer [lindex $words 1]
+            }
+            rect {
+                set box [lrange $words 1 4]
+                if {[llength $box] != 4} {
+                    error "$path:$number: unreadable rect"
+                }
+                foreach v $box {
+                    if {![string is integer -strict $v]} {
+                        error "$path:$number: unreadable rect"
+                    }
+                }
+                lappend rects $layer $box
+            }
+            rlabel {
+                if {[llength $words] < 8} {
+                    error "$path:$number: unreadable label"
+                }
+                lappend labels [lindex $words end] [lrange $words 1 5]
+            }
+            default {
+                if {$layer ni {properties end}} {
+                    error "$path:$number: unreadable line: $line"
+                }
+            }
+        }
+    }
+    if {$bbox eq ""} {
+        error "$path: no FIXED_BBOX (abutment box)"
+    }
+    # Magic's lambda in this kit is 10 nm; magscale divides it.
+    set unit [expr {0.01 * $scale_a / double($scale_b)}]
+    return [dict create unit $unit bbox $bbox rects $rects labels $labels]
+}
+
+# LEF READER
+# Returns a dict: size {w h}, site, pins {name {{layer x0 y0 x1 y1} ...}}.
+proc ::ectile::invariants::read_lef {path} {
+    if {![file readable $path]} {
+        error "LEF view $path is missing"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> w h]} {
+        error "$path: no SIZE"
+    }
+    set site ""
+    regexp {SITE\s+(\S+)\s*;} $text -> site
+    set pins [dict create]
+    foreach {all name body} [regexp -all -inline {PIN\s+(\S+)\n(.*?)\n\s*END\s+\1\y} $text] {
+        set layer ""
+        set boxes {}
+        foreach line [split $body \n] {
+            if {[regexp {LAYER\s+(\S+)\s*;} $line -> layer]} continue
+            if {[regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> x0 y0 x1 y1]} {
+                lappend boxes [list $layer $x0 $y0 $x1 $y1]
+            }
+        }
+        dict set pins $name $boxes
+    }
+    if {[dict size $pins] == 0} {
+        error "$path: no PIN"
+    }
+    return [dict create size [list $w $h] site $site pins $pins]
+}
+
+proc ::ectile::invariants::whole {value step} {
+    set n [expr {$value / $step}]
+    return [expr {abs($n - round($n)) < 1e-6}]
+}
+
+# CHECKS
+proc ::ectile::invariants::check {magpath lefpath} {
+    set t ::ectile::template::get
+    set mag [read_mag $magpath]
+    set lef [read_lef $lefpath]
+    set unit [dict get $mag unit]
+    set problems {}
+
+    # size in pitches and tracks
+    lassign [dict get $mag bbox] x0 y0 x1 y1
+    set width [expr {($x1 - $x0) * $unit}]
+    set height [expr {($y1 - $y0) * $unit}]
+    if {$x0 != 0 || $y0 != 0} {
+        lappend problems "abutment box does not start at the origin"
+    }
+    if {![whole $width [$t pitch]]} {
+        lappend problems "width [format %.3f $width] um is not whole pitches of [$t pitch] um"
+    }
+    if {![whole $height [$t track]]} {
+        lappend problems "height [format %.3f $height] um is not whole tracks of [$t track] um"
+    } elseif {abs($height - [$t height]) > 1e-6} {
+        lappend problems "height [format %.3f $height] um is not the row height [$t height] um"
+    }
+    lassign [dict get $lef size] lef_w lef_h
+    if {abs($lef_w - $width) > 1e-6 || abs($lef_h - $height) > 1e-6} {
+        lappend problems "LEF size $lef_w by $lef_h differs from the layout"
+    }
+    if {[dict get $lef site] ne "ectile_cml_site"} {
+        lappend problems "LEF site is not ectile_cml_site"
+    }
+
+    # VBN on its track, full width, in both views
+    set vbn_y [$t vbn_y]
+    set half [expr {[$t vbn_width] / 2.0}]
+    set found 0
+    foreach {name label} [dict get $mag labels] {
+        if {$name ne "VBN"} continue
+        lassign $label layer lx0 ly0 lx1 ly1
+        set found 1
+        if {$layer ni {metal3 m3}} {
+            lappend problems "VBN label is on $layer, not metal3"
+        }
+        if {abs(($ly0 + $ly1) / 2.0 * $unit - $vbn_y) > 1e-6
+            || abs(($ly1 - $ly0) * $unit - 2 * $half) > 1e-6
+            || $lx0 != $x0 || $lx1 != $x1} {
+            lappend problems "VBN in the layout is off its track"
+        }
+    }
+    if {!$found} {
+        lappend problems "layout has no VBN port"
+    }
+    if {![dict exists $lef pins VBN]} {
+        lappend problems "LEF has no VBN pin"
+    } else {
+        foreach box [dict get $lef pins VBN] {
+            lassign $box layer bx0 by0 bx1 by1
+            if {$layer ne "Metal3" || abs(($by0 + $by1) / 2.0 - $vbn_y) > 1e-6
+                || abs($by1 - $by0 - 2 * $half) > 1e-6
+                || abs($bx0) > 1e-6 || abs($bx1 - $width) > 1e-6} {
+                lappend problems "VBN in the LEF is off its track"
+            }
+        }
+    }
+
+    # signal pins on the Metal2 grid
+    foreach name [dict keys [dict get $lef pins]] {
+        if {$name in {VBN VDD VSS}} continue
+        foreach box [dict get $lef pins $name] {
+            lassign $box layer bx0 by0 bx1 by1
+            set centre [expr {($bx0 + $bx1) / 2.0 - [$t m2_offset]}]
+            if {$layer ne "Metal2" || ![whole $centre [$t pitch]]} {
+                lappend problems "pin $name is off the Metal2 grid"
+            }
+        }
+    }
+
+    # no NWell in row cells
+    foreach {layer box} [dict get $mag rects] {
+        if {[string match *nwell* $layer] || $layer in {ntapdiff ntapdiffcont nsubdiff nsubdiffcont}} {
+            lappend problems "row cell holds $layer"
+            break
+        }
+    }
+
+    # pSD edge policy (finding R4)
+    foreach {layer box} [dict get $mag rects] {
+        set edge ""
+        if {$layer in {ppolyres}} {
+            set edge [$t rppd_edge]
+        } elseif {$layer in {ptapdiff ptapdiffcont}} {
+            set edge [$t ptap_edge]
+        }
+        if {$edge eq ""} continue
+        lassign $box bx0 by0 bx1 by1
+        set left [expr {($bx0 - $x0) * $unit}]
+        set right [expr {($x1 - $bx1) * $unit}]
+        if {min($left, $right) < $edge - 1e-6} {
+            lappend problems "$layer lies [format %.3f [expr {min($left, $right)}]] um from a side edge, under $edge um"
+        }
+    }
+    return $problems
+}

@@ -1,0 +1,129 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tech rules.tcl]
+source [file join $root tech template.tcl]
+source [file join $root tech invariants.tcl]
+::ectile::rules::load
+::ectile::template::build
+
+set cases [file join $root tests cases template]
+set scratch [makeDirectory template_scratch]
+
+# Copy the good case with one edit; return the mag and LEF paths.
+proc variant {name mag_map lef_map} {
+    global cases scratch
+    foreach {kind map} [list mag $mag_map lef $lef_map] {
+        set f [open [file join $cases good.$kind]]
+        set text [read $f]
+        close $f
+        set edited [string map $map $text]
+        if {[llength $map] > 0 && $edited eq $text} {
+            error "variant $name: the edit $map matched nothing in good.$kind"
+        }
+        set f [open [file join $scratch $name.$kind] w]
+        puts -nonewline $f $edited
+        close $f
+    }
+    return [list [file join $scratch $name.mag] [file join $scratch $name.lef]]
+}
+
+proc problems {name mag_map lef_map} {
+    return [::ectile::invariants::check {*}[variant $name $mag_map $lef_map]]
+}
+
+# TEMPLATE VALUES
+test template-1.1 {pitch and track come from the kit's technology LEF} {
+    list [::ectile::template::get pitch] [::ectile::template::get track]
+} {0.48 0.42}
+
+test template-1.2 {height is whole tracks} {
+    ::ectile::invariants::whole [::ectile::template::get height] [::ectile::template::get track]
+} 1
+
+test template-1.3 {rail width carries the densest row budget at the LEF's DC density} {
+    set t ::ectile::template::get
+    expr {[$t rail_width] * [$t m1_dc_ma_per_um] >= [$t rail_current_ma] - 1e-9}
+} 1
+
+test template-1.4 {pSD edges are growth plus half the pSD spacing, from the tech file} {
+    set t ::ectile::template::get
+    list [$t rppd_edge] [$t ptap_edge]
+} {0.335 0.185}
+
+test template-1.5 {VBN track clears the VSS rail} {
+    set t ::ectile::template::get
+    expr {[$t vbn_y] - [$t vbn_width] / 2.0 > [$t rail_half]}
+} 1
+
+test template-1.6 {a technology LEF layer with no such statement fails} -body {
+    ::ectile::template::lef_layer_value Metal1 NOKEYWORD
+} -returnCodes error -match glob -result {*Metal1 has no NOKEYWORD*}
+
+test template-1.7 {a missing KLayout rule fails} -body {
+    ::ectile::template::deck_rule pSD.nothing
+} -returnCodes error -match glob -result {*has no pSD_nothing*}
+
+# INVARIANTS ON THE CASES
+test template-2.1 {the good case is clean} {
+    problems good {} {}
+} {}
+
+test template-2.2 {width one grid step past whole pitches} {
+    problems width {"FIXED_BBOX 0 0 192 2520" "FIXED_BBOX 0 0 193 2520" "0 148 192 188" "0 148 193 188"} \
+        {"SIZE 0.960" "SIZE 0.965" "RECT 0.000 0.740 0.960 0.940" "RECT 0.000 0.740 0.965 0.940"}
+} {{width 0.965 um is not whole pitches of 0.48 um}}
+
+test template-2.3 {height one grid step past whole tracks} {
+    problems height {"FIXED_BBOX 0 0 192 2520" "FIXED_BBOX 0 0 192 2521"} {"BY 12.600" "BY 12.605"}
+} {{height 12.605 um is not whole tracks of 0.42 um}}
+
+test template-2.4 {height one track more than the row} {
+    problems tall {"FIXED_BBOX 0 0 192 2520" "FIXED_BBOX 0 0 192 2604"} {"BY 12.600" "BY 13.020"}
+} {{height 13.020 um is not the row height 12.600 um}}
+
+test template-2.5 {VBN one grid step off its track in the layout} {
+    problems vbn_mag {"rect 0 148 192 188\n<< labels" "rect 0 149 192 189\n<< labels" "metal3 0 148 192 188" "metal3 0 149 192 189"} {}
+} {{VBN in the layout is off its track}}
+
+test template-2.6 {VBN one grid step off its track in the LEF only} {
+    problems vbn_lef {} {"RECT 0.000 0.740 0.960 0.940" "RECT 0.000 0.745 0.960 0.945"}
+} {{VBN in the LEF is off its track}}
+
+test template-2.7 {pin one grid step off the Metal2 grid} {
+    problems pin {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.145 3.000 0.345 6.000"}
+} {{pin A is off the Metal2 grid}}
+
+test template-2.8 {NWell in a row cell} {
+    problems nwell {"<< metal1 >>" "<< nwell >>\nrect 0 1000 192 1200\n<< metal1 >>"} {}
+} {{row cell holds nwell}}
+
+test template-2.9 {rppd one grid step inside its pSD edge} {
+    problems rppd {"rect 67 500 125 1500" "rect 66 500 125 1500"} {}
+} {{ppolyres lies 0.330 um from a side edge, under 0.335 um}}
+
+test template-2.10 {ptap one grid step inside its pSD edge} {
+    problems ptap {"rect 37 -44 155 44" "rect 36 -44 155 44"} {}
+} {{ptapdiff lies 0.180 um from a side edge, under 0.185 um}}
+
+test template-2.11 {a garbled rect fails} -body {
+    problems garbled {"rect 0 148 192 188\n<< labels" "rect 0 148 192 x\n<< labels"} {}
+} -returnCodes error -match glob -result {*unreadable rect*}
+
+test template-2.12 {a missing view fails} -body {
+    ::ectile::invariants::check [file join $scratch none.mag] [file join $cases good.lef]
+} -returnCodes error -match glob -result {*missing*}
+
+test template-2.13 {a LEF with no SIZE fails} -body {
+    problems nosize {} {"SIZE 0.960 BY 12.600 ;" ""}
+} -returnCodes error -match glob -result {*no SIZE*}
+
+# INVARIANTS ON THE DRAWN CELLS
+foreach cell {ectile_tap ectile_cmlbuf_1} {
+    test template-3.$cell "$cell keeps the template" {
+        ::ectile::invariants::check [file join $root build mag $cell.mag] [file join $root build lef $cell.lef]
+    } {}
+}
+
+cleanupTests
