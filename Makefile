@@ -47,10 +47,15 @@ build/study/%.out: study/%.sp
 	grep " = " build/run/study_$*/ngspice.out | grep -v "^Doing" > $@
 	@cat $@
 
-study: $(STUDY:%=build/study/%.out)
+# tap reach with the kit's own LU.b deck (study/tap_reach.txt is the committed run)
+build/study/tap_reach.txt: build/gds/ectile_tap.gds build/gds/ectile_cmlbuf_1.gds tech/tap_reach.py
+	@mkdir -p build/study
+	TAP_REACH_REPORT=$@ klayout -zz -r tech/tap_reach.py
+
+study: $(STUDY:%=build/study/%.out) build/study/tap_reach.txt
 
 # TESTS AND SIGNOFF
-test: all
+test: all study
 	tclsh tests/all.tcl
 
 # Sign-off runs after the tests, so their output never interleaves.

@@ -173,8 +173,11 @@ proc ::ectile::template::build {} {
     dict set value m1_edge [snap [expr {[$r M1.b] / 2.0}]]
     dict set value m2_edge [snap [expr {[$r M2.b] / 2.0}]]
 
-    # latch-up reach and VSS drop budget
+    # latch-up reach and VSS drop budget; the cell counts are the kit
+    # deck's LU.b measure of study/tap_reach.txt, held by tests/template.test
     dict set value lu_reach [$r LU.b]
+    dict set value max_cells_between_taps 8
+    dict set value max_cells_row_end 4
     dict set value vss_drop_budget_mv 5.0
     return $value
 }

@@ -119,6 +119,44 @@ test template-2.13 {a LEF with no SIZE fails} -body {
     problems nosize {} {"SIZE 0.960 BY 12.600 ;" ""}
 } -returnCodes error -match glob -result {*no SIZE*}
 
+# TAP REACH
+# The template's counts must equal a fresh run of the kit's LU.b deck.
+proc tap_reach {path} {
+    if {![file readable $path]} {
+        error "tap reach report $path is missing"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set found [dict create]
+    foreach key {m_between m_end lu_b_um} {
+        if {![regexp -line "^$key = (\\d+(\\.\\d+)?)\$" $text -> number]} {
+            error "tap reach report $path has no $key"
+        }
+        dict set found $key $number
+    }
+    return $found
+}
+
+test template-4.1 {cells between taps as the kit's deck measures LU.b} {
+    set reach [tap_reach [file join $root build study tap_reach.txt]]
+    list [dict get $reach m_between] [dict get $reach m_end] [dict get $reach lu_b_um]
+} [list [::ectile::template::get max_cells_between_taps] [::ectile::template::get max_cells_row_end] [::ectile::template::get lu_reach]]
+
+test template-4.2 {the committed report agrees with the template} {
+    set reach [tap_reach [file join $root study tap_reach.txt]]
+    list [dict get $reach m_between] [dict get $reach m_end]
+} [list [::ectile::template::get max_cells_between_taps] [::ectile::template::get max_cells_row_end]]
+
+test template-4.3 {a report with no m_between fails} -body {
+    set path [makeFile "m_end = 4\nlu_b_um = 20\n" reach_missing.txt]
+    tap_reach $path
+} -returnCodes error -match glob -result {*has no m_between*}
+
+test template-4.4 {a missing report fails} -body {
+    tap_reach [file join $scratch none.txt]
+} -returnCodes error -match glob -result {*missing*}
+
 # INVARIANTS ON THE DRAWN CELLS
 foreach cell {ectile_tap ectile_cmlbuf_1} {
     test template-3.$cell "$cell keeps the template" {

@@ -1,0 +1,315 @@
+import concurrent.futures
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+# SETUP
+ROOT = Path(__file__).resolve().parent.parent
+TAP = "ectile_tap"
+BUFFER = "ectile_cmlbuf_1"
+GDS = {name: Path("build/gds") / f"{name}.gds" for name in (TAP, BUFFER)}
+OUT = Path("build/tap_reach")
+# CI writes its own copy under build/ so the committed report stays as run.
+REPORT = Path(os.environ.get("TAP_REACH_REPORT", "study/tap_reach.txt"))
+LIMIT = 40
+WORKERS = 2
+TABLE = "latchup"
+RULE = "LU.b"
+
+
+class Failure(Exception):
+    pass
+
+
+def kit_paths():
+    if not os.environ.get("PDK_ROOT"):
+        raise Failure("PDK_ROOT is not set")
+    drc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+    runner = drc / "run_drc.py"
+    if not runner.is_file():
+        raise Failure(f"kit DRC runner {runner} is missing")
+    return drc, runner
+
+
+# KIT LAYERS AND RULE
+def deck_layers(drc):
+    text = (drc / "rule_decks" / "layers_def.drc").read_text()
+    layers = {}
+    for name in ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block"):
+        match = re.search(rf"^{name}\s*=\s*get_polygons\((\d+),\s*(\d+)\)", text, re.M)
+        if not match:
+            raise Failure(f"layers_def.drc has no {name}")
+        layers[name] = (int(match.group(1)), int(match.group(2)))
+    return layers
+
+
+def deck_rule(drc):
+    table = json.loads((drc / "rule_decks" / "sg13g2_tech_default.json").read_text())
+    value = table.get("drc_rules", {}).get("LU_b")
+    if not isinstance(value, (int, float)) or value <= 0:
+        raise Failure("sg13g2_tech_default.json has no usable LU_b")
+    return float(value)
+
+
+# CELLS
+def read_cells():
+    layout = db.Layout()
+    digest = {}
+    for name, path in GDS.items():
+        if not (ROOT / path).is_file():
+            raise Failure(f"{path} is missing; run `make gds` first")
+        part = db.Layout()
+        part.read(str(ROOT / path))
+        tops = [cell.name for cell in part.top_cells()]
+        if tops != [name]:
+            raise Failure(f"{path} holds top cells {tops}, expected [{name}]")
+        layout.read(str(ROOT / path))
+        digest[name] = hashlib.sha256((ROOT / path).read_bytes()).hexdigest()[:12]
+    boundary = layout.layer(189, 4)
+    size = {}
+    for name in GDS:
+        box = db.Region(layout.cell(name).begin_shapes_rec(boundary)).bbox()
+        if box.empty() or box.left != 0 or box.bottom != 0:
+            raise Failure(f"{name} has no prBoundary 189/4 from the origin")
+        size[name] = (box.width() * layout.dbu, box.height() * layout.dbu)
+    if abs(size[TAP][1] - size[BUFFER][1]) > 1e-6:
+        raise Failure(f"row heights differ: {size}")
+    return layout, size, digest
+
+
+# ARRAYS
+# Rows abut at cell widths; the flipped row mirrors about the shared VSS edge y=0.
+def build_array(layout, size, case, count):
+    flip = case.endswith("_flip")
+    closed = case.startswith("between")
+    name = f"tap_reach_{case}_{count}"
+    array = db.Layout()
+    array.dbu = layout.dbu
+    top = array.create_cell(name)
+    local = {}
+    for cell_name in GDS:
+        local[cell_name] = array.create_cell(cell_name)
+        local[cell_name].copy_tree(layout.cell(cell_name))
+    row = [TAP] + [BUFFER] * count + ([TAP] if closed else [])
+    for mirror in ([False, True] if flip else [False]):
+        x = 0.0
+        for cell_name in row:
+            trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, x, 0.0)
+            top.insert(db.DCellInstArray(local[cell_name].cell_index(), trans))
+            x += size[cell_name][0]
+    path = OUT / f"{name}.gds"
+    array.write(str(ROOT / path))
+    return name, path, array
+
+
+# DECK RUN
+# A run counts only with a fresh report that holds the LU.b category and a log
+# that shows the rule executed; run_drc.py exits 1 for both errors and crashes.
+def run_deck(runner, name, path):
+    run_dir = OUT / name
+    if (ROOT / run_dir).exists():
+        shutil.rmtree(ROOT / run_dir)
+    command = [
+        "python3", str(runner), f"--path={path}", f"--table={TABLE}",
+        f"--run_dir={run_dir}", f"--topcell={name}", "--mp=1",
+    ]
+    shown = " ".join(["python3", "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"] + command[2:])
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise Failure(f"{name}: deck did not start: {error}")
+    if result.returncode not in (0, 1):
+        raise Failure(f"{name}: deck exited {result.returncode}\n{result.stderr[-2000:]}")
+    reports = sorted((ROOT / run_dir).glob("*.lyrdb"))
+    if len(reports) != 1:
+        raise Failure(f"{name}: expected one report in {run_dir}, found {len(reports)}\n{result.stderr[-2000:]}")
+    logs = "".join(log.read_text(errors="replace") for log in (ROOT / run_dir).glob("*.log"))
+    if f"Executing rule {RULE}" not in logs or f"tables '{TABLE}' completed" not in logs:
+        raise Failure(f"{name}: log shows no completed {RULE} run")
+    database = rdb.ReportDatabase("")
+    try:
+        database.load(str(reports[0]))
+    except Exception as error:
+        raise Failure(f"{name}: unreadable report {reports[0]}: {error}")
+    # category_by_path would split "LU.b" at the dot
+    category = next((c for c in database.each_category() if c.name() == RULE), None)
+    if category is None:
+        raise Failure(f"{name}: report has no {RULE} category")
+    flagged = []
+    for item in database.each_item_per_category(category.rdb_id()):
+        for value in item.each_value():
+            if value.is_polygon():
+                flagged.append(value.polygon())
+            elif value.is_box():
+                flagged.append(db.DPolygon(value.box()))
+    total = sum(1 for _ in database.each_item())
+    if (result.returncode == 0) != (total == 0):
+        raise Failure(f"{name}: exit {result.returncode} disagrees with {total} report items")
+    if len(flagged) != category.num_items():
+        raise Failure(f"{name}: {RULE} items without a polygon")
+    return category.num_items(), flagged, shown
+
+
+# SEARCH
+def search(layout, size, runner, case):
+    runs = []
+    for count in range(1, LIMIT + 1):
+        name, path, array = build_array(layout, size, case, count)
+        errors, flagged, shown = run_deck(runner, name, path)
+        runs.append({"count": count, "errors": errors, "flagged": flagged,
+                     "array": array, "command": shown})
+        if errors:
+            break
+    else:
+        raise Failure(f"{case}: no {RULE} error up to {LIMIT} buffers")
+    if len(runs) >= 2 and (runs[-2]["errors"] != 0 or runs[-1]["errors"] == 0):
+        raise Failure(f"{case}: boundary not confirmed")
+    return runs
+
+
+# GEOMETRY
+# The deck's ptap and nact_fet, read flat from the array for distances only.
+def regions(array, layers):
+    top = array.top_cell()
+
+    def layer(name):
+        return db.Region(top.begin_shapes_rec(array.layer(*layers[name]))).merged()
+
+    pwell = db.Region(top.bbox()).sized(1).not_(layer("pwell_block")).not_(layer("nwell_drw"))
+    activ = layer("activ_drw")
+    psd = layer("psd_drw")
+    ptap = activ.and_(psd).and_(pwell)
+    nact = activ.not_(psd.or_(layer("nsd_block"))).and_(pwell)
+    dbu = array.dbu
+    return ([p.bbox().to_dtype(dbu) for p in ptap.each()],
+            [p.bbox().to_dtype(dbu) for p in nact.each()])
+
+
+def gap(box, taps):
+    return min(max(0.0, box.left - tap.right, tap.left - box.right) for tap in taps)
+
+
+# Far edge from the nearer tap's ptap edge: over the tails (nearest VSS) and over all.
+def far_edges(array, layers):
+    taps, nact = regions(array, layers)
+    bottom = min(box.bottom for box in nact if box.bottom >= 0)
+    tail = whole = 0.0
+    for box in nact:
+        tap = min(taps, key=lambda t: gap(box, [t]))
+        far = box.right - tap.right if box.left >= tap.right else tap.left - box.left
+        whole = max(whole, far)
+        if abs(box.bottom - bottom) < 1e-6:
+            tail = max(tail, far)
+    return tail, whole
+
+
+# Nearest-edge gaps at the first error: the largest that passed, the smallest flagged.
+def bracket(run, layers):
+    taps, nact = regions(run["array"], layers)
+    flagged = {(round(p.bbox().left, 3), round(p.bbox().bottom, 3)) for p in run["flagged"]}
+    passed = [gap(b, taps) for b in nact if (round(b.left, 3), round(b.bottom, 3)) not in flagged]
+    failed = [gap(p.bbox(), taps) for p in run["flagged"]]
+    return max(passed, default=0.0), min(failed), [p.bbox() for p in run["flagged"]]
+
+
+# MAIN
+def main():
+    start = time.time()
+    os.chdir(ROOT)
+    drc, runner = kit_paths()
+    layers = deck_layers(drc)
+    lu_b = deck_rule(drc)
+    layout, size, digest = read_cells()
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+
+    cases = ["between", "end", "between_flip", "end_flip"]
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    futures = {case: pool.submit(search, layout, size, runner, case) for case in cases}
+    try:
+        runs = {case: futures[case].result() for case in cases}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    result = {case: runs[case][-1]["count"] - 1 for case in cases}
+    lines = [
+        ("gds_sha256_tap", digest[TAP]),
+        ("gds_sha256_buffer", digest[BUFFER]),
+        ("lu_b_um", f"{lu_b:g}"),
+        ("tap_width_um", f"{size[TAP][0]:g}"),
+        ("buffer_width_um", f"{size[BUFFER][0]:g}"),
+        ("m_between", result["between"]),
+        ("m_end", result["end"]),
+        ("m_between_flipped", result["between_flip"]),
+        ("m_end_flipped", result["end_flip"]),
+    ]
+    flagged_rows = {}
+    far_inside = True
+    for case in ("between", "end"):
+        if result[case] > 0:
+            tail, whole = far_edges(runs[case][-2]["array"], layers)
+            far_inside = far_inside and whole <= lu_b
+            lines.append((f"tail_far_{case}_um", f"{tail:.3f}"))
+        passed, failed, boxes = bracket(runs[case][-1], layers)
+        flagged_rows[case] = sorted({(round(b.bottom, 3), round(b.top, 3)) for b in boxes})
+        lines.append((f"gap_passed_{case}_um", f"{passed:.3f}"))
+        lines.append((f"gap_flagged_{case}_um", f"{failed:.3f}"))
+    lines.append(("deck_runs", sum(len(r) for r in runs.values())))
+    lines.append(("run_time_s", f"{time.time() - start:.1f}"))
+
+    text = [f"{name} = {value}" for name, value in lines]
+    print("\n".join(text))
+    taps, _ = regions(runs["end"][0]["array"], layers)
+    centred = all(abs(tap.bottom + tap.top) < 1e-6 for tap in taps)
+    same = result["between"] == result["between_flip"] and result["end"] == result["end_flip"]
+    commands = [run["command"] for case in cases for run in runs[case]]
+    report = [
+        "Tap reach of ectile_tap under LU.b; generated by tech/tap_reach.py, do not edit.",
+        "",
+        "We abut ectile_cmlbuf_1 cells beside ectile_tap at their widths and run the",
+        f"kit's KLayout deck, table {TABLE}, on each array; M counts buffers.",
+        "",
+        "- between: tap, M buffers, tap.",
+        "- end: tap, M buffers, row end.",
+        "- *_flip: the same row plus its copy mirrored about the shared VSS edge y=0.",
+        "",
+        "RESULTS",
+        *text,
+        "",
+        "NOTES",
+        "- The deck flags an N+ active only if no part of it touches the sized ptap, so the",
+        "  nearest edge decides: gap_passed/gap_flagged bracket lu_b_um at the first failing M.",
+        "- tail_far is the horizontal distance from the ptap edge to the far edge of the",
+        "  farthest passing buffer's tail diffusion. "
+        + ("Every N+ active of the passing arrays" if far_inside else "Some N+ active of the passing arrays"),
+        ("  ends inside lu_b_um, so a far-edge reading of LU.b gives the same M." if far_inside
+         else "  ends beyond lu_b_um, so a far-edge reading of LU.b would give a smaller M."),
+        "- Flagged N+ active at the first failing M, y from-to in um: "
+        + ", ".join(f"{case} {' '.join(f'{a:g}-{b:g}' for a, b in flagged_rows[case])}" for case in ("between", "end"))
+        + ".",
+        f"- The flipped neighbour row sharing VSS {'changes nothing' if same else 'changes the answer'}."
+        + (" Its tap's ptap," if centred else ""),
+        *(["  centred on y=0, is the same polygon as ours."] if centred else []),
+        "",
+        "COMMANDS",
+        "$PYTHON_EXE tech/tap_reach.py",
+        *commands,
+    ]
+    (ROOT / REPORT).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / REPORT).write_text("\n".join(report) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Failure as error:
+        print(f"tap_reach: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -74,7 +74,19 @@ cifoutput drc style (templayer ptap_reach, 32 grows of 0.62 um and one of 0.16 u
 statement carries 0. The kit's KLayout deck measures the rule with octagon steps of 0.5 um, so the
 number of cells between taps is taken from the deck itself by tech/tap_reach.py:
 
-TAP_REACH_TABLE
+| item | value | source |
+|---|---|---|
+| LU.b | 20 um | cifoutput drc, templayer ptap_reach |
+| X1 cells between two taps | 8 | study/tap_reach.txt (9 fails) |
+| X1 cells beside a tap at a row end | 4 | study/tap_reach.txt (5 fails) |
+| flipped row sharing VSS | no change | the ptap is centred on the shared edge |
+
+The limit is set by the pair's diffusion, not the tail's: at the first failing count the deck flags the
+pair active of the farthest buffer, 20.27 um from the ptap, while its tail (which starts nearer the cell
+edge) passes at 19.79 um. The deck flags an active only if no part of it touches the grown ptap, so the
+nearest edge decides. Every N+ active of the passing arrays also ends within 20 um, so a stricter,
+far-edge reading of LU.b gives the same counts. CI runs the measure again on every landing
+(`make study`, build/study/tap_reach.txt) and tests/template.test holds the template's counts to it.
 
 ## VSS drop budget
 
