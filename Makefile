@@ -56,11 +56,11 @@ study: $(STUDY:%=build/study/%.out) build/study/tap_reach.txt
 
 # TESTS AND SIGNOFF
 test: all study
-	tclsh tests/all.tcl
+	@t0=$$(date +%s); tclsh tests/all.tcl; rc=$$?; echo "=== test: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 # Sign-off runs after the tests, so their output never interleaves.
 signoff: all test
-	signoff run signoff/ectile.toml
+	@t0=$$(date +%s); signoff run signoff/ectile.toml; rc=$$?; echo "=== signoff: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 pending:
 	@cat signoff/pending

@@ -186,6 +186,25 @@ proc ::ectile::invariants::check {magpath lefpath} {
         }
     }
 
+    # router access: each signal pin crosses two free Metal3 tracks
+    foreach name [dict keys [dict get $lef pins]] {
+        if {$name in {VBN VDD VSS}} continue
+        set free 0
+        foreach box [dict get $lef pins $name] {
+            lassign $box layer bx0 by0 bx1 by1
+            # a track on the stripe's end is not crossed
+            set first [expr {int(floor($by0 / [$t track] + 1e-9)) + 1}]
+            for {set k $first} {$k * [$t track] < $by1 - 1e-9} {incr k} {
+                if {$k != [$t vbn_track]} {
+                    incr free
+                }
+            }
+        }
+        if {$free < 2} {
+            lappend problems "pin $name crosses $free free Metal3 tracks"
+        }
+    }
+
     # no NWell in row cells
     foreach {layer box} [dict get $mag rects] {
         if {[string match *nwell* $layer] || $layer in {ntapdiff ntapdiffcont nsubdiff nsubdiffcont}} {

@@ -95,6 +95,14 @@ test template-2.7 {pin one grid step off the Metal2 grid} {
     problems pin {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.145 3.000 0.345 6.000"}
 } {{pin A is off the Metal2 grid}}
 
+test template-2.14 {pin crossing one free Metal3 track only} {
+    problems short_pin {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.140 3.000 0.340 3.780"}
+} {{pin A crosses 1 free Metal3 tracks}}
+
+test template-2.15 {pin crossing two free Metal3 tracks} {
+    problems two_tracks {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.140 3.000 0.340 4.200"}
+} {}
+
 test template-2.8 {NWell in a row cell} {
     problems nwell {"<< metal1 >>" "<< nwell >>\nrect 0 1000 192 1200\n<< metal1 >>"} {}
 } {{row cell holds nwell}}
