@@ -105,4 +105,16 @@ quoted in finding R10.
 CI must finish within 60 minutes on a 2-core machine (finding R12). .ci/run prints the time of each
 step; the figures below are from the run named.
 
-CI_TIME_TABLE
+| step | budget | 2 cores, 2026-12-19 |
+|---|---|---|
+| apt packages | 2 min | 4 s |
+| venv with liberty-parser | 2 min | 24 s |
+| build (make all) | 5 min | 5 s |
+| study (decks and tap reach) | 5 min | 69 s |
+| tests (tclsh tests/all.tcl) | 3 min | 6 s |
+| signoff run, whole | 20 min | 26 s |
+| total | 60 min | 134 s |
+
+The run is `taskset -c 0,1 bash .ci/run` in a fresh clone (nproc 2). The budget column is what each
+step may grow to as the characteriser, the benches, the routed block and the fault copies arrive;
+its sum leaves 23 minutes spare.
