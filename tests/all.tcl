@@ -57,6 +57,19 @@ foreach path $files {
         incr failed
         continue
     }
+    # Every failure tcltest counts must be one we read by name.
+    if {$fail != [llength [lsort -unique $failures]]} {
+        puts $output
+        puts "$name: tcltest counts $fail failed but [llength [lsort -unique $failures]] were read by name"
+        incr failed
+        continue
+    }
+    if {$status && $fail == 0} {
+        puts $output
+        puts "$name: exited non-zero with no failed test"
+        incr failed
+        continue
+    }
     if {$skip > 0} {
         puts $output
         puts "$name: $skip skipped; nothing may be skipped"

@@ -29,7 +29,6 @@ proc ::ectile::cells::ectile_cmlbuf_1 {magdir gdsdir} {
     set width [::ectile::template::ceil_to [expr {max($tail_span, $pair_span) + 2 * $margin}] $pitch]
 
     $d\::frame ectile_cmlbuf_1 $width
-    set half [$t rail_half]
     set height [$t height]
     set vbn [$t vbn_y]
 
