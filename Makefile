@@ -1,12 +1,12 @@
 # ECTILE LIBRARY
 # `make` builds every view; `make check` runs the tests and signoff whole.
 
-CELLS := ectile_tap ectile_cmlbuf_1
+CELLS := ectile_tap ectile_bias ectile_cmlbuf_1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := $(wildcard tech/*.tcl layout/*.tcl layout/cells/*.tcl sizing/*.tcl)
 
-.PHONY: all layout gds lef study check test signoff pending clean
+.PHONY: all layout gds lef params study check test signoff pending clean
 .SECONDARY:
 
 all: gds
@@ -38,12 +38,24 @@ lef/%.lef: build/lef/%.lef
 
 lef: $(CELLS:%=lef/%.lef) lef/ectile_site.lef
 
+# SIZING AS .PARAM LINES (committed; tests/sizing.test holds it to sizing/)
+sizing/x1_params.spi: sizing/x1.tcl sizing/equations.tcl sizing/spice_params.tcl
+	tclsh sizing/spice_params.tcl $@
+
+params: sizing/x1_params.spi
+
+# PRBS7 source of the transient benches (committed)
+benches/prbs7_10g.inc: benches/prbs7.tcl
+	cd benches && tclsh prbs7.tcl 10 2 prbs7_10g.inc
+
 # STUDY (one run folder a deck, one thread)
-STUDY := x1_op x1_chain_op
-build/study/%.out: study/%.sp
+STUDY := x1_op x1_chain_op ft stack steering caps gate_res mirror x1_rate
+# A failed .meas or an ngspice error leaves exit 0, so the log is read for both.
+build/study/%.out: study/%.sp $(wildcard study/*.cir) sizing/x1_params.spi $(wildcard cdl/*.cdl)
 	@mkdir -p build/run/study_$* build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run/study_$*/
 	cd build/run/study_$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > ngspice.out 2>&1 || { cat ngspice.out; exit 1; }
+	@! grep -iE "^error|failed|no such vector" build/run/study_$*/ngspice.out || { echo "study $*: ngspice reported an error"; exit 1; }
 	grep " = " build/run/study_$*/ngspice.out | grep -v "^Doing" > $@
 	@cat $@
 

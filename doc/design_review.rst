@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-We keep here the thirteen findings of the design review of the plan, and the four cases of the second
-review, with the test or run that holds each. A row whose part is not built yet names the step that
+We keep here the thirteen findings of the design review of the plan, the four cases of the second
+review and the cases of the third, with the test or run that holds each. A row whose part is not built yet names the step that
 will hold it; its part is on signoff/pending.
 
 First review
@@ -20,14 +20,18 @@ First review
    * - R1
      - A pair sized at the peak-fT density crushes the tail at ss.
      - high
-     - Size from the stack budget at ss; J_pT only bounds it. The provisional X1 was sized from one
-       operating point at ss that keeps the tail 0.14 V above VDSAT (study/x1_op.txt).
-     - Release 1b: device study runs at ss and spec row x1_tail (pending).
+     - We size from the stack budget at ss. J_pT (300 uA/um at tt, 230 at ss) only bounds it. J_op is
+       70 uA/um against a budget limit near 75 uA/um at ss with the tail at 4.9 uA/um
+       (doc/device-study.md).
+     - study/stack.sp and study/ft.sp (make study, reports study/stack.txt and study/ft.txt); spec row
+       x1_tail at tt and ss on extracted cells (benches/x1_dc.sp, signoff spec).
    * - R2
      - The swing window of eqs. 5 and 6 does not fit 1.08 V.
      - high
-     - Swing chosen after J_op between the simulated 95 % steering swing and the threshold less a margin.
-     - Release 1b: the study's steering run and spec rows x1_swing, x1_switching (pending).
+     - We choose the swing after J_op, between the simulated 95 % steering input at ss and the ON
+       device's threshold at ss less 50 mV. S is 0.37 V (doc/device-study.md).
+     - study/steering.sp (report study/steering.txt); spec rows x1_swing and x1_switching at tt and ss
+       on extracted cells (benches/x1_dc.sp); fault tests/faults/x1_load_length.patch fails x1_swing.
    * - R3
      - The kit's drc section defeats a naive parser (three unclosed messages, PWB.f with two values,
        Cnd.d misspelt, LU.b written as a cif operation).
@@ -92,8 +96,12 @@ First review
    * - R13
      - The sweep disagrees with the committed views, and a failed measure can win.
      - high
-     - Chosen point committed per drive; a missing measure is an error everywhere.
-     - Release 1b benches and the energy sweep (pending).
+     - Chosen point committed per drive (sizing/x1.tcl for X1). A missing or failed measure is an
+       error everywhere: the study rule of the Makefile stops on an ngspice error or failed measure,
+       benches/figures.tcl reads no missing or failed figure as a value, and signoff voids a run whose
+       measure other lines use.
+     - tests/bench.test (missing, failed, garbled and doubled figures), tests/study.test (missing and
+       failed report values). The sweep's picker tests come with the energy sweep (pending).
 
 Second review
 -------------
@@ -109,10 +117,11 @@ Second review
    * - 1
      - Full switching is tested with an ideal input swing; a chain of identical cells only sees 0.9 of
        it, and steering decays along the chain.
-     - We ran the shortest showing run: seven schematic X1 at ss. The settled stage steers 96.7 %, so
-       the provisional X1 holds, but nothing gates it yet. The chain row is planned with the X1 benches
-       and gives the lower end of the swing window.
-     - study/x1_chain_op.txt; pending row plan:row:x1_chain_switching.
+     - We ran the shortest showing run: seven schematic X1 at ss. At a stated swing of 0.35 V this
+       settled at 91.6 %, because the ss output swing fell below the ss knee. The X1 now states 0.37 V
+       and its bias cell matches the mirror's drain voltage, and the chain settles at 96.1 %.
+     - spec row x1_chain_switching (benches/x1_chain.sp, seven extracted X1 at tt and ss);
+       study/x1_chain_op.txt on the schematic.
    * - 2
      - The energy sweep has no speed condition and drifts to the slowest cell.
      - A candidate must also keep 90 % of its DC swing at ss at a fixed bit rate and fan-out stated for
@@ -128,3 +137,30 @@ Second review
      - Every fill cell carries the full-width Metal3 VBN rail and a VBN port; fill moves to Release 1c
        with the routed block, which fills every gap.
      - pending row plan:cell:ectile_fill.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - what it found
+     - what we did
+     - held by
+   * - S4
+     - A swing at the lower end of the window makes the slowest cell; the rate must be measured in a
+       chain.
+     - The study runs S / J at J_op for S from 0.25 to 0.45 V and the 10 Gb/s eye over S. At ss the
+       stack budget caps J, so above the 95 % knee a larger swing only slows the stage, against the
+       review's advice. We raised J to 70 uA/um by running the tail at 4.9 uA/um (lower VDSAT) and set
+       S at 0.37 V, 37 mV above the ss knee, the least that keeps a settled chain above 95 % at ss. The
+       rate is measured through a driver X1 into one X1 input at 10 Gb/s.
+     - study/steering.txt, study/x1_rate.txt, study/x1_chain_op.txt; spec row x1_rate_10g
+       (benches/x1_tran.sp), met at ss by 0.002.
+   * - S1 to S3
+     - Routing traps of VBN, the tap's VBN and PDN via stacks.
+     - Not built yet; they come with the routed block (issue 4).
+     - pending row ectile:routed.
+

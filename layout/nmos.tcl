@@ -51,3 +51,59 @@ proc ::ectile::nmos::draw {x_first pitch fingers width length y0} {
                 diff [list $x0 $y0 $x1 $y1] length $length \
                 poly_bottom [expr {$y0 - $endcap}] poly_top [expr {$y1 + $endcap}]]
 }
+
+# MIRROR DEVICE
+# The tail of a buffer and the diode of ectile_bias: fingers on the VBN
+# track's gate bar, sources down to VSS, drains up to a Metal1 node bar.
+# The gate bar takes its pc under the first and last drains, whose Metal1
+# stops above the bar, so the fingers may sit at the least contacted pitch.
+# With stack 1 those pc take a via stack to the VBN rail.
+# Returns the device dict with node0 node1 (the bar's Metal1 band) and taps
+# (the x of the two pc).
+proc ::ectile::nmos::mirror {x_first pitch fingers width length stack} {
+    set r ::ectile::rules::get
+    set d ::ectile::draw
+    set vbn [::ectile::template::get vbn_y]
+    set a [$r Cnt.a]
+    set landing [expr {$a / 2.0 + [$r Cnd.d]}]
+    set bar0 [expr {$vbn - $landing}]
+    set bar1 [expr {$vbn + $landing}]
+    # Metal1 of the pc and via1 pads reaches this far above the track.
+    set pad [expr {max($a / 2.0, [$r {V1.a + 2 * M2.c}] / 2.0 + [$r {V1.c - M2.c}])}]
+    set y0 [expr {max($bar1 + [$r Gat.d], $vbn + $a / 2.0 + [$r Cnt.e], \
+                      $vbn + $pad + [$r M1.b] + [$r M1.c1] - [$r Cnt.c])}]
+    set device [draw $x_first $pitch $fingers $width $length $y0]
+    set gates [dict get $device gates]
+    set contacts [dict get $device contacts]
+    set l2 [expr {$length / 2.0}]
+    $d\::rect poly [expr {[lindex $gates 0] - $l2}] $bar0 [expr {[lindex $gates end] + $l2}] $bar1
+    set last [expr {$fingers % 2 ? $fingers : $fingers - 1}]
+    set taps [list [lindex $contacts 1] [lindex $contacts $last]]
+    foreach x $taps {
+        $d\::poly_contact $x $vbn x 0
+        $d\::via1 $x $vbn x y
+        if {$stack} {
+            set m2 [$d\::via2 $x $vbn x]
+            $d\::m2_pad {*}$m2
+        }
+    }
+    # sources down to VSS, drains up to the node bar
+    set m1 [dict get $device m1]
+    set top [lindex [lindex $m1 0] 3]
+    set node0 [expr {$top + [$r M1.b]}]
+    set node1 [expr {$node0 + [$r M1.a]}]
+    set i 0
+    foreach box $m1 {
+        lassign $box x0 y0 x1 y1
+        if {$i % 2 == 0} {
+            $d\::rect m1 $x0 0 $x1 $y1
+        } else {
+            $d\::rect m1 $x0 $y0 $x1 $node1
+        }
+        incr i
+    }
+    dict set device node0 $node0
+    dict set device node1 $node1
+    dict set device taps $taps
+    return $device
+}

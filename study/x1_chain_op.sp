@@ -1,14 +1,18 @@
 x1 chain steering at ss, schematic netlist (review case 1)
+* Cells from cdl/ectile_cmlbuf_1.cdl and cdl/ectile_bias.cdl; drive from the params.
 .lib cornerMOSlv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .temp 125
-.include ../../../cdl/ectile_cmlbuf_1.cdl
-.param vdd=1.08 swing=0.3
+.include ../sizing/x1_params.spi
+.param vdd=1.08
+.include ../cdl/ectile_cmlbuf_1.cdl
+.include ../cdl/ectile_bias.cdl
+
 vdd vdd 0 {vdd}
 va a0 0 {vdd}
-van an0 0 {vdd-swing}
-iref vdd vbn 100u
-xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+van an0 0 {vdd - x1_swing}
+iref vdd iref {x1_iref}
+xbias iref vbn vdd 0 ectile_bias
 x1 a0 an0 a1 an1 vbn vdd 0 ectile_cmlbuf_1
 x2 a1 an1 a2 an2 vbn vdd 0 ectile_cmlbuf_1
 x3 a2 an2 a3 an3 vbn vdd 0 ectile_cmlbuf_1

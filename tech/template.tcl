@@ -176,8 +176,8 @@ proc ::ectile::template::build {} {
     # latch-up reach and VSS drop budget; the cell counts are the kit
     # deck's LU.b measure of study/tap_reach.txt, held by tests/template.test
     dict set value lu_reach [$r LU.b]
-    dict set value max_cells_between_taps 8
-    dict set value max_cells_row_end 4
+    dict set value max_cells_between_taps 6
+    dict set value max_cells_row_end 3
     dict set value vss_drop_budget_mv 5.0
     return $value
 }

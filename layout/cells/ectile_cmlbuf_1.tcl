@@ -5,7 +5,7 @@
 #   pair gate bars: A (left pc), A_N (right pc)
 #   pair  S D(Y_N) S D(Y) S
 #   tail node bar (Metal1)
-#   tail  S D S D S, gates joined by a poly bar below, pc under gate 1 and 4
+#   tail  S D S D ... S, gates joined by a poly bar below, pc under the outer drains
 #   VSS rail
 
 namespace eval ::ectile::cells {}
@@ -30,53 +30,31 @@ proc ::ectile::cells::ectile_cmlbuf_1 {magdir gdsdir} {
 
     $d\::frame ectile_cmlbuf_1 $width
     set height [$t height]
-    set vbn [$t vbn_y]
 
     # TAIL
     # The gate bar and its pc sit on the VBN track, so the via stack is straight.
     set landing [expr {$a / 2.0 + [$r Cnd.d]}]
-    set bar0 [expr {$vbn - $landing}]
-    set bar1 [expr {$vbn + $landing}]
-    set tail_y0 [expr {max($bar1 + [$r Gat.d], $vbn + $a / 2.0 + [$r Cnt.e])}]
     set tail_x [expr {($width - $tail_span) / 2.0}]
-    set tail [::ectile::nmos::draw $tail_x $tail_pitch [$s tail_fingers] \
-                  [$s tail_finger_width] [$s tail_length] $tail_y0]
-    set gates [dict get $tail gates]
-    set l2 [expr {[$s tail_length] / 2.0}]
-    $d\::rect poly [expr {[lindex $gates 0] - $l2}] $bar0 [expr {[lindex $gates end] + $l2}] $bar1
-    foreach gx [list [lindex $gates 0] [lindex $gates end]] {
-        $d\::poly_contact $gx $vbn y 0
-        $d\::via1 $gx $vbn x y
-        set pad [$d\::via2 $gx $vbn x]
-        $d\::m2_pad {*}$pad
-    }
-    # sources down to VSS, drains up to the tail node
+    set tail [::ectile::nmos::mirror $tail_x $tail_pitch [$s tail_fingers] \
+                  [$s tail_finger_width] [$s tail_length] 1]
     set tail_m1 [dict get $tail m1]
-    set tail_top [lindex [lindex $tail_m1 0] 3]
-    set node0 [expr {$tail_top + [$r M1.b]}]
-    set node1 [expr {$node0 + [$r M1.a]}]
-    set i 0
-    foreach box $tail_m1 {
-        lassign $box x0 y0 x1 y1
-        if {$i % 2 == 0} {
-            $d\::rect m1 $x0 0 $x1 $y1
-        } else {
-            $d\::rect m1 $x0 $y0 $x1 $node1
-        }
-        incr i
-    }
+    set node0 [dict get $tail node0]
+    set node1 [dict get $tail node1]
 
     # PAIR
     # Pair endcaps keep Gat.b from the tail endcaps below them.
     set pair_y0 [expr {max([dict get $tail poly_top] + [$r Gat.b] + [$r Gat.c], \
                            $node1 + [$r M1.b] + $end - [$r Cnt.c])}]
-    set pair_x [expr {($width - $pair_span) / 2.0}]
+    # The pair starts on a whole pitch, so its output contacts and the input
+    # bars half a pitch outside it lie on the Metal2 tracks.
+    set pair_x [expr {floor(($width - $pair_span) / 2.0 / $pitch + 1e-9) * $pitch}]
     set pair [::ectile::nmos::draw $pair_x $pair_pitch [expr {2 * [$s pair_fingers]}] \
                   [$s pair_finger_width] [$s pair_length] $pair_y0]
     set contacts [dict get $pair contacts]
     set pair_m1 [dict get $pair m1]
-    set node_x0 [lindex [lindex $pair_m1 0] 0]
-    set node_x1 [lindex [lindex $pair_m1 end] 2]
+    # The tail node bar spans both the pair and the tail drains.
+    set node_x0 [expr {min([lindex [lindex $pair_m1 0] 0], [lindex [lindex $tail_m1 1] 0])}]
+    set node_x1 [expr {max([lindex [lindex $pair_m1 end] 2], [lindex [lindex $tail_m1 end-1] 2])}]
     $d\::rect m1 $node_x0 $node0 $node_x1 $node1
     foreach k {0 2 4} {
         lassign [lindex $pair_m1 $k] x0 y0 x1 y1

@@ -1,0 +1,2 @@
+# no study line
+STUDIES := x1_op

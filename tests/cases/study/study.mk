@@ -1,0 +1,4 @@
+# STUDY
+STUDY := x1_op ft x1_rate
+STUDYX := other
+build/study/%.out: study/%.sp

@@ -17,11 +17,12 @@ tech/rules.tcl unless a line says otherwise.
 | cell height | 30 tracks, 12.6 um | the X1 column, below |
 | grid | 5 nm | Magic's GDS grid for this kit |
 
-We set the height from the X1 column. Stacked from VSS, the tail, the tail node, the pair, the gate
-bars and the two rppd loads (0.5 um by 5 um) end at y = 12.055 um. The loads' pSD grows 0.18 um past
-that and keeps half the pSD spacing (0.155 um) from the shared VDD edge, so the column needs 12.39 um.
-29 tracks give 12.18 um, so 30 tracks it is (build/mag/ectile_cmlbuf_1.mag from `make`).
-ectile_cmlbuf_1 stops the build with a message if its loads do not fit.
+We set the height from the X1 column. Stacked from VSS, the tail (4.05 um fingers), the tail node, the
+pair (1.43 um fingers), the gate bars and the two rppd loads (0.5 um by 3.37 um) end at y = 11.95 um. The
+loads' pSD grows 0.18 um past that and keeps half the pSD spacing (0.155 um) from the shared VDD edge,
+so the column needs 12.285 um. 29 tracks give 12.18 um, so 30 tracks it is (build/gds/ectile_cmlbuf_1.gds
+from `make`, sizing of sizing/x1.tcl). ectile_cmlbuf_1 stops the build with a message if its loads do
+not fit.
 
 ## Rails and VBN
 
@@ -37,9 +38,12 @@ AVERAGE 1). We budget the densest row at 0.04 mA of tail current per um of row a
 straps every 20 um. Two flipped rows share a rail, and a span fed at both ends carries half of each
 row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and needs 0.8 um.
 
-- ectile_cmlbuf_1 draws 100 uA over 4.8 um, 0.021 mA/um, inside the budget.
-- A cell denser than 0.04 mA/um, or a block with straps further apart than 20 um, breaks the budget.
-  The routed block (Release 1c) places its straps from this figure.
+- ectile_cmlbuf_1 draws 200 uA over 8.16 um, 0.025 mA/um, inside the budget. ectile_bias draws
+  100 uA over 6.24 um, 0.016 mA/um.
+- tests/template.test 5.* hold each drawn cell to the budget, with its current read from
+  sizing/cells.tcl, the one place it is written. A cell with no stated current fails there.
+- A block with straps further apart than 20 um breaks the budget. The routed block (Release 1c)
+  places its straps from this figure.
 
 VBN choice for the routed block. VBN is a `joined` port that connects by abutment inside a row. The
 block will route it as a net of its own so that the database, DRC and LVS agree; that choice is made
@@ -77,15 +81,15 @@ number of cells between taps is taken from the deck itself by tech/tap_reach.py:
 | item | value | source |
 |---|---|---|
 | LU.b | 20 um | cifoutput drc, templayer ptap_reach |
-| X1 cells between two taps | 8 | study/tap_reach.txt (9 fails) |
-| X1 cells beside a tap at a row end | 4 | study/tap_reach.txt (5 fails) |
+| X1 cells between two taps | 6 | study/tap_reach.txt (7 fails) |
+| X1 cells beside a tap at a row end | 3 | study/tap_reach.txt (4 fails) |
 | flipped row sharing VSS | no change | the ptap is centred on the shared edge |
 
-The limit is set by the pair's diffusion, not the tail's: at the first failing count the deck flags the
-pair active of the farthest buffer, 20.27 um from the ptap, while its tail (which starts nearer the cell
-edge) passes at 19.79 um. The deck flags an active only if no part of it touches the grown ptap, so the
-nearest edge decides. Every N+ active of the passing arrays also ends within 20 um, so a stricter,
-far-edge reading of LU.b gives the same counts. CI runs the measure again on every landing
+At the first failing count (7 between taps, 4 at a row end) the deck flags the N+ active of the
+farthest buffer; the nearest gap it flags is 25.07 um, and the farthest gap it passes is 19.31 um between
+taps and 18.83 um at a row end. The deck flags an active only if no part of it touches the grown ptap, so
+the nearest edge decides. The tail of the farthest passing buffer ends 24.41 um from the ptap, so a
+stricter, far-edge reading of LU.b would allow fewer cells. We follow the kit's deck. CI runs the measure again on every landing
 (`make study`, build/study/tap_reach.txt) and tests/template.test holds the template's counts to it.
 
 ## VSS drop budget
