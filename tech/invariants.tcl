@@ -231,3 +231,28 @@ proc ::ectile::invariants::check {magpath lefpath} {
     }
     return $problems
 }
+
+# ROW CURRENT BUDGET (finding R11)
+# A cell may draw at most the template's row budget per um of its width.
+proc ::ectile::invariants::row_current {width_um current_ua} {
+    set budget [::ectile::template::get row_budget_ma_per_um]
+    if {![string is double -strict $width_um] || $width_um <= 0} {
+        error "cell width \"$width_um\" is not a width"
+    }
+    if {![string is double -strict $current_ua] || $current_ua < 0} {
+        error "cell current \"$current_ua\" is not a current"
+    }
+    set density [expr {$current_ua / 1000.0 / $width_um}]
+    if {$density > $budget + 1e-12} {
+        return [list "draws [format %.5f $density] mA/um, over the row budget of $budget mA/um"]
+    }
+    return {}
+}
+
+# The drawn width of a cell's .mag against the current sizing states for it.
+proc ::ectile::invariants::cell_current {cell magpath} {
+    set mag [read_mag $magpath]
+    lassign [dict get $mag bbox] x0 y0 x1 y1
+    set width [expr {($x1 - $x0) * [dict get $mag unit]}]
+    return [row_current $width [::ectile::sizing::cell_current_ua $cell]]
+}

@@ -20,6 +20,12 @@ namespace eval ::ectile::rules {
         cifwidth ParseSingle  cifspacing ParseCifSpacing  cifarea ParseArea
         cifmaxwidth ParseCifMaxwidth
     }
+
+    # Magic's own types and planes, named in every tech file
+    variable builtintypes {space checkpaint,CP checksubcell,CS error_p,EP
+        error_s,ES error_ps,EPS magnet,mag fence,f rotate,r}
+    variable builtinplanes {router designRuleError designRuleCheck mhint
+        fhint rhint}
 }
 
 # ERRORS
@@ -462,6 +468,521 @@ proc ::ectile::rules::ConvertOp {op units} {
         }
     }
     return [list $name {*}$converted]
+}
+
+# LAYER NAMES
+# Magic keeps type and plane names in sorted tables and takes a name, or
+# a prefix that starts exactly one name, as the type or plane it begins.
+# Names of several types (aliases) are matched whole.  Every layer list of
+# a drc statement resolves against these tables or stops the load.
+
+proc ::ectile::rules::LayerNames {sections path} {
+    variable builtintypes
+    variable builtinplanes
+    set names [dict create typenames [dict create] planenames [dict create] \
+        plane [dict create] short [dict create] user {} contacts [dict create] \
+        stacked [dict create] aliases [dict create] onplane [dict create] \
+        residueof [dict create] stacks [dict create]]
+    foreach group $builtinplanes {
+        AddNames names planenames $group "" [lindex [split $group ,] 0]
+    }
+    foreach group $builtintypes {
+        set type [lindex [split $group ,] 0]
+        AddNames names typenames $group "" $type
+        dict set names plane $type ""
+    }
+    set planes {}
+    foreach statement [SectionOf $sections planes] {
+        set words [dict get $statement words]
+        if {[llength $words] != 1} {
+            FailAt $statement "a planes line holds one comma-separated list of names"
+        }
+        set plane [lindex [split [lindex $words 0] ,] 0]
+        AddNames names planenames [lindex $words 0] $statement $plane
+        lappend planes $plane
+        dict set names onplane $plane space
+    }
+    if {[llength $planes] == 0} {
+        Fail "$path: no planes section, so no layer name resolves"
+    }
+    foreach statement [SectionOf $sections types] {
+        set words [dict get $statement words]
+        if {[lindex $words 0] eq "alias"} {
+            # contacts come later, so Magic refuses * here
+            if {[string first * [lindex $words 2]] >= 0} {
+                FailAt $statement "an alias of the types section cannot use *"
+            }
+            AddAlias names $statement [lrange $words 1 end]
+            continue
+        }
+        if {[llength $words] != 2} {
+            FailAt $statement "a types line holds a plane and one comma-separated list of names"
+        }
+        lassign $words plane group
+        set plane [PlaneOf $names $statement [string trimleft $plane -]]
+        set type [lindex [split $group ,] 0]
+        AddNames names typenames $group $statement $type
+        dict set names plane $type $plane
+        dict lappend names user $type
+        OnPlane names $plane $type
+    }
+    if {[llength [dict get $names user]] == 0} {
+        Fail "$path: no types section, so no layer name resolves"
+    }
+    foreach statement [concat [SectionOf $sections contact] [SectionOf $sections images]] {
+        AddContact names $statement
+    }
+    foreach statement [SectionOf $sections aliases] {
+        AddAlias names $statement [dict get $statement words]
+    }
+    return $names
+}
+
+proc ::ectile::rules::OnPlane {namesName plane type} {
+    upvar 1 $namesName names
+    dict set names onplane $plane [linsert [dict get $names onplane $plane] end $type]
+}
+
+proc ::ectile::rules::Held {names table key} {
+    if {[dict exists $names $table $key]} {
+        return [dict get $names $table $key]
+    }
+    return {}
+}
+
+proc ::ectile::rules::SectionOf {sections name} {
+    if {[dict exists $sections $name]} {
+        return [dict get $sections $name]
+    }
+    return {}
+}
+
+# Add a comma-separated group of names for one type or plane; the shortest
+# name, first among equals, is the one stacked contacts are named after.
+proc ::ectile::rules::AddNames {namesName table group statement value} {
+    upvar 1 $namesName names
+    set shortest ""
+    foreach name [split $group ,] {
+        if {$name eq ""} {
+            continue
+        }
+        if {[dict exists $names $table $name]} {
+            FailAt $statement "\"$name\" is defined twice"
+        }
+        dict set names $table $name $value
+        if {$shortest eq "" || [string length $name] < [string length $shortest]} {
+            set shortest $name
+        }
+    }
+    if {$table eq "typenames" && ![dict exists $names short $value]} {
+        dict set names short $value $shortest
+    }
+}
+
+# A name, or a prefix that starts exactly one name, of TABLE.
+proc ::ectile::rules::Lookup {names table name} {
+    if {[dict exists $names $table $name]} {
+        return [list found [dict get $names $table $name]]
+    }
+    set matches {}
+    if {$name ne ""} {
+        set matches [lsearch -all -inline -glob [dict keys [dict get $names $table]] \
+            "[string map {* \\* ? \\? [ \\[ ] \\] \\ \\\\} $name]*"]
+    }
+    if {[llength $matches] == 1} {
+        return [list found [dict get $names $table [lindex $matches 0]]]
+    }
+    if {[llength $matches] > 1} {
+        return [list ambiguous [lsort $matches]]
+    }
+    return [list unknown {}]
+}
+
+proc ::ectile::rules::PlaneOf {names statement name} {
+    lassign [Lookup $names planenames $name] status value
+    switch -- $status {
+        found {
+            if {[dict exists $names onplane $value]} {
+                return $value
+            }
+            FailAt $statement "plane \"$name\" holds no layout"
+        }
+        ambiguous {
+            FailAt $statement "plane \"$name\" is ambiguous: it begins [join $value {, }]"
+        }
+    }
+    FailAt $statement "unknown plane \"$name\""
+}
+
+# One type for NAME, as Magic's DBTechNameType: a type name or prefix, or
+# an alias that holds one user type; a /plane suffix must carry the type.
+proc ::ectile::rules::TypeOf {names name} {
+    set plane ""
+    set slash [string first / $name]
+    if {$slash >= 0} {
+        set plane [string range $name $slash+1 end]
+        set name [string range $name 0 $slash-1]
+    }
+    lassign [Lookup $names typenames $name] status value
+    if {$status ne "found" && [dict exists $names aliases $name]} {
+        set held [lmap type [dict get $names aliases $name] {
+            if {$type ni [dict get $names user]} continue
+            set type
+        }]
+        if {[llength $held] == 1} {
+            lassign [list found [lindex $held 0]] status value
+        } elseif {[llength $held] > 1} {
+            lassign [list several $held] status value
+        }
+    }
+    if {$status eq "found" && $plane ne ""} {
+        lassign [Lookup $names planenames $plane] found home
+        if {$found ne "found" || ![dict exists $names onplane $home] ||
+            $value ni [dict get $names onplane $home]} {
+            return [list unknown {}]
+        }
+    }
+    return [list $status $value]
+}
+
+proc ::ectile::rules::TypeNamed {names statement name} {
+    lassign [TypeOf $names $name] status value
+    switch -- $status {
+        found {
+            return $value
+        }
+        ambiguous {
+            FailAt $statement "layer \"$name\" is ambiguous: it begins [join $value {, }]"
+        }
+        several {
+            FailAt $statement "\"$name\" stands for several types where one is needed"
+        }
+    }
+    FailAt $statement "unknown layer \"$name\""
+}
+
+# A contact line names the contact and its residues, after the word
+# contact or device if it likes; a stackable line stacks contacts.
+proc ::ectile::rules::AddContact {namesName statement} {
+    upvar 1 $namesName names
+    set words [dict get $statement words]
+    if {[lindex $words 0] eq "stackable"} {
+        AddStackable names $statement [lrange $words 1 end]
+        return
+    }
+    lassign [TypeOf $names [lindex $words 0]] status
+    if {$status ne "found" && [lindex $words 0] in {contact device}} {
+        set words [lrange $words 1 end]
+    }
+    set contact [TypeNamed $names $statement [lindex $words 0]]
+    if {[llength $words] < 3} {
+        FailAt $statement "contact $contact needs residues on two planes at least"
+    }
+    set residues {}
+    set planes {}
+    foreach name [lrange $words 1 end] {
+        set residue [TypeNamed $names $statement $name]
+        if {[dict exists $names contacts $residue]} {
+            FailAt $statement "residue $name of $contact is a contact itself"
+        }
+        set plane [dict get $names plane $residue]
+        if {$plane eq "" || $plane in $planes} {
+            FailAt $statement "residues of $contact must lie on different planes"
+        }
+        lappend residues $residue
+        lappend planes $plane
+    }
+    if {[dict get $names plane $contact] ni $planes} {
+        FailAt $statement "contact $contact has no residue on its own plane"
+    }
+    dict set names contacts $contact $residues
+    foreach residue $residues {
+        dict set names residueof $residue [concat [Held $names residueof $residue] \
+            [list $contact]]
+    }
+    foreach plane $planes {
+        if {$contact ni [dict get $names onplane $plane]} {
+            OnPlane names $plane $contact
+        }
+    }
+}
+
+# stackable alone stacks every pair of contacts; stackable a stacks a with
+# each contact; stackable a b ?name? c ?name? names each stacked type.
+proc ::ectile::rules::AddStackable {namesName statement arguments} {
+    upvar 1 $namesName names
+    set contacts [dict keys [dict get $names contacts]]
+    if {[llength $arguments] == 0} {
+        for {set m 0} {$m < [llength $contacts]} {incr m} {
+            foreach other [lrange $contacts $m+1 end] {
+                Stack names $statement [lindex $contacts $m] $other
+            }
+        }
+        return
+    }
+    set first [TypeNamed $names $statement [lindex $arguments 0]]
+    if {[llength $arguments] == 1} {
+        foreach other $contacts {
+            if {$other ne $first} {
+                Stack names $statement $first $other
+            }
+        }
+        return
+    }
+    set last ""
+    foreach name [lrange $arguments 1 end] {
+        lassign [TypeOf $names $name] status value
+        if {$status eq "found"} {
+            set last [Stack names $statement $first $value]
+            if {$last eq ""} {
+                FailAt $statement "contact types $first and $value do not stack"
+            }
+        } elseif {$last ne ""} {
+            AddNames names typenames $name $statement $last
+            set last ""
+        } else {
+            TypeNamed $names $statement $name
+        }
+    }
+}
+
+# A stacked type joins two contacts that share one residue and one plane.
+proc ::ectile::rules::Stack {namesName statement one two} {
+    upvar 1 $namesName names
+    if {![dict exists $names contacts $one] || ![dict exists $names contacts $two]} {
+        return ""
+    }
+    set residues [concat [dict get $names contacts $one] [dict get $names contacts $two]]
+    set shared [lmap residue [dict get $names contacts $one] {
+        if {$residue ni [dict get $names contacts $two]} continue
+        set residue
+    }]
+    set planes [lmap residue [dict get $names contacts $one] {
+        dict get $names plane $residue
+    }]
+    set common [lmap residue [dict get $names contacts $two] {
+        if {[dict get $names plane $residue] ni $planes} continue
+        set residue
+    }]
+    if {[llength $shared] == 0 || [llength $common] > 1} {
+        return ""
+    }
+    set union [lsort -unique $residues]
+    dict for {contact held} [dict get $names contacts] {
+        if {[lsort $held] eq $union} {
+            return ""
+        }
+    }
+    dict for {stacked pair} [dict get $names stacked] {
+        if {[lsort $pair] eq [lsort [list $one $two]]} {
+            return ""
+        }
+    }
+    set name "[dict get $names short $one]+[dict get $names short $two]"
+    AddNames names typenames $name $statement $name
+    dict set names plane $name [dict get $names plane [lindex $shared 0]]
+    dict set names stacked $name [list $one $two]
+    foreach contact [list $one $two] {
+        dict set names stacks $contact [concat [Held $names stacks $contact] [list $name]]
+    }
+    foreach residue $union {
+        set plane [dict get $names plane $residue]
+        if {$name ni [dict get $names onplane $plane]} {
+            OnPlane names $plane $name
+        }
+    }
+    return $name
+}
+
+# An alias of one type becomes a name of that type; an alias of several
+# is matched whole.
+proc ::ectile::rules::AddAlias {namesName statement words} {
+    upvar 1 $namesName names
+    if {[llength $words] != 2} {
+        FailAt $statement "an alias needs a name and one layer list"
+    }
+    lassign $words alias field
+    if {[dict exists $names typenames $alias]} {
+        FailAt $statement "alias \"$alias\" shadows a type of that name"
+    }
+    if {[dict exists $names aliases $alias]} {
+        FailAt $statement "alias \"$alias\" is defined twice"
+    }
+    set mask [Mask $names $statement $field]
+    lassign [TypeOf $names $field] status type
+    if {$status eq "found" && $mask eq [list $type]} {
+        AddNames names typenames $alias $statement $type
+        return
+    }
+    dict set names aliases $alias $mask
+}
+
+# The types of one layer list, as Magic's DBTechNameMask: names joined by
+# commas, *type for a type and the contacts it is a residue of, ~ for all
+# but, parentheses for grouping, /plane to keep what lies on a plane, 0
+# for none.  Stacked contacts of any type in the list come with it.
+proc ::ectile::rules::Mask {names statement field {label ""}} {
+    if {[catch {MaskOf $names $field} mask options]} {
+        if {[dict get $options -errorcode] ne {ECTILE LAYER}} {
+            return -options $options $mask
+        }
+        FailAt $statement "$label$mask in layer list \"$field\""
+    }
+    return $mask
+}
+
+proc ::ectile::rules::MaskOf {names text} {
+    set mask [dict create]
+    set at 0
+    set end [string length $text]
+    while {$at < $end} {
+        set allBut [expr {[string index $text $at] eq "~"}]
+        if {$allBut} {
+            incr at
+        }
+        if {[string index $text $at] eq "("} {
+            set depth 0
+            for {set close [expr {$at + 1}]} {$close < $end} {incr close} {
+                set c [string index $text $close]
+                if {$c eq "("} {
+                    incr depth
+                } elseif {$c eq ")" && [incr depth -1] < 0} {
+                    break
+                }
+            }
+            if {$close >= $end} {
+                throw {ECTILE LAYER} "unmatched parenthesis"
+            }
+            set inner [string range $text $at+1 $close-1]
+            if {[string trim $inner ,] eq ""} {
+                throw {ECTILE LAYER} "empty parentheses"
+            }
+            set part [MaskOf $names $inner]
+            set at [expr {$close + 1}]
+            if {$at < $end && [string index $text $at] ni {/ ,}} {
+                throw {ECTILE LAYER} "\"[string index $text $at]\" after a closing parenthesis"
+            }
+        } else {
+            regexp -start $at {\A[^/,]*} $text name
+            if {$name eq ""} {
+                throw {ECTILE LAYER} "a layer name is missing"
+            }
+            incr at [string length $name]
+            set part [NameMask $names $name]
+        }
+        if {$allBut} {
+            set part [Keep [AllTypes $names] $part 0]
+        }
+        if {[string index $text $at] eq "/"} {
+            regexp -start [expr {$at + 1}] {\A[^,]*} $text plane
+            incr at [expr {[string length $plane] + 1}]
+            lassign [Lookup $names planenames $plane] status home
+            if {$status ne "found" || ![dict exists $names onplane $home]} {
+                throw {ECTILE LAYER} [expr {$status eq "ambiguous" ?
+                    "plane \"$plane\" is ambiguous: it begins [join $home {, }]" :
+                    "unknown plane \"$plane\""}]
+            }
+            set part [Keep $part [dict get $names onplane $home] 1]
+            if {[llength $part] == 0} {
+                throw {ECTILE LAYER} "no type before /$plane lies on plane $home"
+            }
+        }
+        foreach type $part {
+            dict set mask $type 1
+        }
+        while {[string index $text $at] eq ","} {
+            incr at
+        }
+    }
+    return [dict keys $mask]
+}
+
+# The types of LIST that are (1) or are not (0) in SET.
+proc ::ectile::rules::Keep {list set wanted} {
+    set members [dict create]
+    foreach type $set {
+        dict set members $type 1
+    }
+    return [lmap type $list {
+        if {[dict exists $members $type] != $wanted} continue
+        set type
+    }]
+}
+
+proc ::ectile::rules::NameMask {names name} {
+    if {$name eq "0"} {
+        return {}
+    }
+    if {[dict exists $names aliases $name]} {
+        return [dict get $names aliases $name]
+    }
+    set residues 0
+    set bare $name
+    if {[string index $name 0] eq "*"} {
+        set residues 1
+        set bare [string range $name 1 end]
+    }
+    lassign [TypeOf $names $bare] status type
+    switch -- $status {
+        ambiguous {
+            throw {ECTILE LAYER} "layer \"$name\" is ambiguous: it begins [join $type {, }]"
+        }
+        several {
+            throw {ECTILE LAYER} "\"$bare\" stands for several types, so \"$name\" names none"
+        }
+        unknown {
+            throw {ECTILE LAYER} "unknown layer \"$name\""
+        }
+    }
+    set mask [list $type]
+    if {$residues && [dict exists $names residueof $type]} {
+        lappend mask {*}[dict get $names residueof $type]
+    }
+    foreach contact $mask {
+        if {[dict exists $names stacks $contact]} {
+            foreach stacked [dict get $names stacks $contact] {
+                if {$stacked ni $mask} {
+                    lappend mask $stacked
+                }
+            }
+        }
+    }
+    return $mask
+}
+
+proc ::ectile::rules::AllTypes {names} {
+    return [lsort -unique [dict values [dict get $names typenames]]]
+}
+
+# Each layer list of a drc statement resolves against the layer names;
+# each layer of a cif rule is a layer or templayer of the drc cifstyle,
+# spelt whole.
+proc ::ectile::rules::Resolve {record names styles resolvedName} {
+    upvar 1 $resolvedName resolved
+    set statement [dict create file [dict get $record file] line [dict get $record line]]
+    set kind [dict get $record kind]
+    if {[string match cif* $kind]} {
+        set style [dict get $styles [dict get $record cifstyle]]
+        foreach layer [dict get $record layers] {
+            if {![dict exists $style layers $layer]} {
+                FailAt $statement "$kind: \"$layer\" is no layer or templayer of\
+                    cifoutput style [dict get $style name]"
+            }
+        }
+        return
+    }
+    foreach field [dict get $record layers] {
+        if {![dict exists $resolved $field]} {
+            Mask $names $statement $field "$kind: "
+            dict set resolved $field 1
+        }
+    }
+    if {[dict get $record plane] ne ""} {
+        lassign [Lookup $names planenames [dict get $record plane]] status plane
+        if {$status ne "found" || ![dict exists $names onplane $plane]} {
+            FailAt $statement "$kind: unknown plane \"[dict get $record plane]\""
+        }
+    }
 }
 
 # DRC SECTION
@@ -1122,10 +1643,13 @@ proc ::ectile::rules::load {{path ""}} {
     if {![dict exists $sections drc]} {
         Fail "$path: no drc section"
     }
+    set names [LayerNames $sections $path]
+    set resolved [dict create]
     set newRules [dict create]
     set newNames [dict create]
     foreach record [ParseDrc [dict get $sections drc]] {
         set record [Convert $record $styles]
+        Resolve $record $names $styles resolved
         dict unset record scale
         set key [concat [list [dict get $record kind]] [dict get $record layers]]
         dict lappend newRules $key $record

@@ -42,7 +42,7 @@ def kit_paths():
 
 # KIT LAYERS AND RULE
 def deck_layers(drc):
-    text = (drc / "rule_decks" / "layers_def.drc").read_text()
+    text = (drc / "rule_decks" / "layers_def.drc").read_text(encoding="utf-8")
     layers = {}
     for name in ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block"):
         match = re.search(rf"^{name}\s*=\s*get_polygons\((\d+),\s*(\d+)\)", text, re.M)
@@ -53,7 +53,7 @@ def deck_layers(drc):
 
 
 def deck_rule(drc):
-    table = json.loads((drc / "rule_decks" / "sg13g2_tech_default.json").read_text())
+    table = json.loads((drc / "rule_decks" / "sg13g2_tech_default.json").read_text(encoding="utf-8"))
     value = table.get("drc_rules", {}).get("LU_b")
     if not isinstance(value, (int, float)) or value <= 0:
         raise Failure("sg13g2_tech_default.json has no usable LU_b")
@@ -124,7 +124,10 @@ def run_deck(runner, name, path):
     ]
     shown = " ".join(["python3", "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"] + command[2:])
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        # The deck prints rule names with a micro sign; its output is read as
+        # UTF-8, and a byte that is not UTF-8 becomes U+FFFD, whatever the locale.
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                encoding="utf-8", errors="replace")
     except OSError as error:
         raise Failure(f"{name}: deck did not start: {error}")
     if result.returncode not in (0, 1):
@@ -132,7 +135,7 @@ def run_deck(runner, name, path):
     reports = sorted((ROOT / run_dir).glob("*.lyrdb"))
     if len(reports) != 1:
         raise Failure(f"{name}: expected one report in {run_dir}, found {len(reports)}\n{result.stderr[-2000:]}")
-    logs = "".join(log.read_text(errors="replace") for log in (ROOT / run_dir).glob("*.log"))
+    logs = "".join(log.read_text(encoding="utf-8", errors="replace") for log in (ROOT / run_dir).glob("*.log"))
     if f"Executing rule {RULE}" not in logs or f"tables '{TABLE}' completed" not in logs:
         raise Failure(f"{name}: log shows no completed {RULE} run")
     database = rdb.ReportDatabase("")
@@ -304,7 +307,7 @@ def main():
         *commands,
     ]
     (ROOT / REPORT).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / REPORT).write_text("\n".join(report) + "\n")
+    (ROOT / REPORT).write_text("\n".join(report) + "\n", encoding="utf-8")
 
 
 if __name__ == "__main__":

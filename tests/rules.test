@@ -542,6 +542,156 @@ test rules-7.1 {the reader runs inside magic} -body {
     regexp -inline {M1\.b=\S+ LU\.b=\S+} $output
 } -result {{M1.b=0.18 LU.b=20}}
 
+# LAYER NAMES
+# Each layer of a drc statement resolves against the types, contact and
+# aliases sections, and each layer of a cif rule against the templayers
+# of the drc cifstyle; an unknown name stops the load at its statement.
+
+# A case copy with one piece of text replaced, loaded; return the code,
+# the error and the file and line the error must name.
+proc GarbledCase {case name from to} {
+    set directory [file join $::scratch $name]
+    file mkdir $directory
+    set channel [open [file join $::cases $case.tech]]
+    set text [read $channel]
+    close $channel
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "$case.tech holds no \"$from\" to garble"
+    }
+    set line [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
+    set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    set target [file join $directory $case.tech]
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    set code [catch {::ectile::rules::load $target} message]
+    return [list $code $message "$target:$line:"]
+}
+
+# The reader before layers were resolved (commit 92bac6e) held 358 rules
+# of the kit under 341 keys and 222 names.
+test rules-8.1 {the kit resolves every layer and keeps all 358 rules} -setup LoadKit -body {
+    set count 0
+    dict for {key records} [::ectile::rules::all] {
+        incr count [llength $records]
+    }
+    list $count [dict size [::ectile::rules::all]] [llength [::ectile::rules::names]]
+} -result {358 341 222}
+
+# The garbled copies below leave no rules behind; the kit is loaded again
+# after rules-8.7.
+test rules-8.2 {a misspelt layer in M1.b names file, line and layer} -body {
+    lassign [GarbledLoad layer ihp-sg13g2-drc.tech \
+        {spacing allm1,diffprobe,sealv1 allm1,diffprobe,*obsm1,sealv1} \
+        {spacing allm1,diffprobe,sealv1 allm1,difprobe,*obsm1,sealv1}] code message where
+    list $code [expr {$message eq "rules: $where spacing: unknown layer \"difprobe\"\
+        in layer list \"allm1,difprobe,*obsm1,sealv1\""}]
+} -result {1 1}
+
+test rules-8.3 {a misspelt alias in M1.b names file, line and alias} -body {
+    lassign [GarbledLoad alias ihp-sg13g2-drc.tech \
+        {spacing allm1,diffprobe,sealv1 allm1,diffprobe,*obsm1,sealv1} \
+        {spacing alm1,diffprobe,sealv1 allm1,diffprobe,*obsm1,sealv1}] code message where
+    list $code [expr {$message eq "rules: $where spacing: unknown layer \"alm1\"\
+        in layer list \"alm1,diffprobe,sealv1\""}]
+} -result {1 1}
+
+test rules-8.4 {an alias of a misspelt type names the aliases line} -body {
+    lassign [GarbledLoad aliasline ihp-sg13g2.tech \
+        "allm1\t\t*m1,rm1,iprobe" "allm1\t\t*m1,rm1,iprobes"] code message where
+    list $code [expr {$message eq "rules: $where unknown layer \"iprobes\"\
+        in layer list \"*m1,rm1,iprobes\""}]
+} -result {1 1}
+
+test rules-8.5 {a misspelt templayer in a cif rule names file, line and name} -body {
+    lassign [GarbledLoad templayer ihp-sg13g2-drc.tech \
+        {cifwidth seal_active 3500} {cifwidth seal_activ 3500}] code message where
+    list $code [expr {$message eq "rules: $where cifwidth: \"seal_activ\" is no\
+        layer or templayer of cifoutput style drc"}]
+} -result {1 1}
+
+test rules-8.6 {a misspelt second templayer of cifspacing fails too} -body {
+    lassign [GarbledLoad second ihp-sg13g2-drc.tech \
+        {cifspacing non_seal_psd seal_active} {cifspacing non_seal_psd seal_actve}] \
+        code message where
+    list $code [expr {$message eq "rules: $where cifspacing: \"seal_actve\" is no\
+        layer or templayer of cifoutput style drc"}]
+} -result {1 1}
+
+test rules-8.7 {a cif rule of value 0 on a misspelt templayer fails} -body {
+    lassign [GarbledLoad derived ihp-sg13g2-drc.tech \
+        {cifmaxwidth butted_tap_short 0} {cifmaxwidth butted_tap_shrt 0}] code message where
+    list $code [expr {$message eq "rules: $where cifmaxwidth: \"butted_tap_shrt\" is no\
+        layer or templayer of cifoutput style drc"}]
+} -cleanup LoadKit -result {1 1}
+
+test rules-8.8 {aliases, negated lists, planes, stacked contacts and prefixes load} -setup {
+    LoadCase layers
+} -body {
+    list [::ectile::rules::names] [lmap name [::ectile::rules::names] {
+            ::ectile::rules::get $name
+        }] [dict get [::ectile::rules::record L.b] layers] \
+        [dict get [::ectile::rules::record L.e] plane]
+} -cleanup LoadKit -result {{L.a L.b L.c L.d L.e L.f L.g L.h L.i} {0.16 0.18 0.1 0.05 0.2 0.2 0.2 0.06 0.17} {~(allm1)/m1 allm1} active}
+
+# Each broken form of a layer list, with the message it must give.  These
+# need no kit, which is loaded again after rules-8.25.
+foreach {number what from to expected} {
+    9 {a prefix of two type names} {width polyc 170} {width pol 170}
+        {width: layer "pol" is ambiguous: it begins poly, polycont in layer list "pol"}
+    10 {* of an alias of several types} {*gate/a} {*allm1/a}
+        {spacing: "allm1" stands for several types, so "*allm1" names none in layer list "*allm1/a"}
+    11 {an unmatched parenthesis} {~(allm1)/m1} {~(allm1/m1}
+        {spacing: unmatched parenthesis in layer list "~(allm1/m1"}
+    12 {text after a closing parenthesis} {~(allm1)/m1} {~(allm1)m1}
+        {spacing: "m" after a closing parenthesis in layer list "~(allm1)m1"}
+    13 {empty parentheses} {(ndc,pc)/m1} {()/m1}
+        {spacing: empty parentheses in layer list "()/m1"}
+    14 {a missing name} {(ndc,pc)/m1} {(,pc)/m1}
+        {spacing: a layer name is missing in layer list "(,pc)/m1"}
+    15 {an unknown plane} {v1/m2} {v1/m4}
+        {surround: unknown plane "m4" in layer list "v1/m4"}
+    16 {a plane that holds none of the types} {v1/m2} {v2/a}
+        {surround: no type before /a lies on plane active in layer list "v2/a"}
+    17 {a misspelt plane after the message} {(L.e)" active} {(L.e)" actve}
+        {edge4way: unknown plane "actve"}
+    18 {a stacked contact Magic does not make} {pc+v1/m1} {ndc+pc/m1}
+        {width: unknown layer "ndc+pc" in layer list "ndc+pc/m1"}
+} {
+    test rules-8.$number "$what stops the load" -body {
+        lassign [GarbledCase layers form-$number $from $to] code message where
+        list $code [expr {$message eq "rules: $where $expected"}] $message
+    } -match glob -result {1 1 *}
+}
+
+foreach {number what from to expected} {
+    19 {a types line on an unknown plane} {metal3 metal3,m3} {metal4 metal3,m3}
+        {unknown plane "metal4"}
+    20 {a type defined twice} {metal3 metal3,m3} {metal3 metal3,m2}
+        {"m2" is defined twice}
+    21 {a contact on a misspelt residue} {via2 metal2 metal3} {via2 metal2 metl3}
+        {unknown layer "metl3"}
+    22 {an alias that shadows a type} {gate poly} {poly ndiff}
+        {alias "poly" shadows a type of that name}
+    23 {stackable on contacts that share no plane} {stackable pc} {stackable pc via2 pv2}
+        {contact types polycont and via2 do not stack}
+    24 {* in an alias of the types section} "\nend\n\ncontact"
+        "\n  alias top *metal3\nend\n\ncontact"
+        {an alias of the types section cannot use *}
+} {
+    test rules-8.$number "$what stops the load" -body {
+        lassign [GarbledCase layers names-$number $from $to] code message where
+        list $code [expr {$message eq "rules: $where $expected"}] $message
+    } -match glob -result {1 1 *}
+}
+
+test rules-8.25 {a tech file without types stops the load} -body {
+    lassign [GarbledCase layers notypes "\ntypes\n" "\nkinds\n"] code message
+    list $code [string match "rules: *notypes/layers.tech: no types section,\
+        so no layer name resolves" $message]
+} -cleanup LoadKit -result {1 1}
+
 # KLAYOUT DECK
 # Every name both files hold is compared; the deck's Mn and Vn stand for
 # Metal2-5 and Via2-4.  Each difference stays a failing test, listed in

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech rules.tcl]
 source [file join $root tech template.tcl]
 source [file join $root tech invariants.tcl]
+source [file join $root sizing cells.tcl]
 ::ectile::rules::load
 ::ectile::template::build
 
@@ -166,9 +167,33 @@ test template-4.4 {a missing report fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 # INVARIANTS ON THE DRAWN CELLS
-foreach cell {ectile_tap ectile_cmlbuf_1} {
+foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1} {
     test template-3.$cell "$cell keeps the template" {
         ::ectile::invariants::check [file join $root build mag $cell.mag] [file join $root build lef $cell.lef]
+    } {}
+}
+
+# ROW CURRENT BUDGET
+# 0.04 mA/um over 8.16 um is 326.4 uA.
+test template-5.1 {a cell just inside the row budget passes} {
+    ::ectile::invariants::row_current 8.16 326.3
+} {}
+
+test template-5.2 {a cell just past the row budget fails} {
+    ::ectile::invariants::row_current 8.16 326.5
+} {{draws 0.04001 mA/um, over the row budget of 0.04 mA/um}}
+
+test template-5.3 {a cell with no stated current fails} -body {
+    ::ectile::invariants::cell_current nokit_cell [file join $cases good.mag]
+} -returnCodes error -result {sizing: no current is stated for nokit_cell}
+
+test template-5.4 {a garbled current fails} -body {
+    ::ectile::invariants::row_current 8.16 lots
+} -returnCodes error -result {cell current "lots" is not a current}
+
+foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1} {
+    test template-5.$cell "$cell keeps the row budget" {
+        ::ectile::invariants::cell_current $cell [file join $root build mag $cell.mag]
     } {}
 }
 

@@ -1,0 +1,21 @@
+# CURRENT OF EACH CELL
+# The DC current each row cell draws from its rails, in uA, written here
+# and nowhere else; tech/invariants.tcl holds it to the row budget.  A
+# cell with no entry is an error, so a new cell must state its current.
+
+source [file join [file dirname [file normalize [info script]]] x1.tcl]
+
+proc ::ectile::sizing::cell_current_ua {cell} {
+    switch -- $cell {
+        ectile_tap {
+            return 0
+        }
+        ectile_bias {
+            return [x1 iref_ua]
+        }
+        ectile_cmlbuf_1 {
+            return [x1 tail_current_ua]
+        }
+    }
+    error "sizing: no current is stated for $cell"
+}
