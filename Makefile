@@ -49,7 +49,7 @@ benches/prbs7_10g.inc: benches/prbs7.tcl
 	cd benches && tclsh prbs7.tcl 10 2 prbs7_10g.inc
 
 # STUDY (one run folder a deck, one thread)
-STUDY := x1_op x1_chain_op ft stack steering caps gate_res mirror x1_rate
+STUDY := x1_op x1_chain_op ft stack steering caps gate_res mirror x1_rate fa
 # A failed .meas or an ngspice error leaves exit 0, so the log is read for both.
 build/study/%.out: study/%.sp $(wildcard study/*.cir) sizing/x1_params.spi $(wildcard cdl/*.cdl)
 	@mkdir -p build/run/study_$* build/study
@@ -66,12 +66,16 @@ build/study/tap_reach.txt: build/gds/ectile_tap.gds build/gds/ectile_cmlbuf_1.gd
 
 study: $(STUDY:%=build/study/%.out) build/study/tap_reach.txt
 
+# ABUTMENT ARRAYS AND THE ROUTED BLOCK
+include layout/array.mk
+include block/block.mk
+
 # TESTS AND SIGNOFF
 test: all study
 	@t0=$$(date +%s); tclsh tests/all.tcl; rc=$$?; echo "=== test: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 # Sign-off runs after the tests, so their output never interleaves.
-signoff: all test
+signoff: all arrays block test
 	@t0=$$(date +%s); signoff run signoff/ectile.toml; rc=$$?; echo "=== signoff: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 pending:

@@ -47,10 +47,11 @@ First review
        the deck measures LU.b with octagon steps.
      - high
      - rppd and ptap kept 0.335 um and 0.185 um from side edges (growth plus half the pSD spacing, both
-       from cifoutput); tap reach measured with the kit's own deck.
+       from cifoutput); tap reach measured with the kit's own deck: 6 X1 between taps, 3 at a row end,
+       and 5 with the bias cell in the span.
      - tests/template.test 2.9, 2.10 (one grid step inside each edge) and 3.* on the drawn cells;
-       signoff abutment; tech/tap_reach.py (study/tap_reach.txt). The array at the reach and the fault
-       with one cell more come with Release 1c (pending).
+       signoff abutment; tech/tap_reach.py (study/tap_reach.txt); signoff drc on ectile_array_5 and the
+       fault tests/faults/tap_reach.patch (one X1 more fails LU.b).
    * - R5
      - The eq. 3 comparison cannot catch a factor of 2.
      - high
@@ -69,25 +70,33 @@ First review
    * - R8
      - A shifted VBN rail is invisible to a DRC-only abutment check.
      - medium
-     - Abutment array as a cell with one VBN net; the fault has a lef entry and an lvs entry.
-     - Release 1c (pending). Today tests/template.test 2.5 and 2.6 catch VBN one grid step off its
-       track in the layout and in the LEF.
+     - Abutment array ectile_array_5 listed as a cell with a hand-written CDL whose VBN is one net; the
+       fault has a lef entry and an lvs entry.
+     - tests/faults/vbn_shift.patch, caught by signoff lef (ectile_cmlbuf_1) and lvs of ectile_array_5;
+       tests/template.test 2.5 and 2.6 catch VBN one grid step off its track in the layout and the LEF.
    * - R9
      - The routed block came last and the kit's ORFS platform contradicts the template.
      - high
-     - Routed block from Release 1 on our own platform.
-     - Release 1c (pending: ectile:routed).
+     - Routed block in CI from Release 1c, with platform pieces of our own (site, tracks of 0.48 um in x
+       and 0.42 um in y, tap script at the template's reach, PDN of 0.8 um followpins and Metal4 straps
+       16.3 um apart). We run them as plain OpenROAD Tcl (block/flow.tcl), not through ORFS's Makefile,
+       because every ORFS step reads Liberty, which comes with the characteriser.
+     - signoff routed (DRC and LVS of build/block/ectile_block.gds), on every landing (make block).
    * - R10
      - Tail currents are referenced to a distant VSS.
      - high
-     - VSS drop budget of 5 mV in doc/template.md; straps from the rail budget.
-     - Release 1c: the extracted array bench at ss (pending).
+     - VSS drop budget of 5 mV in doc/template.md; straps from the rail budget; each routed row has its
+       own bias cell.
+     - benches/array_dc.sp on ectile_array_5 with rc parasitics, fed at the bias end only: the farthest
+       X1 sees 3.1 to 3.4 mV and meets rows vss_drop_swing, vss_drop_switching and vss_drop_rise at tt
+       and ss. To be repeated with X8 cells when they exist.
    * - R11
      - Rails sized for one X8 instead of the row.
      - medium
      - Rail width from Metal1's DC density and a row budget of 0.04 mA/um with straps every 20 um:
-       0.8 um (doc/template.md).
-     - tests/template.test 1.3; the routed block's PDN in Release 1c (pending).
+       0.8 um (doc/template.md); each cell's current stated in sizing/cells.tcl.
+     - tests/template.test 1.3 and 5.* (each drawn cell against the budget, one case just past it);
+       the routed block's PDN (Metal4 straps 16.3 um apart, block/plan.tcl).
    * - R12
      - CI time exceeded 60 minutes.
      - high
@@ -159,8 +168,24 @@ Third review
        rate is measured through a driver X1 into one X1 input at 10 Gb/s.
      - study/steering.txt, study/x1_rate.txt, study/x1_chain_op.txt; spec row x1_rate_10g
        (benches/x1_tran.sp), met at ss by 0.002.
-   * - S1 to S3
-     - Routing traps of VBN, the tap's VBN and PDN via stacks.
-     - Not built yet; they come with the routed block (issue 4).
-     - pending row ectile:routed.
-
+   * - S3
+     - The PDN's via stacks from the straps to the Metal1 rails land 0.095 um from the X1's Metal2 pads
+       under its VBN stacks (M2.b).
+     - The template keeps a band along each rail, the rail half-width plus the layer's spacing
+       (0.61 um for Metal2 and Metal3), free of cell Metal2 and Metal3. The Metal2 pads of the VBN via
+       stacks now grow up, away from the rail.
+     - tests/template.test 2.14 to 2.17 (a shape at the band edge passes, one grid step inside fails,
+       at both rails and in both layers) and 3.* on the drawn cells; signoff routed (DRC) once the block
+       lands.
+   * - S1
+     - VBN as an ordinary routed net stops the detailed router with a connectivity error on VBN.
+     - The shortest run did not show it on our block: two rows of tap, bias, three X1 and tap, with VBN
+       as an ordinary net, routed with 0 violations both with tracks half a pitch off the cell edges
+       and at offset 0 (build/run/blockhelper_vbn_*, not kept in CI). We keep VBN a special net per
+       row that joins by abutment alone, with no gap in a row (doc/template.md).
+     - signoff routed on the two-row block with a tap at each row end (make block).
+   * - S2
+     - The tap's VBN pin floats in the database while its drawn bar joins its neighbours.
+     - Global connections put the VBN pin of every instance of a row, taps included, on that row's
+       VBN net; block/pdn.tcl stops the flow if an instance misses one.
+     - signoff routed (LVS of the block); the DEF lists all six instances of each row on VBN0 and VBN1.

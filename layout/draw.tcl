@@ -127,15 +127,19 @@ proc ::ectile::draw::via2 {x y {m3_along x}} {
     return [list [expr {$x - $h}] [expr {$y - $h - $m2_end}] [expr {$x + $h}] [expr {$y + $h + $m2_end}]]
 }
 
-# Metal2 rectangle grown to the minimum area along y.
-proc ::ectile::draw::m2_pad {x0 y0 x1 y1} {
+# Metal2 rectangle grown to the minimum area along y, both ways or only up.
+proc ::ectile::draw::m2_pad {x0 y0 x1 y1 {toward both}} {
     set area [::ectile::rules::get M2.d]
     set w [expr {$x1 - $x0}]
     set h [expr {$y1 - $y0}]
     if {$w * $h < $area} {
         set extra [expr {($area / $w - $h) / 2.0 + 0.0025}]
-        set y0 [expr {$y0 - $extra}]
-        set y1 [expr {$y1 + $extra}]
+        if {$toward eq "up"} {
+            set y1 [expr {$y1 + 2 * $extra}]
+        } else {
+            set y0 [expr {$y0 - $extra}]
+            set y1 [expr {$y1 + $extra}]
+        }
     }
     rect m2 $x0 $y0 $x1 $y1
     return [list [snap $x0] [snap $y0] [snap $x1] [snap $y1]]

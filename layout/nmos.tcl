@@ -82,9 +82,10 @@ proc ::ectile::nmos::mirror {x_first pitch fingers width length stack} {
     foreach x $taps {
         $d\::poly_contact $x $vbn x 0
         $d\::via1 $x $vbn x y
+        # The Metal2 pad grows up, away from the VSS rail's via stacks.
         if {$stack} {
             set m2 [$d\::via2 $x $vbn x]
-            $d\::m2_pad {*}$m2
+            $d\::m2_pad {*}$m2 up
         }
     }
     # sources down to VSS, drains up to the node bar

@@ -205,6 +205,26 @@ proc ::ectile::invariants::check {magpath lefpath} {
         }
     }
 
+    # Metal2 and Metal3 clear of the rail bands (review 3, S3)
+    set height_um [expr {($y1 - $y0) * $unit}]
+    foreach {layer box} [dict get $mag rects] {
+        set bands {}
+        if {$layer in {metal2 via1 via2}} {
+            lappend bands metal2 [$t m2_rail_band]
+        }
+        if {$layer in {metal3 via2}} {
+            lappend bands metal3 [$t m3_rail_band]
+        }
+        lassign $box bx0 by0 bx1 by1
+        set bottom [expr {($by0 - $y0) * $unit}]
+        set top [expr {($y1 - $by1) * $unit}]
+        foreach {what band} $bands {
+            if {min($bottom, $top) < $band - 1e-6} {
+                lappend problems "$layer lies [format %.3f [expr {min($bottom, $top)}]] um from a rail centre, inside the $what band of $band um"
+            }
+        }
+    }
+
     # no NWell in row cells
     foreach {layer box} [dict get $mag rects] {
         if {[string match *nwell* $layer] || $layer in {ntapdiff ntapdiffcont nsubdiff nsubdiffcont}} {

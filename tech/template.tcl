@@ -158,6 +158,14 @@ proc ::ectile::template::build {} {
         error "template: VBN track [dict get $value vbn_track] lies over the VSS rail"
     }
 
+    # Bands along the rails free of cell Metal2 and Metal3, where the PDN's
+    # via stacks from the straps land on the Metal1 rails (review 3, S3).
+    dict set value m2_rail_band [snap [expr {[dict get $value rail_half] + [$r M2.b]}]]
+    dict set value m3_rail_band [snap [expr {[dict get $value rail_half] + [$r M3.b]}]]
+    if {[dict get $value vbn_y] - [dict get $value vbn_width] / 2.0 < [dict get $value m3_rail_band] - 1e-9} {
+        error "template: VBN track [dict get $value vbn_track] lies in the VSS rail's Metal3 band"
+    }
+
     # pSD edge policy (finding R4)
     lassign [psd_figures] resistor tap bridge
     dict set value psd_rppd_growth $resistor

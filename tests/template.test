@@ -116,6 +116,24 @@ test template-2.10 {ptap one grid step inside its pSD edge} {
     problems ptap {"rect 37 -44 155 44" "rect 36 -44 155 44"} {}
 } {{ptapdiff lies 0.180 um from a side edge, under 0.185 um}}
 
+# Rail bands of review 3, S3: 0.40 um half rail plus 0.21 um spacing is
+# 0.61 um, 122 internal units of 5 nm.
+test template-2.14 {Metal2 at the VSS rail band passes} {
+    problems m2edge {"rect 28 600 68 1200" "rect 28 122 68 1200"} {}
+} {}
+
+test template-2.15 {Metal2 one grid step inside the VSS rail band} {
+    problems m2vss {"rect 28 600 68 1200" "rect 28 121 68 1200"} {}
+} {{metal2 lies 0.605 um from a rail centre, inside the metal2 band of 0.610 um}}
+
+test template-2.16 {Metal2 one grid step inside the VDD rail band} {
+    problems m2vdd {"rect 28 600 68 1200" "rect 28 600 68 2399"} {}
+} {{metal2 lies 0.605 um from a rail centre, inside the metal2 band of 0.610 um}}
+
+test template-2.17 {Metal3 one grid step inside the VDD rail band} {
+    problems m3vdd {"<< labels >>" "rect 20 1000 60 2399\n<< labels >>"} {}
+} {{metal3 lies 0.605 um from a rail centre, inside the metal3 band of 0.610 um}}
+
 test template-2.11 {a garbled rect fails} -body {
     problems garbled {"rect 0 148 192 188\n<< labels" "rect 0 148 192 x\n<< labels"} {}
 } -returnCodes error -match glob -result {*unreadable rect*}

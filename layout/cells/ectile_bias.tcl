@@ -70,7 +70,7 @@ proc ::ectile::cells::ectile_bias {magdir gdsdir} {
     $d\::via1 $filter_x $bottom_y x y
     $d\::rect m2 [expr {$filter_x - $stripe}] $vbn [expr {$filter_x + $stripe}] $bottom_y
     set pad [$d\::via2 $filter_x $vbn x]
-    $d\::m2_pad {*}$pad
+    $d\::m2_pad {*}$pad up
     # gate node: both top heads, joined by a Metal1 bar, and the gate pc
     # brought up to it in Metal2
     set top_y [dict get $series top_y]

@@ -1,0 +1,122 @@
+# VSS RISE AT THE FARTHEST X1 (post step of bench array_dc)
+# The rc netlist splits VSS into pieces named VSS__*, with no piece named
+# after its place, so the pieces are found as terminals of the farthest X1's
+# devices in the run's netlist and read from the vectors that array_dc wrote.
+# Prints the greatest of them over both input states, in mV.
+# Run: tclsh benches/array_vss.tcl NETLIST RAW
+# (signoff's post step passes neither; it sets SIGNOFF_NETLIST and SIGNOFF_DIR)
+
+namespace eval ::array_vss {
+    variable cell xbuf5
+    variable instance xdut
+}
+
+proc ::array_vss::slurp {path} {
+    if {![file isfile $path]} {
+        error "array_vss: $path is missing"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# VSS pieces on devices that touch a net of the cell (xbuf5_tail and its pieces).
+proc ::array_vss::pieces {netlist cell} {
+    set text [string map [list "\n+" " "] [slurp $netlist]]
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^[xm]} $line]} continue
+        set nets {}
+        foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string first = $field] >= 0} break
+            lappend nets [string tolower $field]
+        }
+        # The last field before the parameters is the model.
+        set nets [lrange $nets 0 end-1]
+        if {[lsearch -glob $nets ${cell}_*] < 0} continue
+        foreach net $nets {
+            if {[string match vss__* $net]} {
+                dict set found $net 1
+            }
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "array_vss: no VSS piece on a device of $cell in $netlist (an rc netlist is needed)"
+    }
+    return [dict keys $found]
+}
+
+# ngspice ASCII raw file: vector name to its list of values.
+proc ::array_vss::vectors {raw} {
+    set text [slurp $raw]
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] ||
+        ![regexp {No\. Points:\s*(\d+)} $text -> points] ||
+        ![regexp {\nVariables:\s*\n(.*)\nValues:\s*\n(.*)$} $text -> header body]} {
+        error "array_vss: $raw is no ASCII raw file"
+    }
+    set names {}
+    foreach line [split [string trim $header] \n] {
+        if {[llength $line] < 3 || [lindex $line 0] != [llength $names]} {
+            error "array_vss: $raw: garbled variable line '$line'"
+        }
+        lappend names [string tolower [lindex $line 1]]
+    }
+    if {[llength $names] != $count} {
+        error "array_vss: $raw lists [llength $names] variables, not $count"
+    }
+    set tokens [regexp -all -inline {\S+} $body]
+    if {[llength $tokens] != $points * ($count + 1)} {
+        error "array_vss: $raw holds [llength $tokens] numbers, not $points points of $count"
+    }
+    set values [dict create]
+    for {set p 0} {$p < $points} {incr p} {
+        set block [lrange $tokens [expr {$p * ($count + 1)}] [expr {($p + 1) * ($count + 1) - 1}]]
+        if {[lindex $block 0] != $p} {
+            error "array_vss: $raw: point [lindex $block 0] where $p was due"
+        }
+        foreach name $names value [lrange $block 1 end] {
+            if {![string is double -strict $value]} {
+                error "array_vss: $raw: '$value' is no number"
+            }
+            dict lappend values $name $value
+        }
+    }
+    return $values
+}
+
+proc ::array_vss::rise_mv {netlist raw} {
+    variable cell
+    variable instance
+    set values [vectors $raw]
+    set greatest {}
+    foreach piece [pieces $netlist $cell] {
+        set name "v($instance.$piece)"
+        if {![dict exists $values $name]} {
+            error "array_vss: $raw has no $name"
+        }
+        foreach value [dict get $values $name] {
+            if {$greatest eq {} || $value > $greatest} {
+                set greatest $value
+            }
+        }
+    }
+    return [expr {1000.0 * $greatest}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 2} {
+        lassign $argv netlist raw
+    } elseif {[info exists env(SIGNOFF_NETLIST)] && [info exists env(SIGNOFF_DIR)]} {
+        set netlist $env(SIGNOFF_NETLIST)
+        set raw [file join $env(SIGNOFF_DIR) array_dc.raw]
+    } else {
+        puts stderr "usage: tclsh benches/array_vss.tcl NETLIST RAW"
+        exit 2
+    }
+    if {[catch {::array_vss::rise_mv $netlist $raw} rise]} {
+        puts stderr $rise
+        exit 1
+    }
+    puts "vss_rise_mv = [format %.4f $rise]"
+}

@@ -1,0 +1,79 @@
+# ROUTED BLOCK FLOW
+# Plain OpenROAD steps, run by block/block.mk in build/run/block:
+#   openroad -exit block/flow.tcl
+# with ECTILE_ROOT the repository and ECTILE_OUT the output folder.  There
+# is no Liberty yet, so no step here needs one.
+
+set root $::env(ECTILE_ROOT)
+set out $::env(ECTILE_OUT)
+foreach file {tech/rules.tcl tech/template.tcl block/plan.tcl block/tracks.tcl block/tap.tcl block/pdn.tcl} {
+    source [file join $root $file]
+}
+::ectile::rules::load
+::ectile::template::build
+set t ::ectile::template::get
+
+# ROWS
+# Cells left to right, taps left out; block/tap.tcl puts the netlist's
+# taps where the reach asks for them.
+set rows {
+    {r0_bias r0_buf0 r0_buf1 r0_buf2}
+    {r1_bias r1_buf3 r1_buf4 r1_buf5}
+}
+# Core margin for the block pins, whole pitches and tracks.
+set margin_x [expr {5 * [$t pitch]}]
+set margin_y [expr {6 * [$t track]}]
+
+# READ
+read_lef [::ectile::template::techlef]
+read_lef [file join $root lef ectile_site.lef]
+foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1} {
+    read_lef [file join $root lef $cell.lef]
+}
+read_verilog [file join $root block ectile_block.v]
+link_design ectile_block
+
+# TAPS
+# The reach is the template's count of X1 between taps times the X1 width.
+set x1 [[ord::get_db] findMaster ectile_cmlbuf_1]
+set x1_width [expr {double([$x1 getWidth]) / [[ord::get_db_block] getDbUnitsPerMicron]}]
+set reach [::ectile::block::tap_reach [$t max_cells_between_taps] $x1_width]
+set sequences [::ectile::block::tap_rows $rows ectile_tap $reach]
+puts "ectile: tap reach $reach um ([$t max_cells_between_taps] X1)"
+
+# FLOORPLAN
+set width [::ectile::block::row_length [lindex $sequences 0]]
+set height [expr {[llength $sequences] * [$t height]}]
+set die [list 0 0 [expr {$width + 2 * $margin_x}] [expr {$height + 2 * $margin_y}]]
+initialize_floorplan -site ectile_cml_site -die_area $die -core_area $die
+::ectile::block::make_rows ectile_cml_site [llength $sequences] $margin_x $margin_y $width
+::ectile::block::make_tracks_all $margin_x $margin_y
+::ectile::block::place_rows $sequences
+
+# VBN AND POWER
+::ectile::block::connect [llength $sequences]
+::ectile::block::abutted_nets [llength $sequences]
+::ectile::block::pdn [llength $sequences] $width
+
+# PINS
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
+
+# ROUTE
+set_routing_layers -signal Metal2-Metal5
+global_route -verbose
+detailed_route -output_drc drt_violations.rpt -verbose 1
+set violations 0
+if {[file exists drt_violations.rpt]} {
+    set f [open drt_violations.rpt]
+    set violations [regexp -all -line {^\s*violation type} [read $f]]
+    close $f
+}
+if {$violations > 0} {
+    error "block: detailed_route left $violations violations (drt_violations.rpt)"
+}
+puts "ectile: detailed_route violations = $violations"
+
+# WRITE
+file mkdir $out
+write_db [file join $out ectile_block.odb]
+write_def [file join $out ectile_block.def]

@@ -1,0 +1,130 @@
+# Figures of the routed block that follow from the template.  Plain Tcl, so
+# that tests/block.test runs them in tclsh and block/flow.tcl in OpenROAD.
+
+namespace eval ::ectile::block {}
+
+proc ::ectile::block::positive {what value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "block: $what must be a positive number, not \"$value\""
+    }
+    return $value
+}
+
+# TAP REACH
+# The kit's LU.b deck passes this many X1 between two taps
+# (study/tap_reach.txt), so the reach is that count of X1 widths.
+proc ::ectile::block::tap_reach {cells x1_width} {
+    if {![string is integer -strict $cells] || $cells < 1} {
+        error "block: X1 count between taps must be a whole number above 0, not \"$cells\""
+    }
+    positive "X1 width" $x1_width
+    return [expr {$cells * $x1_width}]
+}
+
+# TAP SLOTS
+# Widths of a row's cells in order, taps left out.  Returns the indices
+# before which a tap goes: both ends, and wherever the run since the last
+# tap would pass the reach.
+proc ::ectile::block::tap_slots {widths reach} {
+    positive "tap reach" $reach
+    if {[llength $widths] == 0} {
+        error "block: a row with no cells"
+    }
+    set slots {0}
+    set run 0.0
+    set index 0
+    foreach width $widths {
+        positive "cell width" $width
+        if {$width > $reach + 1e-9} {
+            error "block: a cell of $width um is wider than the tap reach of $reach um"
+        }
+        if {$run + $width > $reach + 1e-9} {
+            lappend slots $index
+            set run 0.0
+        }
+        set run [expr {$run + $width}]
+        incr index
+    }
+    lappend slots $index
+    return $slots
+}
+
+# STRAP PLAN
+# Pairs of straps, one VDD and one VSS, on Metal4 over a row of the given
+# width.  Each net's straps are at most budget apart and at most half the
+# budget from either end, so every rail span is fed at both ends or is
+# half a span long.  The second strap of a pair sits whole tracks from the
+# first and clear of it by gap.  Returns the pair count, the pitch, and the
+# centres of the first pair's two straps, in um from the row origin, on
+# tracks offset + k pitch.
+proc ::ectile::block::strap_plan {width budget pitch offset strap gap} {
+    positive "row width" $width
+    positive "strap budget" $budget
+    positive "track pitch" $pitch
+    positive "strap width" $strap
+    positive "strap gap" $gap
+    if {![string is double -strict $offset] || $offset < 0 || $offset >= $pitch} {
+        error "block: track offset must lie in \[0, $pitch), not \"$offset\""
+    }
+    set separation [expr {ceil(($strap + $gap) / $pitch - 1e-9) * $pitch}]
+    set half [expr {$budget / 2.0}]
+    set least [expr {max(1, int(ceil(double($width) / $budget - 1e-9)))}]
+    for {set count $least} {$count <= $least + 2} {incr count} {
+        set spacing [expr {floor(double($width) / $count / $pitch + 1e-9) * $pitch}]
+        if {$count > 1 && $spacing < $separation + $strap + $gap - 1e-9} break
+        set span [expr {($count - 1) * $spacing}]
+        # the first strap's centre may lie from low to high
+        set low [expr {max($width - $half - $span, $strap / 2.0)}]
+        set high [expr {min($half - $separation, $width - $strap / 2.0 - $separation - $span)}]
+        set first [expr {$offset + round((($width - $span - $separation) / 2.0 - $offset) / $pitch) * $pitch}]
+        if {$first < $low - 1e-9} {
+            set first [expr {$offset + ceil(($low - $offset) / $pitch - 1e-9) * $pitch}]
+        }
+        if {$first > $high + 1e-9} {
+            set first [expr {$offset + floor(($high - $offset) / $pitch + 1e-9) * $pitch}]
+        }
+        if {$first >= $low - 1e-9 && $first <= $high + 1e-9} {
+            return [list $count [format %.3f $spacing] [format %.3f $first] [format %.3f [expr {$first + $separation}]]]
+        }
+    }
+    error "block: no strap plan within $budget um for a row of $width um"
+}
+
+# STRAP CHECK
+# One net's strap centres, read back from the database, against the budget.
+proc ::ectile::block::strap_check {net centres width budget} {
+    positive "row width" $width
+    positive "strap budget" $budget
+    if {[llength $centres] == 0} {
+        error "block: $net has no strap"
+    }
+    set centres [lsort -real $centres]
+    set half [expr {$budget / 2.0}]
+    set last [lindex $centres end]
+    if {[lindex $centres 0] > $half + 1e-9 || $width - $last > $half + 1e-9} {
+        error "block: the end of a $net rail lies more than $half um from a strap"
+    }
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        if {$b - $a > $budget + 1e-9} {
+            error "block: $net straps at $a and $b um lie more than $budget um apart"
+        }
+    }
+    return [llength $centres]
+}
+
+# STRAP WIDTH
+# At its feed a strap carries the budget current of every row over the
+# largest strap pitch the budget allows.  It is never narrower than the
+# rail, so that its via stack covers the rail's whole width.
+proc ::ectile::block::strap_width {rows row_budget budget density rail_width} {
+    if {![string is integer -strict $rows] || $rows < 1} {
+        error "block: row count must be a whole number above 0, not \"$rows\""
+    }
+    positive "row budget" $row_budget
+    positive "strap budget" $budget
+    positive "Metal4 current density" $density
+    positive "rail width" $rail_width
+    set width [expr {$rows * $row_budget * $budget / double($density)}]
+    set width [expr {ceil(max($width, $rail_width) / 0.01 - 1e-9) * 0.01}]
+    return [format %.2f $width]
+}

@@ -1,0 +1,124 @@
+# TAP SCRIPT
+# Each row is given as its cells left to right, taps left out.  The tap
+# slots come from the template's reach (block/plan.tcl), and slot k of row
+# r takes the netlist's instance r<r>_tap<k>, so the netlist carries every
+# tap the reach asks for and no other.
+
+proc ::ectile::block::width_um {inst} {
+    set block [ord::get_db_block]
+    return [expr {double([[$inst getMaster] getWidth]) / [$block getDbUnitsPerMicron]}]
+}
+
+proc ::ectile::block::find_inst {name} {
+    set inst [[ord::get_db_block] findInst $name]
+    if {$inst eq "NULL" || $inst eq ""} {
+        error "block: the netlist has no instance $name"
+    }
+    return $inst
+}
+
+# Row members left to right, taps included.
+proc ::ectile::block::tap_rows {rows tap_master reach} {
+    set sequences {}
+    set used {}
+    set index 0
+    foreach members $rows {
+        set widths [lmap name $members {width_um [find_inst $name]}]
+        set slots [tap_slots $widths $reach]
+        set sequence {}
+        set slot 0
+        for {set i 0} {$i <= [llength $members]} {incr i} {
+            if {$i in $slots} {
+                set tap r${index}_tap$slot
+                set inst [find_inst $tap]
+                if {[[$inst getMaster] getName] ne $tap_master} {
+                    error "block: $tap is no $tap_master"
+                }
+                lappend sequence $tap
+                lappend used $tap
+                incr slot
+            }
+            if {$i < [llength $members]} {
+                lappend sequence [lindex $members $i]
+            }
+        }
+        lappend sequences $sequence
+        incr index
+    }
+    # every instance sits in a row
+    set placed [concat {*}$sequences]
+    foreach inst [[ord::get_db_block] getInsts] {
+        if {[$inst getName] ni $placed} {
+            error "block: [$inst getName] is in no row; a $tap_master the reach does not ask for?"
+        }
+    }
+    return $sequences
+}
+
+proc ::ectile::block::row_length {sequence} {
+    set length 0.0
+    foreach name $sequence {
+        set length [expr {$length + [width_um [find_inst $name]]}]
+    }
+    return $length
+}
+
+# Abut each row's members from the row origin, in the row's orientation,
+# and fix them.  Rows of unequal length would leave a gap, and the library
+# has no fill cell with a VBN rail yet, so that is an error.
+proc ::ectile::block::place_rows {sequences} {
+    set block [ord::get_db_block]
+    set rows [lsort -command {apply {{a b} {
+        expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}
+    }}} [$block getRows]]
+    if {[llength $rows] != [llength $sequences]} {
+        error "block: the floorplan has [llength $rows] rows for [llength $sequences] rows of cells"
+    }
+    set lengths [lsort -unique [lmap sequence $sequences {format %.3f [row_length $sequence]}]]
+    if {[llength $lengths] != 1} {
+        error "block: rows of unequal length ($lengths um) leave a gap"
+    }
+    foreach row $rows sequence $sequences {
+        lassign [$row getOrigin] x y
+        set orient [$row getOrient]
+        foreach name $sequence {
+            set inst [find_inst $name]
+            $inst setOrient $orient
+            $inst setLocation $x $y
+            $inst setPlacementStatus FIRM
+            set x [expr {$x + [[$inst getMaster] getWidth]}]
+        }
+        puts "ectile: row [$row getName] $orient: [join $sequence { }]"
+    }
+}
+
+# ROWS
+# initialize_floorplan snaps the core to whole rows from the die origin,
+# which would cost a row height of margin, so the rows are made here, the
+# second flipped about the shared rail.
+proc ::ectile::block::make_rows {site_name count x y width} {
+    set block [ord::get_db_block]
+    set units [$block getDbUnitsPerMicron]
+    set site NULL
+    foreach lib [[ord::get_db] getLibs] {
+        if {[set found [$lib findSite $site_name]] ne "NULL"} {
+            set site $found
+        }
+    }
+    if {$site eq "NULL"} {
+        error "block: no site $site_name"
+    }
+    foreach row [$block getRows] {
+        odb::dbRow_destroy $row
+    }
+    set sites [expr {round($width * $units) / [$site getWidth]}]
+    set x0 [expr {round($x * $units)}]
+    set y0 [expr {round($y * $units)}]
+    for {set r 0} {$r < $count} {incr r} {
+        set orient [expr {$r % 2 ? "MX" : "R0"}]
+        odb::dbRow_create $block ROW_$r $site $x0 [expr {$y0 + $r * [$site getHeight]}] \
+            $orient HORIZONTAL $sites [$site getWidth]
+    }
+    $block setCoreArea [odb::new_Rect $x0 $y0 [expr {$x0 + $sites * [$site getWidth]}] \
+        [expr {$y0 + $count * [$site getHeight]}]]
+}

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root benches array_vss.tcl]
+
+set cases [file join $root tests cases array]
+file mkdir [file join $root build run array_test]
+configure -tmpdir [file join $root build run array_test]
+set scratch [makeDirectory array_scratch]
+
+# layout/array.py in KLayout; returns its output, or "failed: ..." on an error.
+proc array_py {args} {
+    set command [list klayout -zz -r layout/array.py -rd name=ectile_array_5]
+    foreach {key value} $args {
+        lappend command -rd $key=$value
+    }
+    if {[catch {exec {*}$command 2>@1} output]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+proc write_case {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+proc edited {name map} {
+    global cases
+    set text [::array_vss::slurp [file join $cases $name]]
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "edit $map matched nothing in $name"
+    }
+    return $changed
+}
+
+# PLACEMENT
+test array-1.1 {ectile_array_5 is tap, bias, five X1 and tap, abutted on whole pitches} {
+    set lines [split [string trim [array_py gds build/gds describe 1]] \n]
+    set names {}
+    set x_next 0.0
+    set bad {}
+    foreach line [lrange $lines 0 end-1] {
+        lassign $line kind name x width
+        lappend names $name
+        if {abs($x - $x_next) > 1e-6} { lappend bad "$name at $x, due at $x_next" }
+        foreach v [list $x $width] {
+            if {abs($v / 0.48 - round($v / 0.48)) > 1e-6} { lappend bad "$name $v off pitch" }
+        }
+        set x_next [expr {$x + $width}]
+    }
+    lassign [lindex $lines end] kind total
+    list $names [format %.3f $x_next] $total $bad
+} {{ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_tap} 48.960 48.960 {}}
+
+test array-1.2 {a 5 nm gap between the bias cell and the first X1 fails} {
+    string match "failed:*gap of 0.005 um before ectile_cmlbuf_1 at index 2*" \
+        [array_py gds build/gds describe 1 placement [file join $cases gap.txt]]
+} 1
+
+test array-1.3 {an X1 5 nm into the bias cell fails} {
+    string match "failed:*overlap of 0.005 um at ectile_cmlbuf_1, index 2*" \
+        [array_py gds build/gds describe 1 placement [file join $cases overlap.txt]]
+} 1
+
+test array-1.4 {a missing cell GDS fails and writes no array} {
+    set folder [file join $scratch two_cells]
+    file mkdir $folder
+    foreach cell {ectile_tap ectile_bias} {
+        file copy -force build/gds/$cell.gds $folder
+    }
+    set out [file join $scratch ectile_array_5.gds]
+    set result [array_py gds $folder output $out]
+    list [string match "failed:*ectile_cmlbuf_1.gds*" $result] [file exists $out]
+} {1 0}
+
+# VSS RISE (post step of array_dc)
+test array-2.1 {the greatest VSS piece of the farthest X1, its neighbour's ignored} {
+    ::array_vss::rise_mv [file join $cases far.spice] [file join $cases rise.raw]
+} 3.0
+
+test array-2.2 {the greatest is found with the two pieces' values in the other order} {
+    set raw [write_case swapped.raw [edited rise.raw [list "\t1.5e-03\n\t3.0e-03" "\t3.0e-03\n\t1.5e-03"]]]
+    ::array_vss::rise_mv [file join $cases far.spice] $raw
+} 3.0
+
+test array-2.3 {a raw file with a point missing fails} {
+    set raw [write_case short.raw [edited rise.raw {"No. Points: 2" "No. Points: 3"}]]
+    list [catch {::array_vss::rise_mv [file join $cases far.spice] $raw} message] \
+        [string match "*short.raw holds 10 numbers, not 3 points of 4" $message]
+} {1 1}
+
+test array-2.4 {a missing raw file fails} {
+    catch {::array_vss::rise_mv [file join $cases far.spice] [file join $scratch none.raw]}
+} 1
+
+test array-2.5 {a netlist with no piece on the farthest X1 fails} {
+    set netlist [write_case near.spice [edited far.spice {xbuf5_ xbuf3_}]]
+    list [catch {::array_vss::rise_mv $netlist [file join $cases rise.raw]} message] \
+        [string match "*no VSS piece on a device of xbuf5*" $message]
+} {1 1}
+
+cleanupTests

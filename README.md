@@ -16,6 +16,11 @@ supply, so the figure we optimise is energy per bit at full switching in the slo
 | ectile_bias | bias reference: IREF into the gate of an nMOS whose drains hang from it through an rppd, rppd filter to VBN | IREF VBN VDD VSS | 6.24 x 12.6 | 78.62 |
 | ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.37 V swing | A A_N Y Y_N VBN VDD VSS | 8.16 x 12.6 | 102.82 |
 
+| ectile_array_5 | abutment array: tap, bias, five X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.96 x 13.4 (its GDS box, half rails included) | 656.06 |
+
+The routed block (`make block`, block/) places and routes two rows of tap, bias, three X1 and tap with
+OpenROAD, one chain from A, A_N to Y, Y_N; signoff's routed check runs DRC and LVS on its GDS.
+
 For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Areas are from
 `signoff run signoff/ectile.toml` (figure CELL.area_um2). Delay and power beside the kit's buffers
 come with the characteriser; see signoff/pending.
@@ -39,6 +44,8 @@ bound by 0.002 (doc/device-study.md).
 | command | what it does |
 |---|---|
 | `make` | builds the library: build/mag, build/gds (with EXTBlock), build/lef |
+| `make arrays` | builds the abutment array GDS from the cell GDS (layout/array.py) |
+| `make block` | places and routes the block with OpenROAD and writes its odb, DEF and GDS (build/block) |
 | `make lef` | refreshes the committed LEF views in lef/ from build/lef |
 | `make study` | runs the study decks in study/ and the tap reach measure |
 | `make params` | writes sizing/x1_params.spi, the X1 sizing as .param lines for decks and benches |
@@ -57,7 +64,8 @@ bound by 0.002 (doc/device-study.md).
 | path | contents |
 |---|---|
 | tech/ | rules.tcl (rule reader), template.tcl (row template), invariants.tcl, tap_reach.py |
-| layout/ | the synthesiser: ectile.tcl, draw.tcl, nmos.tcl, res.tcl, lef.tcl, site.tcl, cells/, extblock.rb |
+| layout/ | the synthesiser: ectile.tcl, draw.tcl, nmos.tcl, res.tcl, lef.tcl, site.tcl, cells/, extblock.rb, array.py |
+| block/ | the routed block: netlist, OpenROAD Tcl (flow, tracks, taps, PDN), def2gds.py |
 | cdl/ | one hand-written CDL file per cell |
 | sizing/ | the committed X1 choice (x1.tcl), the anchor's equations (equations.tcl) and the .param export |
 | benches/ | the specification benches (x1_dc, x1_chain, x1_tran, bias_dc), the PRBS7 source and its generator, figures.tcl |

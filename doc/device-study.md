@@ -325,6 +325,55 @@ study/x1_rate.sp, the others from the helper report.
 - Only the tail-density rows move the eye past 0.85. Current, fingers, load width and added caps do not.
 - The X1 gives up 0.012 of schematic eye at 2 fF against the first X1 for a chain that holds 95 % at ss.
 
+## Available bandwidth f_A
+
+Deck study/fa.sp (bench study/fa.cir), report study/fa.txt. "10-40GHz design in SiGe-BiCMOS and
+Si-CMOS" (Section II.B) defines f_A as the 3-dB bandwidth of a differential pair driven by a voltage
+source, its load R_L set for 20 dB of low-frequency gain and its output unloaded. Our pair is the X1 pair
+device on an ideal tail with ideal loads. The gates sit at the drains' DC level, as along a chain of such
+pairs, and the pair's source may fall to ground and no lower. J is I_T over one side's width, as J_op.
+The device carries no gate resistance (rfmode 0, as in every deck), so f_V is unbounded and f_A is the
+output bandwidth alone, the CMOS case of Section V.
+
+| figure | tt | ss |
+|---|---|---|
+| f_A at 25 uA/um | 3.36 GHz | 2.99 GHz |
+| f_A at 50 uA/um | 5.36 GHz | 4.71 GHz |
+| f_A at J_op (70 uA/um) | 6.63 GHz | 5.78 GHz |
+| f_A at 100 uA/um | 8.23 GHz | 7.06 GHz |
+| f_A at 200 uA/um | 11.9 GHz | 9.81 GHz |
+| f_A at 300 uA/um, the greatest of the sweep | 14.3 GHz | 11.4 GHz |
+| gain used | 20 dB | 20 dB |
+| R_L for 20 dB at J_op | 25.2 kohm | 34.1 kohm |
+| its drop R_L I_T / 2 | 2.52 V | 3.41 V |
+| room between VDD and the gate level, source at ground | 0.54 V | 0.40 V |
+| load supply the 20 dB figure needs | 3.18 V | 4.09 V |
+| gain VDD allows at J_op | 11.3 dB | 8.0 dB |
+| gain VDD allows, best of the sweep (10 uA/um) | 15.9 dB | 14.0 dB |
+| bandwidth at the gain VDD allows, J_op | 19.1 GHz | 26.1 GHz |
+| rate estimate from f_A at J_op (Section IV) | 6.6 Gb/s | 5.8 Gb/s |
+| X1 eye at 10 Gb/s, extracted cells (benches/x1_tran.sp) | 0.936 | 0.902 |
+
+- The 1.2 V device reaches 20 dB nowhere in 10 to 300 uA/um. The 20 dB drop would pull the pair's
+  source below ground at every density. We keep 20 dB and return the load to an ideal supply above VDD,
+  because the rule of Section IV, that a chain of such pairs carries data up to about f_A, is stated
+  for the 20 dB figure.
+- The bandwidth at the gain VDD allows is printed and not used. It lacks the loading margin the 20 dB
+  definition builds in (Section IV), and it ranks ss above tt only because ss allows less gain.
+- The X1 carries 10 Gb/s at 1.5 times the estimate at tt and 1.7 times at ss. The eyes are those of the
+  signoff sim on extracted cells (`signoff sim signoff/ectile.toml x1_tran`, this session, not run here).
+  The reference notes that circuits may exceed f_A (Section IV). Its bipolar CML stages run at 6 to
+  12 dB, and the X1 at an A_V of 1.4 to 1.5 (eq. 2 inputs above). Like eq. 2, the estimate is printed,
+  never gated.
+- f_A rises through the whole sweep with no peak. The reference's peak comes from the Miller term
+  C_bc (1 + gm R_b) (Section II.B), which has no gate resistance to act on here. A copy of the deck swept
+  to 1000 uA/um in steps of 20, run once in this session and not kept, still rose there (19.9 GHz tt,
+  14.4 GHz ss).
+- Hand check at tt J_op. The 20 dB output resistance is 10 / gm, 12.0 kohm with the gm at balance of
+  the eq. 2 inputs (0.83 mS), and their C_GD + C_DB put 2.1 fF on 2.86 um. The pole lands at 6.3 GHz
+  against 6.63 GHz simulated.
+- The 0.12 um CMOS process of the reference's Table II has an f_A of 6.7 GHz (Section V). Context only.
+
 ## Summary
 
 - The runs confirm I_T 200 uA, J_op 70 uA/um (below J_op_max 75.5 uA/um at ss, 12.6 mV of budget),
@@ -334,5 +383,7 @@ study/x1_rate.sp, the others from the helper report.
 - The settled schematic chain of seven steers 96.1 % with 0.360 V at ss.
 - Eye ratios at 10 Gb/s on the schematic at ss are 0.911, 0.895 and 0.878 at 1, 1.5 and 2 fF, and 0.913
   at tt with 2 fF. The extracted cells read 0.902 at ss (signoff sim, not run here), 0.002 above the row.
-- No deck here computes f_A of the second reference or runs the chain on extracted cells.
+- f_A at J_op is 6.63 GHz at tt and 5.78 GHz at ss at 20 dB, on a load supply above VDD, since VDD
+  allows at most 15.9 dB. The rate estimate of 6.6 and 5.8 Gb/s lies below the 10 Gb/s the X1 carries.
+- No deck here runs the chain on extracted cells.
 - The anchor's 130 nm figures and its 45 Gb/s result are context only.

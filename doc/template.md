@@ -45,9 +45,15 @@ row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and nee
 - A block with straps further apart than 20 um breaks the budget. The routed block (Release 1c)
   places its straps from this figure.
 
-VBN choice for the routed block. VBN is a `joined` port that connects by abutment inside a row. The
-block will route it as a net of its own so that the database, DRC and LVS agree; that choice is made
-and written here with the block (Release 1c, signoff/pending).
+VBN choice for the routed block (block/pdn.tcl). VBN is a `joined` port that connects by abutment
+inside a row. In the routed block each row has its own bias cell and its own VBN net (VBN0, VBN1),
+which is a special net that neither router touches, since the cells' drawn Metal3 rails already
+touch. Global connections put the VBN pin of every instance of the row on that net, taps included, and
+the flow stops if an instance misses one. So the database, DRC and LVS agree (signoff routed).
+
+- The rows are abutted with no gap, so no fill cell has to carry VBN (review 2, case 4). A block with
+  gaps needs the VBN fill cells of signoff/pending first.
+- A routed VBN between rows would make VBN an ordinary net again; we give each row its bias cell.
 
 ## pSD edge policy (finding R4)
 
@@ -83,6 +89,7 @@ number of cells between taps is taken from the deck itself by tech/tap_reach.py:
 | LU.b | 20 um | cifoutput drc, templayer ptap_reach |
 | X1 cells between two taps | 6 | study/tap_reach.txt (7 fails) |
 | X1 cells beside a tap at a row end | 3 | study/tap_reach.txt (4 fails) |
+| X1 cells between two taps with ectile_bias in the span | 5 | signoff drc on ectile_array_5 (an array of 6 fails LU.b; fault tests/faults/tap_reach.patch) |
 | flipped row sharing VSS | no change | the ptap is centred on the shared edge |
 
 At the first failing count (7 between taps, 4 at a row end) the deck flags the N+ active of the
@@ -101,8 +108,16 @@ quoted in finding R10.
 - With the 0.8 um rail (0.135 ohm/sq in the technology LEF) and two rows at the 0.04 mA/um budget,
   the drop at the middle of a 20 um span fed at both ends is 0.169 ohm/um x 0.08 mA/um x 20^2 / 8 =
   0.68 mV. The strap pitch is therefore set by the rail current, not by the drop.
-- The extracted array bench at ss that holds this (finding R10) comes with Release 1c and is on
-  signoff/pending.
+- The array ectile_array_5 (tap, bias, five X1, tap, 48.96 um) fed at the bias cell's end only, with
+  rc parasitics, holds this (finding R10). benches/array_dc.sp, `signoff sim signoff/ectile.toml
+  array_dc`:
+
+| corner | VSS rise at the farthest X1 | its swing / stated swing | its steering |
+|---|---|---|---|
+| tt | 3.4 mV | 0.977 | 97.5 % |
+| ss | 3.1 mV | 0.963 | 96.1 % |
+
+  Both are inside the 5 mV budget and the rows vss_drop_swing and vss_drop_switching.
 
 ## CI time budget
 
