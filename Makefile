@@ -66,16 +66,17 @@ build/study/tap_reach.txt: build/gds/ectile_tap.gds build/gds/ectile_cmlbuf_1.gd
 
 study: $(STUDY:%=build/study/%.out) build/study/tap_reach.txt
 
-# ABUTMENT ARRAYS AND THE ROUTED BLOCK
+# ABUTMENT ARRAYS, THE ROUTED BLOCK AND CHARACTERISATION
 include layout/array.mk
 include block/block.mk
+include char/char.mk
 
 # TESTS AND SIGNOFF
 test: all study
 	@t0=$$(date +%s); tclsh tests/all.tcl; rc=$$?; echo "=== test: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 # Sign-off runs after the tests, so their output never interleaves.
-signoff: all arrays block test
+signoff: all arrays block char test
 	@t0=$$(date +%s); signoff run signoff/ectile.toml; rc=$$?; echo "=== signoff: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 pending:

@@ -1,0 +1,61 @@
+# CHARACTERISATION (included by the Makefile)
+# One ngspice run a grid point, each in its own folder build/run/char_*,
+# one thread a run, so make -j spreads the decks over the cores.
+#   make char      Liberty at tt and ss in build/lib, and the time it took
+#   make lib       refreshes the committed copies in lib/ from build/lib
+#   make verilog   one module per cell in verilog/, from lib/ at tt
+
+CHAR_CORNERS := tt ss
+CHAR_JOBS := $(shell tclsh char/char.tcl jobs)
+CHAR_LIB_tt := ectile_typ_1p20V_25C
+CHAR_LIB_ss := ectile_slow_1p08V_125C
+CHAR_CELLS := ectile_tap ectile_bias ectile_cmlbuf_1
+CHAR_SOURCES := $(wildcard char/*.tcl) benches/figures.tcl sizing/x1.tcl sizing/equations.tcl
+CHAR_NETLISTS := build/extracted/ectile_cmlbuf_1.spice build/extracted/ectile_bias.spice
+
+.PHONY: char lib verilog
+
+# NETLISTS THAT SIGNOFF SIMULATES
+# One extract run for both cells, since two runs would share signoff's folders.
+build/char/extracted.stamp: build/gds/ectile_cmlbuf_1.gds build/gds/ectile_bias.gds
+	@mkdir -p build/char
+	signoff extract signoff/ectile.toml ectile_cmlbuf_1 ectile_bias
+	@touch $@
+
+# The start of a characterisation, for the time it prints.
+build/char/start.stamp: build/char/extracted.stamp $(CHAR_SOURCES)
+	@mkdir -p build/char
+	@touch $@
+
+# DECKS
+build/char/tt/%.out: build/char/start.stamp
+	@tclsh char/char.tcl run tt $* $@
+
+build/char/ss/%.out: build/char/start.stamp
+	@tclsh char/char.tcl run ss $* $@
+
+# LIBERTY
+build/lib/$(CHAR_LIB_tt).lib: $(CHAR_JOBS:%=build/char/tt/%.out)
+	tclsh char/char.tcl liberty tt $@
+
+build/lib/$(CHAR_LIB_ss).lib: $(CHAR_JOBS:%=build/char/ss/%.out)
+	tclsh char/char.tcl liberty ss $@
+
+# Committed copies (signoff's rebuilt check holds them to build/lib, so CI
+# makes char and never lib)
+lib/%.lib: build/lib/%.lib
+	cp $< $@
+
+# The benchmark line: decks run since the start stamp, and the wall time.
+char: build/lib/$(CHAR_LIB_tt).lib build/lib/$(CHAR_LIB_ss).lib
+	@now=$$(date +%s); start=$$(stat -c %Y build/char/start.stamp); \
+	  ran=$$(find build/char/tt build/char/ss -name '*.out' -newer build/char/start.stamp | wc -l); \
+	  echo "=== char: $$ran of $(words $(CHAR_JOBS) $(CHAR_JOBS)) decks run, grid $$(tclsh char/char.tcl grid), $(words $(CHAR_CORNERS)) corners, $$(( now - start )) s on $$(nproc) cores"
+
+lib: lib/$(CHAR_LIB_tt).lib lib/$(CHAR_LIB_ss).lib
+
+# VERILOG FROM THE TYPICAL LIBRARY
+verilog/%.v: lib/$(CHAR_LIB_tt).lib char/verilog.tcl char/char.tcl
+	tclsh char/char.tcl verilog $< $* $@
+
+verilog: $(CHAR_CELLS:%=verilog/%.v)

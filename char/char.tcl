@@ -1,0 +1,56 @@
+# CHARACTERISER
+#   tclsh char/char.tcl jobs                   every job of one corner
+#   tclsh char/char.tcl run CORNER JOB OUT     one deck, its figures to OUT
+#   tclsh char/char.tcl liberty CORNER OUT     the library of one corner
+#   tclsh char/char.tcl verilog LIB CELL OUT   one cell's Verilog from a library
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here liberty.tcl]
+source [file join $here verilog.tcl]
+
+proc ::ectile::char::write_file {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path.part w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $path.part $path
+}
+
+proc ::ectile::char::main {words} {
+    switch -- [lindex $words 0] {
+        jobs {
+            puts [join [jobs] " "]
+        }
+        corners {
+            puts [join [corner_names] " "]
+        }
+        grid {
+            puts "[llength [grid slew]] slews x [llength [grid load]] loads x [llength [dict keys $::ectile::char::arcs]] arcs"
+        }
+        lib_name {
+            puts [corner [lindex $words 1] lib]
+        }
+        run {
+            lassign [lrange $words 1 end] corner job output
+            run_job $corner $job $output
+        }
+        liberty {
+            lassign [lrange $words 1 end] corner output
+            write_file $output [liberty $corner]
+        }
+        verilog {
+            lassign [lrange $words 1 end] lib cell output
+            write_file $output [verilog $lib $cell]
+        }
+        default {
+            error "usage: tclsh char/char.tcl jobs|corners|lib_name|run|liberty|verilog ..."
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::ectile::char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,122 @@
+# Characterisation
+
+We characterise the Release 1 cells from our own ngspice runs on the netlists that `signoff extract`
+writes, and write Liberty at tt and ss and one Verilog module per cell from it. The characteriser is
+char/ in Tcl, run by char/char.mk (`make char` builds build/lib, `make lib` refreshes the committed
+copies in lib/, `make verilog` writes verilog/ from lib/).
+
+## Cells
+
+| cell | Liberty | Verilog | signoff logic and arcs |
+|---|---|---|---|
+| ectile_cmlbuf_1 | functions Y = A and Y_N = A_N, tables on A to Y and A_N to Y_N, pin capacitance, leakage, internal energy | `buf` pair with `specify` delays | simulated, with `legal`, `levels`, `bias` and `fixture` |
+| ectile_bias | area and pins, no function, IREF and VBN given as bias | ports only | bench bias_dc stands in |
+| ectile_tap | area and VBN, no function, VBN given as bias | ports only | no output, nothing to simulate |
+
+VBN is a bias port in every view. In Liberty it is a pin with no timing, and signoff leaves it `open` and
+feeds it from an ectile_bias instance and a 100 uA IREF source (signoff/models.toml).
+
+## Decks
+
+- One deck per corner, arc and grid point, in its own folder build/run/char_CORNER_JOB with the kit's
+  .spiceinit, run with one thread. The job name is ARC_sI_lJ, for slew index I and load index J.
+- Each deck includes copies of build/extracted/ectile_cmlbuf_1.spice and ectile_bias.spice, loads
+  cornerMOSlv and cornerRES at the corner's sections and sets `.temp`.
+- VDD and VSS are ideal sources. IREF (x1_iref, 100 uA) comes from an ideal source, so the supply
+  current is the X1 tail alone. signoff's fixture does the same.
+- The arc's input and its partner move together, as `legal = "A ^ A_N"` says. Each is a straight ramp
+  between the stated levels VDD - S and VDD, S = 0.37 V, crossing the middle at the edge time, with
+  20 to 80 % of the swing in the table's input transition. This is signoff's default driver.
+- Both outputs carry the grid point's load to ground, as signoff loads them.
+- The input rises, holds 3 ns, falls and holds 3 ns. Levels are read before each edge and at the end,
+  so delay and transition use the settled swing of that edge.
+- Every figure is printed as `name = value`. A failed measure, a missing or garbled figure, an output
+  cut off before the run ended or an ngspice error stops the job with a message that names the deck.
+  A transition, swing, charge or current of zero or less is refused. A delay may be negative, since
+  with a slow input the output can cross its middle first.
+
+## Thresholds and levels
+
+Every signal pin swings from VDD - S to VDD. The Liberty thresholds are in % of that swing, the swing
+that signoff's `levels` states for the inputs and reads from the waveform for the outputs.
+
+| threshold | % of the swing | % of VDD at tt (1.20 V) | % of VDD at ss (1.08 V) |
+|---|---|---|---|
+| input and output (delay) | 50 | 84.58 | 82.87 |
+| slew lower | 20 | 75.33 | 72.59 |
+| slew upper | 80 | 93.83 | 93.15 |
+
+We state them as 50, 20 and 80 because signoff places its input ramp by the thresholds as shares of
+the input's stated levels, while it reads an output's thresholds on 0 to VDD and on the output's own
+swing. Written as % of VDD (84.58 and so on), the same tables put signoff's input edge at 84.6 % of
+the swing and stretch it 3.2 times against our decks, and arcs passed 20 of 42 items (copies of both
+libraries with only the thresholds changed, build/run/char_pctvdd, `signoff run --only arcs`). Each
+library's header comment gives the % of VDD beside them.
+
+signoff/models.toml gives the X1 `levels` A and A_N = [VDD - 0.37, VDD] (the drive) and Y and Y_N =
+[VDD - 0.296, VDD - 0.074] (a 0 is at most 80 % of the swing below VDD, a 1 at least 20 % below).
+
+## Grid
+
+| axis | points | limits the characteriser enforces |
+|---|---|---|
+| input transition (ps) | 5, 10, 20, 40, 80, 160 | 3 to 8 points, rising, no step over 2.5 times |
+| load on each output (fF) | 2.5, 5, 10, 20, 40, 60 | the same, and from at most one to at least eight X1 inputs |
+
+One X1 input is 5.79 fF at tt and 5.58 fF at ss, so the loads span 0.43 to 10.4 X1 inputs at tt.
+max_capacitance is 60 fF and default_max_transition is 160 ps. At twelve midpoints of the grid the
+interpolated tables lie within 2.4 % of ngspice for delays and within 6 % and 1.6 ps for transitions
+(the worst is fall_transition at 30 ps and 7.5 fF), inside signoff's 5 % or 2 ps. These decks ran once,
+outside CI (build/run/char_mid_*, not kept).
+
+## Figures in the Liberty
+
+- cell_rise, cell_fall, rise_transition and fall_transition of each arc, 6 x 6.
+- Pin capacitance is the charge from the input's source over one edge divided by S, at 20 ps and
+  5 fF. `capacitance` is the greater of rise and fall.
+- Leakage is VDD times the standing supply current in each input state. cell_leakage_power is the
+  greater of the two states.
+- Internal energy of each output edge is the energy the supply gives beyond its standing current,
+  less C VDD^2 / 2 for each of the two outputs that switch, shared between the two outputs. A power
+  tool books C VDD^2 / 2 for each net toggle, while a CML cell draws a constant current, so the
+  entries are negative and the totals come right. signoff's energy check uses the same definition.
+- Verilog `specify` delays are the cell_rise and cell_fall entries at [2][1] (20 ps, 5 fF) of the tt
+  library, with the index beside each delay.
+
+## Corners
+
+| corner | MOS section | resistor section | VDD | temperature | Liberty |
+|---|---|---|---|---|---|
+| tt | mos_tt | res_typ | 1.20 V | 25 C | lib/ectile_typ_1p20V_25C.lib |
+| ss | mos_ss | res_wcs | 1.08 V | 125 C | lib/ectile_slow_1p08V_125C.lib |
+
+## Results
+
+X1 against the kit's CMOS buffers at tt, input transition 20 ps, loads of one X1 input (5.79 fF) and
+four. Delay and transition are the slower of rise and fall. Made by `tclsh char/compare.tcl 20`
+from lib/ectile_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, by bilinear
+interpolation of their tables.
+
+| cell | delay 1 X1 (ps) | transition 1 X1 (ps) | delay 4 X1 (ps) | transition 4 X1 (ps) | input cap (fF) | static power (uW) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| ectile_cmlbuf_1 | 16.7 | 29.7 | 34.0 | 68.2 | 5.79 | 255 | 102.82 |
+| sg13g2_buf_1 | 65.1 | 33.9 | 115.2 | 102.7 | 2.26 | 0.00011 | 7.26 |
+| sg13g2_buf_2 | 68.1 | 24.3 | 91.5 | 58.1 | 2.62 | 0.000182 | 9.07 |
+
+- The X1's transition is 20 to 80 % of 0.37 V, the kit's of 1.2 V, so the two are not the same slope.
+- The X1's static power is its tail current at VDD (212 uA at tt), the kit's is leakage.
+
+signoff on the views (`signoff run` with signoff/models.toml included, `--only logic,liberty,arcs`):
+
+| check | tt and ss | worst |
+|---|---|---|
+| logic | 11 of 11 passed | |
+| liberty | 31 of 31 passed | OpenSTA and Yosys read both files with no complaint |
+| arcs | 42 of 42 passed | slew 0.62 % from ngspice (ss, A_N to Y_N rise, 5 ps, 5 fF) |
+
+## Cost
+
+`make -j char` runs 144 decks (6 x 6 grid, 2 arcs, 2 corners). With the same commands spread over two
+processes (xargs -P 2, on a shared 8-core machine) they took 185 s; `make -j8 char` took 56 s on 8
+cores. The `char` target prints the decks run and the wall time of each build, and .ci/run prints it on
+the CI machine.
