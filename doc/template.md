@@ -126,14 +126,17 @@ step; the figures below are from the run named.
 
 | step | budget | 2 cores, 2026-12-19 |
 |---|---|---|
-| apt packages | 2 min | 4 s |
-| venv with liberty-parser | 2 min | 24 s |
-| build (make all) | 5 min | 5 s |
-| study (decks and tap reach) | 5 min | 69 s |
-| tests (tclsh tests/all.tcl) | 3 min | 6 s |
-| signoff run, whole | 20 min | 26 s |
-| total | 60 min | 134 s |
+| apt packages | 2 min | 5 s |
+| venv with liberty-parser | 2 min | 28 s |
+| build (make all) | 3 min | 9 s |
+| study (decks and tap reach) | 5 min | 99 s |
+| abutment arrays (make arrays) | 1 min | 4 s |
+| routed block (make block) | 3 min | 5 s |
+| characterisation (make char, 144 decks) | 10 min | 185 s |
+| tests (tclsh tests/all.tcl) | 3 min | 30 s |
+| signoff run, whole | 20 min | 133 s |
+| total | 60 min | 498 s |
 
-The run is `taskset -c 0,1 bash .ci/run` in a fresh clone (nproc 2). The budget column is what each
-step may grow to as the characteriser, the benches, the routed block and the fault copies arrive;
-its sum leaves 23 minutes spare.
+The run is `taskset -c 0,1 bash .ci/run` in a fresh clone, with no locale and an empty HOME (nproc 2),
+at commit "Release 1d". The budget column is what each step may grow to as more cells, drives and
+corners arrive; its sum leaves 11 minutes spare.
