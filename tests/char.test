@@ -205,13 +205,27 @@ test char-5.5 {the Tcl reader finds the entries the Verilog names} {
 } {1 1}
 
 # SIGNOFF SETTINGS AGAINST SIZING
-# signoff/models.toml states the input levels and IREF by hand; they must
-# be the stated swing and x1_iref that the decks use.
+# signoff/models.toml writes the levels and IREF as numbers; they must be
+# the stated swing and x1_iref that the decks use.
 test char-6.1 {models.toml drives the stated swing and feeds x1_iref} {
     set text [read_text [file join $root signoff models.toml]]
     set swing [::ectile::sizing::x1 stated_swing_v]
     set iref [format %g [::ectile::sizing::x1 iref_ua]]
     list [regexp "A = \\\[\"vdd - $swing\", \"vdd\"\\\]" $text] [regexp "\niref 0 iref ${iref}u\n" $text]
+} {1 1}
+
+# An output reads 0 at most 80 % of the swing below VDD and 1 at least 20 %
+# below, the Liberty's slew thresholds.
+test char-6.2 {models.toml reads the outputs at 20 and 80 % of the stated swing} {
+    set text [read_text [file join $root signoff models.toml]]
+    set swing [::ectile::sizing::x1 stated_swing_v]
+    set low [format %g [expr {0.8 * $swing}]]
+    set high [format %g [expr {0.2 * $swing}]]
+    set found {}
+    foreach pin {Y Y_N} {
+        lappend found [regexp "\\m$pin = \\\[\"vdd - $low\", \"vdd - $high\"\\\]" $text]
+    }
+    set found
 } {1 1}
 
 cleanupTests
