@@ -6,12 +6,12 @@
 # Run: tclsh benches/array_vss.tcl NETLIST RAW
 # (signoff's post step passes neither; it sets SIGNOFF_NETLIST and SIGNOFF_DIR)
 
-namespace eval ::array_vss {
+namespace eval ::ectile::array_vss {
     variable cell xbuf5
     variable instance xdut
 }
 
-proc ::array_vss::slurp {path} {
+proc ::ectile::array_vss::slurp {path} {
     if {![file isfile $path]} {
         error "array_vss: $path is missing"
     }
@@ -22,7 +22,7 @@ proc ::array_vss::slurp {path} {
 }
 
 # VSS pieces on devices that touch a net of the cell (xbuf5_tail and its pieces).
-proc ::array_vss::pieces {netlist cell} {
+proc ::ectile::array_vss::pieces {netlist cell} {
     set text [string map [list "\n+" " "] [slurp $netlist]]
     set found {}
     foreach line [split $text \n] {
@@ -48,7 +48,7 @@ proc ::array_vss::pieces {netlist cell} {
 }
 
 # ngspice ASCII raw file: vector name to its list of values.
-proc ::array_vss::vectors {raw} {
+proc ::ectile::array_vss::vectors {raw} {
     set text [slurp $raw]
     if {![regexp {No\. Variables:\s*(\d+)} $text -> count] ||
         ![regexp {No\. Points:\s*(\d+)} $text -> points] ||
@@ -85,7 +85,7 @@ proc ::array_vss::vectors {raw} {
     return $values
 }
 
-proc ::array_vss::rise_mv {netlist raw} {
+proc ::ectile::array_vss::rise_mv {netlist raw} {
     variable cell
     variable instance
     set values [vectors $raw]
@@ -114,7 +114,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh benches/array_vss.tcl NETLIST RAW"
         exit 2
     }
-    if {[catch {::array_vss::rise_mv $netlist $raw} rise]} {
+    if {[catch {::ectile::array_vss::rise_mv $netlist $raw} rise]} {
         puts stderr $rise
         exit 1
     }

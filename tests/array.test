@@ -33,7 +33,7 @@ proc write_case {name text} {
 
 proc edited {name map} {
     global cases
-    set text [::array_vss::slurp [file join $cases $name]]
+    set text [::ectile::array_vss::slurp [file join $cases $name]]
     set changed [string map $map $text]
     if {$changed eq $text} {
         error "edit $map matched nothing in $name"
@@ -83,27 +83,27 @@ test array-1.4 {a missing cell GDS fails and writes no array} {
 
 # VSS RISE (post step of array_dc)
 test array-2.1 {the greatest VSS piece of the farthest X1, its neighbour's ignored} {
-    ::array_vss::rise_mv [file join $cases far.spice] [file join $cases rise.raw]
+    ::ectile::array_vss::rise_mv [file join $cases far.spice] [file join $cases rise.raw]
 } 3.0
 
 test array-2.2 {the greatest is found with the two pieces' values in the other order} {
     set raw [write_case swapped.raw [edited rise.raw [list "\t1.5e-03\n\t3.0e-03" "\t3.0e-03\n\t1.5e-03"]]]
-    ::array_vss::rise_mv [file join $cases far.spice] $raw
+    ::ectile::array_vss::rise_mv [file join $cases far.spice] $raw
 } 3.0
 
 test array-2.3 {a raw file with a point missing fails} {
     set raw [write_case short.raw [edited rise.raw {"No. Points: 2" "No. Points: 3"}]]
-    list [catch {::array_vss::rise_mv [file join $cases far.spice] $raw} message] \
+    list [catch {::ectile::array_vss::rise_mv [file join $cases far.spice] $raw} message] \
         [string match "*short.raw holds 10 numbers, not 3 points of 4" $message]
 } {1 1}
 
 test array-2.4 {a missing raw file fails} {
-    catch {::array_vss::rise_mv [file join $cases far.spice] [file join $scratch none.raw]}
+    catch {::ectile::array_vss::rise_mv [file join $cases far.spice] [file join $scratch none.raw]}
 } 1
 
 test array-2.5 {a netlist with no piece on the farthest X1 fails} {
     set netlist [write_case near.spice [edited far.spice {xbuf5_ xbuf3_}]]
-    list [catch {::array_vss::rise_mv $netlist [file join $cases rise.raw]} message] \
+    list [catch {::ectile::array_vss::rise_mv $netlist [file join $cases rise.raw]} message] \
         [string match "*no VSS piece on a device of xbuf5*" $message]
 } {1 1}
 
