@@ -49,7 +49,7 @@ benches/prbs7_10g.inc: benches/prbs7.tcl
 	cd benches && tclsh prbs7.tcl 10 2 prbs7_10g.inc
 
 # STUDY (one run folder a deck, one thread)
-STUDY := x1_op x1_chain_op ft stack steering caps gate_res mirror x1_rate fa
+STUDY := x1_op x1_chain_op ft stack steering caps gate_res fa tail bias_loop chain
 # A failed .meas or an ngspice error leaves exit 0, so the log is read for both.
 build/study/%.out: study/%.sp $(wildcard study/*.cir) sizing/x1_params.spi $(wildcard cdl/*.cdl)
 	@mkdir -p build/run/study_$* build/study

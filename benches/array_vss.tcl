@@ -7,7 +7,7 @@
 # (signoff's post step passes neither; it sets SIGNOFF_NETLIST and SIGNOFF_DIR)
 
 namespace eval ::ectile::array_vss {
-    variable cell xbuf5
+    variable cell xbuf3
     variable instance xdut
 }
 
@@ -21,7 +21,7 @@ proc ::ectile::array_vss::slurp {path} {
     return $text
 }
 
-# VSS pieces on devices that touch a net of the cell (xbuf5_tail and its pieces).
+# VSS pieces on devices that touch a net of the cell (xbuf3_tail and its pieces).
 proc ::ectile::array_vss::pieces {netlist cell} {
     set text [string map [list "\n+" " "] [slurp $netlist]]
     set found {}

@@ -3,6 +3,10 @@ x1_tran: PRBS7 at 10 Gb/s through ectile_cmlbuf_1, driven by an X1 and loaded by
 * delay of one rising edge from the source to the cell under test.  The
 * smallest |Y - Y_N| there, over the DC value before the pattern, is the
 * rate figure; for outputs that move alike it equals the single-ended ratio.
+* Over the same second pattern the bench prints the least supply current of
+* the cell under test over its DC value (tail_dip_ratio), which dips where
+* the input crosses balance and the tail's drain falls (review 4, F1), and
+* the peak to peak of VBN in mV, with one bias cell serving all three X1.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../sizing/x1_params.spi
@@ -35,6 +39,9 @@ let eye = v(y) - v(y_n)
 meas tran edge_in when v(bit)=0 rise=1 td=13.7n
 meas tran edge_out when eye=0 rise=1 td=13.7n
 meas tran charge integ i(vx1) from=13.7n to=26.4n
+* supply current is negative into vx1, so its least magnitude is its max
+meas tran supply_least max i(vx1) from=13.7n to=26.4n
+meas tran vbn_pp pp v(vbn) from=13.7n to=26.4n
 * Carry the scalars as shell variables, since linearize starts a new plot.
 let delay = edge_out - edge_in
 let swing_dc = abs(eye[0])
@@ -42,6 +49,10 @@ let energy_fj = -charge * vdd_v / bits * 1e15
 set delay = "$&delay"
 set swing_dc = "$&swing_dc"
 set energy_fj = "$&energy_fj"
+let tail_dip_ratio = supply_least / i(vx1)[0]
+let vbn_ripple_mv = vbn_pp * 1000
+echo "tail_dip_ratio = $&tail_dip_ratio"
+echo "vbn_ripple_mv = $&vbn_ripple_mv"
 linearize eye
 let delay = $delay
 let swing_dc = $swing_dc

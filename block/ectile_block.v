@@ -1,4 +1,4 @@
-// Routed block of Release 1c: two rows, each tap, ectile_bias, three X1,
+// Routed block of Release 2a: two rows, each tap, ectile_bias, three X1,
 // tap, the second flipped about the shared VDD rail.  The six X1 form one
 // chain from A, A_N to Y, Y_N.  Each row's bias cell feeds only its own
 // row, so VBN0 and VBN1 join by abutment alone (block/flow.tcl).

@@ -34,11 +34,12 @@ read_verilog [file join $root block ectile_block.v]
 link_design ectile_block
 
 # TAPS
-# The reach is the template's count of X1 between taps times the X1 width.
+# The reach is the template's count of X1 between taps times the X1 width;
+# the bias cell uses three X1 widths of it (block/plan.tcl).
 set x1 [[ord::get_db] findMaster ectile_cmlbuf_1]
 set x1_width [expr {double([$x1 getWidth]) / [[ord::get_db_block] getDbUnitsPerMicron]}]
 set reach [::ectile::block::tap_reach [$t max_cells_between_taps] $x1_width]
-set sequences [::ectile::block::tap_rows $rows ectile_tap $reach]
+set sequences [::ectile::block::tap_rows $rows ectile_tap $reach $x1_width]
 puts "ectile: tap reach $reach um ([$t max_cells_between_taps] X1)"
 
 # FLOORPLAN

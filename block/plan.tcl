@@ -21,8 +21,29 @@ proc ::ectile::block::tap_reach {cells x1_width} {
     return [expr {$cells * $x1_width}]
 }
 
+# REACH WIDTH
+# The length of the tap reach that a cell uses up: its width, but for
+# ectile_bias, whose N+ diffusion lies within 9.04 um of its left edge and
+# whose right 15.44 um holds only rppd.  It uses what three X1 would, since
+# signoff drc passes tap, bias, three X1, tap (ectile_array_3) and flags
+# four (tests/faults/tap_reach.patch).  That holds with the diffusion on
+# the left, so only for rows in R0 or MX.
+namespace eval ::ectile::block {
+    variable reach_x1s {ectile_bias 3}
+}
+
+proc ::ectile::block::reach_width {master width x1_width} {
+    variable reach_x1s
+    positive "cell width" $width
+    positive "X1 width" $x1_width
+    if {[dict exists $reach_x1s $master]} {
+        return [expr {[dict get $reach_x1s $master] * $x1_width}]
+    }
+    return $width
+}
+
 # TAP SLOTS
-# Widths of a row's cells in order, taps left out.  Returns the indices
+# Reach widths of a row's cells in order, taps left out.  Returns the indices
 # before which a tap goes: both ends, and wherever the run since the last
 # tap would pass the reach.
 proc ::ectile::block::tap_slots {widths reach} {

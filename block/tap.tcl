@@ -1,8 +1,9 @@
 # TAP SCRIPT
 # Each row is given as its cells left to right, taps left out.  The tap
-# slots come from the template's reach (block/plan.tcl), and slot k of row
-# r takes the netlist's instance r<r>_tap<k>, so the netlist carries every
-# tap the reach asks for and no other.
+# slots come from the template's reach and each cell's reach width
+# (block/plan.tcl), and slot k of row r takes the netlist's instance
+# r<r>_tap<k>, so the netlist carries every tap the reach asks for and no
+# other.
 
 proc ::ectile::block::width_um {inst} {
     set block [ord::get_db_block]
@@ -18,12 +19,16 @@ proc ::ectile::block::find_inst {name} {
 }
 
 # Row members left to right, taps included.
-proc ::ectile::block::tap_rows {rows tap_master reach} {
+proc ::ectile::block::tap_rows {rows tap_master reach x1_width} {
     set sequences {}
     set used {}
     set index 0
     foreach members $rows {
-        set widths [lmap name $members {width_um [find_inst $name]}]
+        set widths {}
+        foreach name $members {
+            set inst [find_inst $name]
+            lappend widths [reach_width [[$inst getMaster] getName] [width_um $inst] $x1_width]
+        }
         set slots [tap_slots $widths $reach]
         set sequence {}
         set slot 0

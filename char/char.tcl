@@ -1,7 +1,8 @@
 # CHARACTERISER
 #   tclsh char/char.tcl jobs                   every job of one corner
 #   tclsh char/char.tcl run CORNER JOB OUT     one deck, its figures to OUT
-#   tclsh char/char.tcl liberty CORNER OUT     the library of one corner
+#   tclsh char/char.tcl liberty CORNER OUT     the library of one corner, checked
+#   tclsh char/char.tcl check LIB              transition coverage of one library
 #   tclsh char/char.tcl verilog LIB CELL OUT   one cell's Verilog from a library
 
 set here [file dirname [file normalize [info script]]]
@@ -35,15 +36,22 @@ proc ::ectile::char::main {words} {
             run_job $corner $job $output
         }
         liberty {
+            # Checked before it is written, so make never keeps a library that fails.
             lassign [lrange $words 1 end] corner output
-            write_file $output [liberty $corner]
+            set text [liberty $corner]
+            set found [check_transitions $text]
+            write_file $output $text
+            puts [coverage_line $found]
+        }
+        check {
+            puts [coverage_line [check_transitions [read_text [lindex $words 1]]]]
         }
         verilog {
             lassign [lrange $words 1 end] lib cell output
             write_file $output [verilog $lib $cell]
         }
         default {
-            error "usage: tclsh char/char.tcl jobs|corners|lib_name|run|liberty|verilog ..."
+            error "usage: tclsh char/char.tcl jobs|corners|lib_name|run|liberty|check|verilog ..."
         }
     }
 }

@@ -12,7 +12,17 @@ namespace eval ::ectile::char {
         ss {mos mos_ss res res_wcs vdd 1.08 temp 125 lib ectile_slow_1p08V_125C}]
 
     # input transition, 20 to 80 % of the swing, in ps
-    variable slews {5 10 20 40 80 160}
+    # The top is set by a chain at full load, each output edge the next
+    # cell's input.  The output edge follows a slow input at about 0.8 of
+    # its transition plus a part set by the load resistor and the load, so
+    # the chain settles near 320 ps at tt and 370 ps at ss, and the table
+    # of an axis ending at T stays inside it while that part is below about
+    # 0.2 T.  An 800 ps top holds twice today's part at ss, room for the
+    # resized X1's larger load resistor; check_transitions holds every
+    # library to it.  An 800 ps edge ramps for 1.33 ns of the deck's 3 ns
+    # hold (deck.tcl stops at half).  20 ps stays index 2, where the
+    # Verilog delays and the pin capacitance are read.
+    variable slews {5 10 20 40 80 160 360 800}
     # output load on each of Y and Y_N, in fF
     variable loads {2.5 5 10 20 40 60}
 

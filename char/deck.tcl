@@ -67,11 +67,15 @@ proc ::ectile::char::pwl {points} {
 }
 
 # The edge times of a job, in seconds: the rising and the falling edge of
-# the arc's input, and the end of the run.
+# the arc's input, and the end of the run.  A ramp may take at most half
+# the hold, so the output settles before its level is read.
 proc ::ectile::char::edge_times {slew} {
     variable hold_ps
     variable lead_ps
     set half [expr {$slew / 0.6 / 2.0}]
+    if {2.0 * $half > $hold_ps * 1e-12 / 2.0} {
+        error "char: an input transition of [format %.4g [expr {$slew * 1e12}]] ps ramps for more than half the $hold_ps ps hold"
+    }
     set rise [expr {$lead_ps * 1e-12 + $half}]
     set fall [expr {$rise + $hold_ps * 1e-12}]
     set end [expr {$fall + $hold_ps * 1e-12}]
@@ -109,10 +113,13 @@ proc ::ectile::char::deck {corner arc slew_index load_index load_farad netlists}
     lappend lines \
         "" \
         "* SUPPLIES AND BIAS" \
+        "* The bias cell has a supply of its own, since its replica and" \
+        "* amplifier draw from VDD and the cell's power is its own." \
         "vvdd vdd 0 $vdd" \
         "vvss vss 0 0" \
+        "vbias_vdd vdd_bias 0 $vdd" \
         "iref 0 iref [::ectile::sizing::x1 iref_ua]u" \
-        "xbias iref vbn vdd vss ectile_bias" \
+        "xbias iref vbn vdd_bias vss ectile_bias" \
         "" \
         "* INPUTS, CELL AND LOADS" \
         "va a 0 [pwl [dict get $sources a]]" \

@@ -6,6 +6,7 @@
 # pin's swing, VDD - S to VDD, and the figures are measured there.
 
 source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file normalize [info script]]] coverage.tcl]
 
 namespace eval ::ectile::char {
     # the point the pin capacitance and leakage are read at

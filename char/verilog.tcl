@@ -45,7 +45,11 @@ proc ::ectile::char::group_body {text head} {
 # The entry [row][column] of a delay table of one output pin.
 proc ::ectile::char::entry {text cell pin kind row column} {
     set body [group_body [group_body [group_body $text "cell ($cell)"] "pin ($pin)"] "timing ()"]
-    set table [group_body $body "$kind (delay_[llength [grid slew]]x[llength [grid load]])"]
+    # any template, since lib/ may lag a change of the grid
+    if {![regexp "\\m$kind \\((\\w+)\\) \\\{" $body -> template]} {
+        error "char: $cell $pin has no $kind table"
+    }
+    set table [group_body $body "$kind ($template)"]
     if {![regexp {values\s*\((.*)\)\s*;} $table -> values]} {
         error "char: $cell $pin $kind has no values"
     }

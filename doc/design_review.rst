@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 We keep here the thirteen findings of the design review of the plan, the four cases of the second
-review and the cases of the third, with the test or run that holds each. A row whose part is not built yet names the step that
-will hold it; its part is on signoff/pending.
+review, the cases of the third and the findings of the fourth, with the test or run that holds each. A
+row whose part is not built yet names the step that will hold it; its part is on signoff/pending.
 
 First review
 ------------
@@ -48,9 +48,9 @@ First review
      - high
      - rppd and ptap kept 0.335 um and 0.185 um from side edges (growth plus half the pSD spacing, both
        from cifoutput); tap reach measured with the kit's own deck: 6 X1 between taps, 3 at a row end,
-       and 5 with the bias cell in the span.
+       and 3 with the bias cell in the span.
      - tests/template.test 2.9, 2.10 (one grid step inside each edge) and 3.* on the drawn cells;
-       signoff abutment; tech/tap_reach.py (study/tap_reach.txt); signoff drc on ectile_array_5 and the
+       signoff abutment; tech/tap_reach.py (study/tap_reach.txt); signoff drc on ectile_array_3 and the
        fault tests/faults/tap_reach.patch (one X1 more fails LU.b).
    * - R5
      - The eq. 3 comparison cannot catch a factor of 2.
@@ -70,25 +70,26 @@ First review
    * - R8
      - A shifted VBN rail is invisible to a DRC-only abutment check.
      - medium
-     - Abutment array ectile_array_5 listed as a cell with a hand-written CDL whose VBN is one net; the
+     - Abutment array ectile_array_3 listed as a cell with a hand-written CDL whose VBN is one net; the
        fault has a lef entry and an lvs entry.
-     - tests/faults/vbn_shift.patch, caught by signoff lef (ectile_cmlbuf_1) and lvs of ectile_array_5;
+     - tests/faults/vbn_shift.patch, caught by signoff lef (ectile_cmlbuf_1) and lvs of ectile_array_3;
        tests/template.test 2.5 and 2.6 catch VBN one grid step off its track in the layout and the LEF.
    * - R9
      - The routed block came last and the kit's ORFS platform contradicts the template.
      - high
      - Routed block in CI from Release 1c, with platform pieces of our own (site, tracks of 0.48 um in x
-       and 0.42 um in y, tap script at the template's reach, PDN of 0.8 um followpins and Metal4 straps
-       16.3 um apart). We run them as plain OpenROAD Tcl (block/flow.tcl), not through ORFS's Makefile,
-       because every ORFS step reads Liberty, which comes with the characteriser.
+       and 0.42 um in y, tap script at the template's reach with the bias cell taken as three X1, PDN
+       of 0.8 um followpins and Metal4 straps 15.84 um apart). We run them as plain OpenROAD Tcl
+       (block/flow.tcl), not through ORFS's Makefile, because every ORFS step reads Liberty, which
+       comes with the characteriser.
      - signoff routed (DRC and LVS of build/block/ectile_block.gds), on every landing (make block).
    * - R10
      - Tail currents are referenced to a distant VSS.
      - high
      - VSS drop budget of 5 mV in doc/template.md; straps from the rail budget; each routed row has its
        own bias cell.
-     - benches/array_dc.sp on ectile_array_5 with rc parasitics, fed at the bias end only: the farthest
-       X1 sees 3.1 to 3.4 mV and meets rows vss_drop_swing, vss_drop_switching and vss_drop_rise at tt
+     - benches/array_dc.sp on ectile_array_3 with rc parasitics, fed at the bias end only: the farthest
+       X1 sees 2.1 mV and meets rows vss_drop_swing, vss_drop_switching and vss_drop_rise at tt
        and ss. To be repeated with X8 cells when they exist.
    * - R11
      - Rails sized for one X8 instead of the row.
@@ -96,7 +97,7 @@ First review
      - Rail width from Metal1's DC density and a row budget of 0.04 mA/um with straps every 20 um:
        0.8 um (doc/template.md); each cell's current stated in sizing/cells.tcl.
      - tests/template.test 1.3 and 5.* (each drawn cell against the budget, one case just past it);
-       the routed block's PDN (Metal4 straps 16.3 um apart, block/plan.tcl).
+       the routed block's PDN (Metal4 straps 15.84 um apart, block/plan.tcl).
    * - R12
      - CI time exceeded 60 minutes.
      - high
@@ -189,3 +190,67 @@ Third review
      - Global connections put the VBN pin of every instance of a row, taps included, on that row's
        VBN net; block/pdn.tcl stops the flow if an instance misses one.
      - signoff routed (LVS of the block); the DEF lists all six instances of each row on VBN0 and VBN1.
+
+Fourth review
+-------------
+
+The fourth review read the plan's low-headroom tail against the Release 1 study figures (Release 2a,
+issue 12). Figures below name the run that made them: the study decks of `make study` (reports
+study/NAME.txt) and `signoff run signoff/ectile.toml` on extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - F1
+     - The replica copies the steered state, and a tail below saturation loses current at balance,
+       where its drain sits lowest.
+     - high
+     - The tail is 8 fingers of 2.5 um at L 0.3 um (10 uA/um), so that it stays near saturation at
+       balance. The stack budget now takes the VDS the tail needs at balance (study/stack.sp). The tail
+       ratio is read in both steered states and at balance, each held at tt and ss, and over 30
+       mismatch samples at each corner.
+     - Rows x1_tail and x1_tail_balance at tt and ss on extracted cells (benches/x1_dc.sp); the
+       mismatch rows x1_tail_mc, x1_tail_balance_mc and the _3sigma rows (three of them on
+       signoff/pending with their values); study/tail.sp and study/stack.sp.
+   * - F2
+     - A stack replica without an amplifier cannot put its pair copy's drain at VDD - S and leave IREF
+       its headroom.
+     - high
+     - ectile_bias is the swing replica with an nMOS amplifier and an rppd load (cdl/ectile_bias.cdl).
+       IREF feeds a diode, and a copy of it drops the swing across four loads. The replica is a
+       quarter of the X1.
+     - Row bias_headroom at tt and ss; bias_dc prints the replica's drain (REP) beside the reference
+       and the amplifier's error, and x1_dc prints the cell's ON drain, on extracted cells; the fault
+       tests/faults/replica_tail_length.patch (replica tail at twice the cell's length, drawn and
+       netlisted alike) is caught by spec x1_tail.
+   * - F3
+     - Chain depth quoted but not held: one stage passes while the 8th cell of a chain loses its eye.
+     - high
+     - benches/x1_chain.sp runs a chain of eight X1 on PRBS7 at 10 Gb/s and benches/chain_eye.tcl
+       reads the eye at the 2nd, 4th and 8th cell at the best sampling phase.
+     - Row x1_chain_eye_8 at tt and ss (the ss row on signoff/pending with its value);
+       tests/bench.test for the eye reader; study/chain.sp for Release 1 and 2a side by side.
+   * - F4
+     - VBN ripple through a tail below saturation when many cells switch in phase; the loop sees from
+       one X1 to a row of rail.
+     - medium
+     - The bias cell carries a VBN decoupling device (XDC). x1_tran prints the VBN ripple and the tail
+       current's dip at a crossing. study/bias_loop.sp runs the loop in AC, broken at the amplifier's
+       input, at one X1 and at eight X1 on VBN.
+     - study/bias_loop.txt (phase margin and loop gain at tt and ss); x1_tran figures vbn_ripple_mv
+       and tail_dip_ratio. The row bench with clock buffers in phase comes with the clock buffers
+       (signoff/pending).
+   * - F5
+     - An NWell in the bias cell breaks the row's rules and moves the tap reach.
+     - medium
+     - The amplifier uses nMOS and rppd only. The tap reach was measured again with the redrawn bias
+       cell in the span: three X1 fit between taps beside it.
+     - tests/template.test 3.* (no NWell in any row cell); signoff drc on ectile_array_3 and the fault
+       tests/faults/tap_reach.patch (a fourth X1 fails LU.b); study/tap_reach.txt.
+

@@ -1,6 +1,6 @@
 # ABUTMENT ARRAYS
 # Listed as cells in signoff/array.toml; layout/array.py places the cells' GDS.
-ARRAYS := ectile_array_5
+ARRAYS := ectile_array_3
 ARRAY_CELLS := ectile_tap ectile_bias ectile_cmlbuf_1
 
 .PHONY: arrays

@@ -1,8 +1,8 @@
 # ABUTMENT ARRAYS
 # Tap, bias, X1 buffers and tap abutted at the fixed pitch, as instances of the
 # cells' own GDS, with every port labelled in the top cell.
-# Run: klayout -zz -r layout/array.py -rd name=ectile_array_5 -rd gds=build/gds
-#        -rd output=build/gds/ectile_array_5.gds
+# Run: klayout -zz -r layout/array.py -rd name=ectile_array_3 -rd gds=build/gds
+#        -rd output=build/gds/ectile_array_3.gds
 # With -rd describe=1 it prints the placement and writes nothing; with
 # -rd placement=FILE (lines "CELL X_UM") it checks that placement instead.
 
@@ -17,7 +17,7 @@ TEXT_PURPOSE = 25
 
 # X1 count between the taps, with the bias cell in the span: the largest the
 # kit's deck passes (LU.b), from signoff drc on this count and one more.
-ARRAYS = {"ectile_array_5": 5}
+ARRAYS = {"ectile_array_3": 3}
 
 # Rails, VBN and IREF are labelled once, on the bias cell, so the array is
 # fed at that end and the far cells see the rails' resistance.

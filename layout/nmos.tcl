@@ -76,9 +76,13 @@ proc ::ectile::nmos::mirror {x_first pitch fingers width length stack} {
     set gates [dict get $device gates]
     set contacts [dict get $device contacts]
     set l2 [expr {$length / 2.0}]
-    $d\::rect poly [expr {[lindex $gates 0] - $l2}] $bar0 [expr {[lindex $gates end] + $l2}] $bar1
     set last [expr {$fingers % 2 ? $fingers : $fingers - 1}]
     set taps [list [lindex $contacts 1] [lindex $contacts $last]]
+    # With an odd count the last drain is the end contact, past the last
+    # gate, so the bar reaches out under its pc.
+    set bar_x0 [expr {min([lindex $gates 0] - $l2, [lindex $taps 0] - $landing)}]
+    set bar_x1 [expr {max([lindex $gates end] + $l2, [lindex $taps end] + $landing)}]
+    $d\::rect poly $bar_x0 $bar0 $bar_x1 $bar1
     foreach x $taps {
         $d\::poly_contact $x $vbn x 0
         $d\::via1 $x $vbn x y

@@ -11,7 +11,9 @@ proc ::ectile::sizing::cell_current_ua {cell} {
             return 0
         }
         ectile_bias {
-            return [x1 iref_ua]
+            # reference copy, replica and amplifier; IREF comes in at its pin
+            # (ectile_bias at tt on the schematic, doc/device-study.md)
+            return 210
         }
         ectile_cmlbuf_1 {
             return [x1 tail_current_ua]

@@ -10,19 +10,27 @@ proc ::ectile::sizing::spice_params {} {
         it tail_current_ua u
         iref iref_ua u
         swing stated_swing_v ""
-        mirror_ratio mirror_ratio ""
+        tail_ratio tail_ratio ""
         pair_w pair_width u
         pair_l pair_length u
         pair_ng pair_fingers ""
         tail_w tail_width u
         tail_l tail_length u
         tail_ng tail_fingers ""
-        bias_w bias_width u
-        bias_ng bias_fingers ""
         load_w load_width u
         load_l load_length u
+        load_segments load_segments ""
     } {
         lappend lines ".param x1_$name=[$s $key]$unit"
+    }
+    set b ::ectile::sizing::bias
+    foreach {name key unit} {
+        replica_tail_ng replica_tail_fingers ""
+        replica_pair_w replica_pair_width u
+        replica_loads replica_loads ""
+        reference_loads reference_loads ""
+    } {
+        lappend lines ".param bias_$name=[$b $key]$unit"
     }
     return [join $lines \n]\n
 }

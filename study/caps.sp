@@ -1,4 +1,5 @@
 eq. 2 inputs of the X1 pair
+* The X1 cell of the CDL on ectile_bias (steering.cir).
 * C_GS, C_GD and C_DB per um of width of the ON device fully steered (at
 * J_op), read from the PSP operating point: C_GS = [cgs] + [cgsol],
 * C_GD = [cgd] + [cgdol], C_DB = [cjd] + [cbd].  A_V = gm R_L with gm at
@@ -49,7 +50,7 @@ let k = 1
 while k <= 2
   set c = $corners[$&k]
   option temp=$temps[$&k]
-  set m = n.x{$c}.n.xa.nsg13_lv_nmos
+  set m = n.x{$c}.n.xbuf.xma.nsg13_lv_nmos
   * gm at balance
   alter vid = 0
   op

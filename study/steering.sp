@@ -1,8 +1,8 @@
 DC steering curve of the X1 pair
-* The differential input that steers 95 % of the tail current, read from
-* the two load drops, beside sqrt(2) V_EFF and 2 V_EFF (eqs. 5 and 6); the
-* upper end of the swing window is the ON device's threshold, with body
-* effect, less 50 mV.
+* The X1 cell of the CDL on ectile_bias (steering.cir).  The differential
+* input that steers 95 % of the tail current, read from the two load drops,
+* beside sqrt(2) V_EFF and 2 V_EFF (eqs. 5 and 6); the upper end of the
+* swing window is the ON device's threshold, with body effect, less 50 mV.
 .include ../sizing/x1_params.spi
 
 * CORNERS
@@ -38,7 +38,7 @@ while k <= 2
   option temp=$temps[$&k]
   * V_EFF at balance, each side carrying I_T / 2
   op
-  let veff = @n.x{$c}.n.xa.nsg13_lv_nmos[vgs] - @n.x{$c}.n.xa.nsg13_lv_nmos[vth]
+  let veff = @n.x{$c}.n.xbuf.xma.nsg13_lv_nmos[vgs] - @n.x{$c}.n.xbuf.xma.nsg13_lv_nmos[vth]
   let veff_5 = sqrt(2) * veff
   let veff_6 = 2 * veff
   echo "steering_veff_$c = $&veff"
@@ -46,12 +46,12 @@ while k <= 2
   echo "steering_2_veff_$c = $&veff_6"
   set s = $&v(sw)
   set jop = $&v(jop)
-  save all @n.x{$c}.n.xa.nsg13_lv_nmos[vth]
+  save all @n.x{$c}.n.xbuf.xma.nsg13_lv_nmos[vth]
   dc vid 0 0.6 0.001
   let on = v(x{$c}.vdd) - v(x{$c}.y_n)
   let off = v(x{$c}.vdd) - v(x{$c}.y)
   let share = 100 * on / (on + off)
-  let vthon = @n.x{$c}.n.xa.nsg13_lv_nmos[vth]
+  let vthon = @n.x{$c}.n.xbuf.xma.nsg13_lv_nmos[vth]
   meas dc vid95 find v(vid) when share=95 > /dev/null
   meas dc vth_s find vthon at=$s > /dev/null
   meas dc share_s find share at=$s > /dev/null
@@ -67,7 +67,7 @@ while k <= 2
   echo "steering_share_at_swing_$c = $&share_s"
   echo "steering_load_drop_at_swing_$c = $&out_s"
   * S / J in ps per fF of node capacitance per um of pair width, at J_op
-  foreach sx 0.25 0.30 0.35 0.37 0.40 0.45
+  foreach sx 0.30 0.35 0.40 0.45 0.50 0.55
     meas dc share_x find share at=$sx > /dev/null
     let speed = 1000 * $sx / $jop
     echo "steering_share_at_{$sx}_$c = $&share_x"

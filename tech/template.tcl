@@ -134,7 +134,7 @@ proc ::ectile::template::build {} {
     dict set value m3_offset 0.0
 
     # cell height: whole tracks, set by the X1 column (doc/template.md)
-    dict set value height_tracks 30
+    dict set value height_tracks 18
     dict set value height [snap [expr {[dict get $value height_tracks] * [dict get $value track]}]]
 
     # supply rails (finding R11)

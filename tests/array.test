@@ -12,7 +12,7 @@ set scratch [makeDirectory array_scratch]
 
 # layout/array.py in KLayout; returns its output, or "failed: ..." on an error.
 proc array_py {args} {
-    set command [list klayout -zz -r layout/array.py -rd name=ectile_array_5]
+    set command [list klayout -zz -r layout/array.py -rd name=ectile_array_3]
     foreach {key value} $args {
         lappend command -rd $key=$value
     }
@@ -42,7 +42,7 @@ proc edited {name map} {
 }
 
 # PLACEMENT
-test array-1.1 {ectile_array_5 is tap, bias, five X1 and tap, abutted on whole pitches} {
+test array-1.1 {ectile_array_3 is tap, bias, three X1 and tap, abutted on whole pitches} {
     set lines [split [string trim [array_py gds build/gds describe 1]] \n]
     set names {}
     set x_next 0.0
@@ -58,7 +58,7 @@ test array-1.1 {ectile_array_5 is tap, bias, five X1 and tap, abutted on whole p
     }
     lassign [lindex $lines end] kind total
     list $names [format %.3f $x_next] $total $bad
-} {{ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_tap} 48.960 48.960 {}}
+} {{ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_tap} 48.000 48.000 {}}
 
 test array-1.2 {a 5 nm gap between the bias cell and the first X1 fails} {
     string match "failed:*gap of 0.005 um before ectile_cmlbuf_1 at index 2*" \
@@ -76,7 +76,7 @@ test array-1.4 {a missing cell GDS fails and writes no array} {
     foreach cell {ectile_tap ectile_bias} {
         file copy -force build/gds/$cell.gds $folder
     }
-    set out [file join $scratch ectile_array_5.gds]
+    set out [file join $scratch ectile_array_3.gds]
     set result [array_py gds $folder output $out]
     list [string match "failed:*ectile_cmlbuf_1.gds*" $result] [file exists $out]
 } {1 0}
@@ -102,9 +102,9 @@ test array-2.4 {a missing raw file fails} {
 } 1
 
 test array-2.5 {a netlist with no piece on the farthest X1 fails} {
-    set netlist [write_case near.spice [edited far.spice {xbuf5_ xbuf3_}]]
+    set netlist [write_case near.spice [edited far.spice {xbuf3_ xbuf1_}]]
     list [catch {::ectile::array_vss::rise_mv $netlist [file join $cases rise.raw]} message] \
-        [string match "*no VSS piece on a device of xbuf5*" $message]
+        [string match "*no VSS piece on a device of xbuf3*" $message]
 } {1 1}
 
 cleanupTests

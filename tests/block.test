@@ -21,7 +21,7 @@ proc x1s {count} {
 # TAP REACH
 test block-1.1 {reach is the template's X1 count times the X1 width} {
     set reach
-} 48.96
+} 43.2
 
 test block-1.2 {a missing X1 width fails} -body {
     ::ectile::block::tap_reach [$t max_cells_between_taps] ""
@@ -31,9 +31,36 @@ test block-1.3 {a count of no X1 fails} -body {
     ::ectile::block::tap_reach 0 $x1_width
 } -returnCodes error -match glob -result {*whole number above 0*}
 
+# REACH WIDTH
+set bias_width [lindex [dict get [::ectile::invariants::read_lef [file join $root lef ectile_bias.lef]] size] 0]
+
+test block-1.4 {the bias cell uses three X1 widths of the reach, an X1 its own width} {
+    list [format %.3f [::ectile::block::reach_width ectile_bias $bias_width $x1_width]] \
+        [format %.3f [::ectile::block::reach_width ectile_cmlbuf_1 $x1_width $x1_width]]
+} {21.600 7.200}
+
+test block-1.5 {the bias cell's X1 count is the template's count less the array's} {
+    set f [open [file join $root layout array.py]]
+    set text [read $f]
+    close $f
+    if {![regexp {\nARRAYS = \{"ectile_array_(\d+)": (\d+)\}} $text -> named count] || $named != $count} {
+        error "layout/array.py: no ARRAYS line of one array named after its X1 count"
+    }
+    expr {[$t max_cells_between_taps] - $count}
+} [dict get $::ectile::block::reach_x1s ectile_bias]
+
+test block-1.6 {a garbled cell width fails} -body {
+    ::ectile::block::reach_width ectile_bias "7.2 ;" $x1_width
+} -returnCodes error -match glob -result {*cell width*}
+
 # TAP SLOTS
-test block-2.1 {the block's row needs taps at its ends only} {
-    ::ectile::block::tap_slots [list 6.24 {*}[x1s 3]] $reach
+proc block_row {count} {
+    global bias_width x1_width
+    return [list [::ectile::block::reach_width ectile_bias $bias_width $x1_width] {*}[x1s $count]]
+}
+
+test block-2.1 {the block's row, bias and three X1, needs taps at its ends only} {
+    ::ectile::block::tap_slots [block_row 3] $reach
 } {0 4}
 
 test block-2.2 {six X1 at the reach need no inner tap} {
@@ -44,16 +71,24 @@ test block-2.3 {seven X1, one past the reach, take a tap before the seventh} {
     ::ectile::block::tap_slots [x1s 7] $reach
 } {0 6 7}
 
-test block-2.4 {a row with no cells fails} -body {
+test block-2.4 {the bias and four X1, one past the reach, take a tap before the fourth X1} {
+    ::ectile::block::tap_slots [block_row 4] $reach
+} {0 4 5}
+
+test block-2.5 {the bias at its drawn width would take an inner tap} {
+    ::ectile::block::tap_slots [list $bias_width {*}[x1s 3]] $reach
+} {0 3 4}
+
+test block-2.6 {a row with no cells fails} -body {
     ::ectile::block::tap_slots {} $reach
 } -returnCodes error -match glob -result {*no cells*}
 
-test block-2.5 {a garbled width fails} -body {
-    ::ectile::block::tap_slots {8.16 x} $reach
+test block-2.7 {a garbled width fails} -body {
+    ::ectile::block::tap_slots {7.20 x} $reach
 } -returnCodes error -match glob -result {*cell width*}
 
-test block-2.6 {a cell wider than the reach fails} -body {
-    ::ectile::block::tap_slots {49.0} $reach
+test block-2.8 {a cell wider than the reach fails} -body {
+    ::ectile::block::tap_slots {43.21} $reach
 } -returnCodes error -match glob -result {*wider than the tap reach*}
 
 # STRAP PLAN
@@ -64,9 +99,9 @@ proc plan {width} {
     ::ectile::block::strap_plan $width [$t strap_pitch] [$t pitch] [$t m2_offset] 0.80 0.24
 }
 
-test block-3.1 {the block's row takes two pairs 16.32 um apart, on Metal4 tracks} {
-    plan 32.64
-} {2 16.320 7.440 8.880}
+test block-3.1 {the block's row takes three pairs 15.84 um apart, on Metal4 tracks} {
+    plan 48.00
+} {3 15.840 7.440 8.880}
 
 test block-3.2 {one pair serves a row of 18.40 um} {
     lindex [plan 18.40] 0

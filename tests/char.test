@@ -90,7 +90,7 @@ test char-2.6 {the slower of two arcs, in both orders} {
 # GRID LIMITS
 test char-3.1 {the committed grid keeps its limits} {
     list [llength [grid slew]] [llength [grid load]]
-} {6 6}
+} {8 6}
 
 test char-3.2 {an axis of three points passes, of two fails} -body {
     check_axis slew {5 10 20}
@@ -124,6 +124,11 @@ test char-3.8 {a load axis to eight X1 inputs passes, to just short fails} -body
     check_loads {5 10 20 40} 5
     check_loads {5 10 20 39.9} 5
 } -returnCodes error -result {char: the load axis ends at 7.98 X1 inputs, short of 8}
+
+test char-3.9 {an input ramp of half the deck's hold passes, just past it fails} -body {
+    edge_times 900e-12
+    edge_times 901e-12
+} -returnCodes error -result {char: an input transition of 901 ps ramps for more than half the 3000 ps hold}
 
 # HAND CHECKS ON THE COMMITTED LIBRARIES
 # The X1 draws its tail current whatever its state, so its static power is
@@ -177,7 +182,8 @@ test char-5.3 {a Liberty copy whose entry moved by one in its last digit fails} 
     regexp {^(.*?)(\d)((?:[eE][-+]?\d+)?)$} $right -> head digit tail
     set moved $head[expr {($digit + 1) % 10}]$tail
     set body [group_body [group_body [group_body $lib "cell (ectile_cmlbuf_1)"] "pin (Y)"] "timing ()"]
-    set table [group_body $body "cell_fall (delay_6x6)"]
+    regexp {cell_fall \((\w+)\) \{} $body -> template
+    set table [group_body $body "cell_fall ($template)"]
     set rows [regexp -all -inline {"[^"]*"} [lindex [regexp -inline {values\s*\((.*)\)} $table] 1]]
     set row [lindex $rows 2]
     set cells [split [string trim $row \"] ,]
@@ -227,5 +233,137 @@ test char-6.2 {models.toml reads the outputs at 20 and 80 % of the stated swing}
     }
     set found
 } {1 1}
+
+# TRANSITION COVERAGE
+# tests/cases/char/coverage.lib: axis end and default_max_transition 0.04,
+# greatest transition 0.0399 at Y_N fall_transition [2][1].
+proc coverage {{changes {}}} {
+    return [check_transitions [string map $changes [read_case coverage.lib]]]
+}
+
+# The case with one table group of one pin taken out.
+proc coverage_without {pin kind} {
+    set text [read_case coverage.lib]
+    set body [group_body $text "pin ($pin)"]
+    regsub "\\s*$kind \\(delay_3x2\\) \\{\[^\}\]*\\}" $body {} changed
+    return [string map [list $body $changed] $text]
+}
+
+set coverage_place "char: transition check: library case_coverage cell case_buf"
+
+test char-7.1 {a greatest transition just inside the axis passes and is named} {
+    coverage
+} {case_coverage 0.0399 {cell case_buf pin Y_N from A_N fall_transition [2][1]} 0.04 0.04 4}
+
+test char-7.2 {a greatest transition on the axis end passes} {
+    lrange [coverage {0.0399 0.04}] 0 1
+} {case_coverage 0.04}
+
+test char-7.3 {a greatest transition just past the axis end fails, naming library, cell, pin and value} -body {
+    coverage {0.0399 0.0401}
+} -returnCodes error -result "$coverage_place pin Y_N from A_N: fall_transition reaches 0.0401 at \[2\]\[1\], past the end of its input-transition axis, 0.04"
+
+test char-7.4 {the greatest is found first or last, in both orders} {
+    list [lindex [coverage] 2] [lindex [coverage {0.01101 0.0399 0.0399 0.01101}] 2]
+} {{cell case_buf pin Y_N from A_N fall_transition [2][1]} {cell case_buf pin Y from A rise_transition [0][0]}}
+
+test char-7.5 {a transition past the axis fails at the first and last entry of every table} {
+    set found {}
+    foreach {entry pin kind place} {
+        0.01101 {Y from A} rise_transition {[0][0]}       0.03201 {Y from A} rise_transition {[2][1]}
+        0.01102 {Y from A} fall_transition {[0][0]}       0.03202 {Y from A} fall_transition {[2][1]}
+        0.01103 {Y_N from A_N} rise_transition {[0][0]}   0.03203 {Y_N from A_N} rise_transition {[2][1]}
+        0.01104 {Y_N from A_N} fall_transition {[0][0]}   0.0399 {Y_N from A_N} fall_transition {[2][1]}
+    } {
+        catch {coverage [list $entry 0.0401]} message
+        lappend found [expr {$message eq "$coverage_place pin $pin: $kind reaches 0.0401 at $place, past the end of its input-transition axis, 0.04"}]
+    }
+    set found
+} {1 1 1 1 1 1 1 1}
+
+test char-7.6 {a word among the values fails} -body {
+    coverage {0.02202 0.02x02}
+} -returnCodes error -result "$coverage_place pin Y from A: fall_transition: row 1 holds \"0.02x02\", no number"
+
+test char-7.7 {a NaN among the values fails, never compared as covered} -body {
+    coverage {0.0399 NaN}
+} -returnCodes error -result "$coverage_place pin Y_N from A_N: fall_transition: row 2 holds \"NaN\", no number"
+
+test char-7.8 {a row short of a value fails} -body {
+    coverage {"0.03102, 0.03202" "0.03102"}
+} -returnCodes error -result "$coverage_place pin Y from A: fall_transition: row 2 has 1 values for 2"
+
+test char-7.9 {a table short of a row fails} -body {
+    coverage [list "\"0.02103, 0.02203\", \\" ""]
+} -returnCodes error -result "$coverage_place pin Y_N from A_N: rise_transition: it has 2 rows of values for 3"
+
+test char-7.10 {a library cut off in a table fails} -body {
+    set text [read_case coverage.lib]
+    check_transitions [string range $text 0 [string last "0.0399" $text]]
+} -returnCodes error -result {char: transition check: the text does not read as Liberty: a group is not closed}
+
+test char-7.11 {a missing fall_transition fails} -body {
+    check_transitions [coverage_without Y_N fall_transition]
+} -returnCodes error -result "$coverage_place pin Y_N from A_N: cell_fall has no fall_transition"
+
+test char-7.12 {a missing rise_transition fails} -body {
+    check_transitions [coverage_without Y rise_transition]
+} -returnCodes error -result "$coverage_place pin Y from A: cell_rise has no rise_transition"
+
+test char-7.13 {a library with no transition table fails} -body {
+    check_transitions "library (case_empty) {\n  default_max_transition : 0.04;\n  cell (case_tap) {\n    pin (VBN) { direction : inout; }\n  }\n}\n"
+} -returnCodes error -result {char: transition check: library case_empty: no rise_transition or fall_transition table}
+
+test char-7.14 {a text with no library fails} -body {
+    check_transitions ""
+} -returnCodes error -result {char: transition check: 0 library groups, not one}
+
+test char-7.15 {a missing default_max_transition fails} -body {
+    coverage {"default_max_transition : 0.04;" ""}
+} -returnCodes error -result {char: transition check: library case_coverage: 0 default_max_transition attributes, not one}
+
+test char-7.16 {a garbled default_max_transition fails} -body {
+    coverage {"default_max_transition : 0.04;" "default_max_transition : 0.O4;"}
+} -returnCodes error -result {char: transition check: library case_coverage: default_max_transition is "0.O4", no transition}
+
+test char-7.17 {a default_max_transition past the axis end fails} -body {
+    coverage {"default_max_transition : 0.04;" "default_max_transition : 0.0401;"}
+} -returnCodes error -match glob -result "$coverage_place pin Y from A: rise_transition: default_max_transition 0.0401 lies past the end of its input-transition axis, 0.04*"
+
+test char-7.18 {a default_max_transition below the greatest transition fails} -body {
+    coverage {"default_max_transition : 0.04;" "default_max_transition : 0.0398;"}
+} -returnCodes error -result "$coverage_place pin Y_N from A_N: fall_transition reaches 0.0399 at \[2\]\[1\], past default_max_transition, 0.0398"
+
+test char-7.19 {a template indexed on load first fails} -body {
+    coverage {"variable_1 : input_net_transition;" "variable_1 : total_output_net_capacitance;"}
+} -returnCodes error -result "$coverage_place pin Y from A: rise_transition: its template's variable_1 is not input_net_transition"
+
+# The case with no index_1 in the tables of pin Y.
+proc coverage_bare_y {} {
+    set text [read_case coverage.lib]
+    set body [group_body $text "pin (Y)"]
+    set bare [string map {"index_1 (\"0.01, 0.02, 0.04\");" ""} $body]
+    return [string map [list $body $bare] $text]
+}
+
+test char-7.20 {a table without its own index_1 reads its template's} {
+    lrange [check_transitions [coverage_bare_y]] 0 1
+} {case_coverage 0.0399}
+
+test char-7.21 {a table with no index_1 in it or its template fails} -body {
+    check_transitions [string map {"index_1 (\"0.01, 0.02, 0.04\");\n    index_2" "index_2"} [coverage_bare_y]]
+} -returnCodes error -result "$coverage_place pin Y from A: rise_transition: it has no index_1"
+
+test char-7.22 {an axis that does not rise fails} -body {
+    coverage {"index_1 (\"0.01, 0.02, 0.04\");\n    index_2" "index_1 (\"0.01, 0.02, 0.02\");\n    index_2"
+              "index_1 (\"0.01, 0.02, 0.04\");\n          index_2" "index_1 (\"0.01, 0.02, 0.02\");\n          index_2"}
+} -returnCodes error -result "$coverage_place pin Y from A: rise_transition: its index_1 does not rise from above zero at 0.02"
+
+# The committed libraries fail until lib/ is made again from the new grid.
+foreach corner {tt ss} {
+    test char-8.1-$corner "the committed library at $corner keeps its transitions inside its axis" -body {
+        coverage_line [check_transitions [read_text [file join $root lib [corner $corner lib].lib]]]
+    } -match glob -result "[corner $corner lib]: greatest output transition *"
+}
 
 cleanupTests

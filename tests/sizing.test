@@ -174,10 +174,19 @@ test sizing-7.1 {X1 pair width is eq. 4 within one 10 nm step per finger} -body 
     expr {abs([$s pair_width] - $exact) <= 0.01 * [$s pair_fingers] + 1e-9}
 } -result 1
 
-test sizing-7.2 {X1 load length is load_resistance through rppd_length} -body {
+test sizing-7.2 {X1 load segment length is an equal share of load_resistance through rppd_length} -body {
     set ohm [load_resistance [$s stated_swing_v] [$s tail_current_ua]]
-    set exact [rppd_length $ohm [$s load_width] [$s load_sheet_ohm] [$s load_head_ohm_um] [$s load_width_offset_um]]
+    set segments [$s load_segments]
+    set exact [rppd_length [expr {$ohm / $segments}] [$s load_width] [$s load_sheet_ohm] \
+                   [$s load_head_ohm_um] [$s load_width_offset_um]]
     expr {abs([$s load_length] - $exact) <= 0.005 + 1e-9}
+} -result 1
+
+test sizing-7.5 {the segments in series, each with its two heads, give the load} -body {
+    set heads [expr {2.0 * [$s load_head_ohm_um] / [$s load_width]}]
+    set one [expr {[$s load_sheet_ohm] * [$s load_length] / ([$s load_width] + [$s load_width_offset_um]) + $heads}]
+    set total [expr {[$s load_segments] * $one}]
+    expr {abs($total - [$s load_ohm]) <= 0.01 * [$s load_ohm]}
 } -result 1
 
 test sizing-7.3 {X1 load ohm is load_resistance} -body {

@@ -72,17 +72,17 @@ test template-2.1 {the good case is clean} {
 } {}
 
 test template-2.2 {width one grid step past whole pitches} {
-    problems width {"FIXED_BBOX 0 0 192 2520" "FIXED_BBOX 0 0 193 2520" "0 148 192 188" "0 148 193 188"} \
+    problems width {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 193 1512" "0 148 192 188" "0 148 193 188"} \
         {"SIZE 0.960" "SIZE 0.965" "RECT 0.000 0.740 0.960 0.940" "RECT 0.000 0.740 0.965 0.940"}
 } {{width 0.965 um is not whole pitches of 0.48 um}}
 
 test template-2.3 {height one grid step past whole tracks} {
-    problems height {"FIXED_BBOX 0 0 192 2520" "FIXED_BBOX 0 0 192 2521"} {"BY 12.600" "BY 12.605"}
-} {{height 12.605 um is not whole tracks of 0.42 um}}
+    problems height {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1513"} {"BY 7.560" "BY 7.565"}
+} {{height 7.565 um is not whole tracks of 0.42 um}}
 
 test template-2.4 {height one track more than the row} {
-    problems tall {"FIXED_BBOX 0 0 192 2520" "FIXED_BBOX 0 0 192 2604"} {"BY 12.600" "BY 13.020"}
-} {{height 13.020 um is not the row height 12.600 um}}
+    problems tall {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1596"} {"BY 7.560" "BY 7.980"}
+} {{height 7.980 um is not the row height 7.560 um}}
 
 test template-2.5 {VBN one grid step off its track in the layout} {
     problems vbn_mag {"rect 0 148 192 188\n<< labels" "rect 0 149 192 189\n<< labels" "metal3 0 148 192 188" "metal3 0 149 192 189"} {}
@@ -109,7 +109,7 @@ test template-2.8 {NWell in a row cell} {
 } {{row cell holds nwell}}
 
 test template-2.9 {rppd one grid step inside its pSD edge} {
-    problems rppd {"rect 67 500 125 1500" "rect 66 500 125 1500"} {}
+    problems rppd {"rect 67 500 125 1300" "rect 66 500 125 1300"} {}
 } {{ppolyres lies 0.330 um from a side edge, under 0.335 um}}
 
 test template-2.10 {ptap one grid step inside its pSD edge} {
@@ -127,11 +127,11 @@ test template-2.15 {Metal2 one grid step inside the VSS rail band} {
 } {{metal2 lies 0.605 um from a rail centre, inside the metal2 band of 0.610 um}}
 
 test template-2.16 {Metal2 one grid step inside the VDD rail band} {
-    problems m2vdd {"rect 28 600 68 1200" "rect 28 600 68 2399"} {}
+    problems m2vdd {"rect 28 600 68 1200" "rect 28 600 68 1391"} {}
 } {{metal2 lies 0.605 um from a rail centre, inside the metal2 band of 0.610 um}}
 
 test template-2.17 {Metal3 one grid step inside the VDD rail band} {
-    problems m3vdd {"<< labels >>" "rect 20 1000 60 2399\n<< labels >>"} {}
+    problems m3vdd {"<< labels >>" "rect 20 1000 60 1391\n<< labels >>"} {}
 } {{metal3 lies 0.605 um from a rail centre, inside the metal3 band of 0.610 um}}
 
 test template-2.11 {a garbled rect fails} -body {
@@ -143,7 +143,7 @@ test template-2.12 {a missing view fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test template-2.13 {a LEF with no SIZE fails} -body {
-    problems nosize {} {"SIZE 0.960 BY 12.600 ;" ""}
+    problems nosize {} {"SIZE 0.960 BY 7.560 ;" ""}
 } -returnCodes error -match glob -result {*no SIZE*}
 
 # TAP REACH

@@ -17,12 +17,18 @@ proc ::ectile::cells::ectile_tap {magdir gdsdir} {
     set side [::ectile::template::ceil_to $side [expr {2 * [$t grid]}]]
     set width [::ectile::template::ceil_to [expr {$side + 2 * [$t ptap_edge]}] $pitch]
     $d\::frame ectile_tap $width
-    set x0 [expr {($width - $side) / 2.0}]
+    # The ptap runs from edge to edge less ptap_edge, and its one contact
+    # sits in the middle: two taps in flipped rows one site apart then merge
+    # their ptaps, and their contacts keep Cnt.b.
+    set x0 [$t ptap_edge]
+    set x1 [expr {$width - [$t ptap_edge]}]
     set h [expr {$side / 2.0}]
-    $d\::rect ptap $x0 [expr {-$h}] [expr {$x0 + $side}] $h
+    $d\::rect ptap $x0 [expr {-$h}] $x1 $h
     set cx [expr {$width / 2.0}]
-    $d\::rect ptapc [expr {$x0 + $enclosure}] [expr {-$h + $enclosure}] \
-        [expr {$x0 + $side - $enclosure}] [expr {$h - $enclosure}]
+    if {$pitch - $a < [$r Cnt.b] - 1e-9} {
+        error "ectile_tap: contacts one site apart break Cnt.b"
+    }
+    $d\::rect ptapc [expr {$cx - $a / 2.0}] [expr {-$a / 2.0}] [expr {$cx + $a / 2.0}] [expr {$a / 2.0}]
     $d\::frame_pins $width 1 inout
     $d\::finish ectile_tap $width $magdir $gdsdir
     return $width

@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO good
   CLASS CORE ;
   ORIGIN 0 0 ;
-  SIZE 0.960 BY 12.600 ;
+  SIZE 0.960 BY 7.560 ;
   SYMMETRY X Y ;
   SITE ectile_cml_site ;
   PIN A
@@ -22,7 +22,7 @@ MACRO good
   PIN VDD
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.200 0.960 13.000 ;
+        RECT 0.000 7.160 0.960 7.960 ;
     END
   END VDD
   PIN VSS

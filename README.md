@@ -15,8 +15,7 @@ supply, so the figure we optimise is energy per bit at full switching in the slo
 | ectile_tap | ptap1 under VSS, rails and VBN pass through, row end | VBN VDD VSS | 0.96 x 12.6 | 12.10 |
 | ectile_bias | bias reference: IREF into the gate of an nMOS whose drains hang from it through an rppd, rppd filter to VBN | IREF VBN VDD VSS | 6.24 x 12.6 | 78.62 |
 | ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.37 V swing | A A_N Y Y_N VBN VDD VSS | 8.16 x 12.6 | 102.82 |
-
-| ectile_array_5 | abutment array: tap, bias, five X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.96 x 13.4 (its GDS box, half rails included) | 656.06 |
+| ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.36 (its GDS box, half rails included) | 401.28 |
 
 The routed block (`make block`, block/) places and routes two rows of tap, bias, three X1 and tap with
 OpenROAD, one chain from A, A_N to Y, Y_N; signoff's routed check runs DRC and LVS on its GDS.

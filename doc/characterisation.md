@@ -60,14 +60,25 @@ signoff/models.toml gives the X1 `levels` A and A_N = [VDD - 0.37, VDD] (the dri
 
 | axis | points | limits the characteriser enforces |
 |---|---|---|
-| input transition (ps) | 5, 10, 20, 40, 80, 160 | 3 to 8 points, rising, no step over 2.5 times |
+| input transition (ps) | 5, 10, 20, 40, 80, 160, 360, 800 | 3 to 8 points, rising, no step over 2.5 times |
 | load on each output (fF) | 2.5, 5, 10, 20, 40, 60 | the same, and from at most one to at least eight X1 inputs |
 
 One X1 input is 5.79 fF at tt and 5.58 fF at ss, so the loads span 0.43 to 10.4 X1 inputs at tt.
-max_capacitance is 60 fF and default_max_transition is 160 ps. At twelve midpoints of the grid the
-interpolated tables lie within 2.4 % of ngspice for delays and within 6 % and 1.6 ps for transitions
-(the worst is fall_transition at 30 ps and 7.5 fF), inside signoff's 5 % or 2 ps. These decks ran once,
-outside CI (build/run/char_mid_*, not kept).
+max_capacitance is 60 fF and default_max_transition is the end of the input-transition axis. At
+twelve midpoints of the grid the interpolated tables lie within 2.4 % of ngspice for delays and within
+6 % and 1.6 ps for transitions (the worst is fall_transition at 30 ps and 7.5 fF), inside signoff's 5 %
+or 2 ps. These decks ran once, outside CI (build/run/char_mid_*, not kept).
+
+The input-transition axis ends at 800 ps because each output edge is the next cell's input. A slow
+input comes out at about 0.8 of its transition plus a part set by the load resistor and the load, so a
+chain at 60 fF settles near 320 ps at tt and 370 ps at ss, and an axis ending at T holds its own tables
+while that part stays below about 0.2 T: 800 ps leaves twice today's part for the resized X1. The
+liberty step runs `check_transitions` (char/coverage.tcl) before it writes a library, and
+`tclsh char/char.tcl check LIB` runs it on any file: every rise_transition and fall_transition table
+must read whole, its greatest entry must lie within the last point of its index_1, and
+default_max_transition must lie between that entry and the axis end. From `make -j3 char` (192 decks,
+185 s) the greatest is 695 ps at tt and 721 ps at ss, rise_transition at 800 ps and 60 fF. lib/ still
+holds the 6 x 6 grid, whose 207 and 221 ps lie past its 160 ps axis, until it is made again.
 
 ## Figures in the Liberty
 

@@ -1,389 +1,342 @@
-# Device study of Release 1b
+# Device study of Release 2a
 
-We size the unit CML buffer X1 (ectile_cmlbuf_1) on sg13_lv_nmos with rppd loads, fed by the bias cell
-ectile_bias. The sizing is sizing/x1.tcl, exported as .param lines in sizing/x1_params.spi by
-sizing/spice_params.tcl. Every study deck includes that file and takes every X1 size from it or from the
-CDL files. Every deck that biases a tail takes its gate from ectile_bias of cdl/ectile_bias.cdl, so the
-study studies the mirror we build.
+We redraw the unit CML buffer X1 (ectile_cmlbuf_1) on a low-headroom tail and feed it from the new
+ectile_bias, a swing replica with an nMOS amplifier (issue 12). The sizing is sizing/x1.tcl, exported as
+.param lines in sizing/x1_params.spi by `make params`. Every study deck includes that file and takes each
+X1 size from it or from the CDL files, and every deck that biases a tail takes its gate from ectile_bias
+of cdl/ectile_bias.cdl. The bias sizes that x1_params.spi does not carry sit in study/bias_params.spi,
+which tests/study.test holds to sizing/x1.tcl.
 
-| X1 figure | value |
+The sizing moved while this study ran, from the I_T 150 uA, S 0.46 V and J 100 uA/um of the issue to
+the figures below, and every figure here is from the later sizing. The decks follow the params. Only
+study/bias_copy.cir needed editing, for its new counts of rppd segments.
+
+| X1 figure | Release 2a | Release 1 |
+|---|---|---|
+| tail current I_T | 200 uA | 200 uA |
+| stated swing S | 0.42 V, R_L 2100 ohm | 0.37 V, R_L 1850 ohm |
+| J_op | 84.7 uA/um as drawn (85 asked), pair 2.36 um a side in 2 fingers of 1.18 um, L 0.13 um | 70 uA/um, 2.86 um in 2 fingers of 1.43 um |
+| tail | 8 fingers of 2.5 um at L 0.3 um (10 uA/um) | 10 fingers of 4.05 um at L 0.3 um (4.94 uA/um) |
+| loads | two rppd 0.5 x 1.79 um in series | one rppd 0.5 x 3.37 um |
+| bias | swing replica, IREF 50 uA, I_T = 4 IREF | mirror with a series rppd, IREF 100 uA, ratio 2 |
+
+| ectile_bias part | size |
 |---|---|
-| tail current I_T | 200 uA |
-| stated swing S | 0.37 V, R_L = S / I_T = 1850 ohm |
-| J_op | 70 uA/um, pair 2.86 um a side in 2 fingers of 1.43 um (69.9 uA/um as drawn), L 0.13 um |
-| tail | 10 fingers of 4.05 um, L 0.3 um (W/L 135, 4.94 uA/um) |
-| bias cell | device 5 fingers of 4.05 um, L 0.3 um, IREF 100 uA, mirror ratio 2 |
-| bias resistors | series and filter rppd, each 0.5 x 1.5 um (about 0.9 kohm) |
-| loads | rppd 0.5 um wide, 3.37 um long |
+| IREF diode XMD and its copy XMR | 2 fingers of 2 um at L 1 um each |
+| reference | XMR through four loads (eight rppd 0.5 x 1.79 um) to VDD, node REF |
+| replica | a quarter of the X1: one pair finger of 0.59 um a side (XPON gate at VDD, XPOFF gate at REF), tail XTR 2 x 2.5 um at L 0.3 um, four loads to REP |
+| amplifier | XA1 (gate REP) and XA2 (gate REF, drain VBN), 2 x 2 um at L 0.5 um, load eight rppd 0.5 x 4.26 um |
+| amplifier tail | XMT 2 x 2 um at L 1 um beside two rppd 0.5 x 3.86 um |
+| VBN decoupling | XDC 2 x 2 um |
 
 All decks run with the commands of the `make study` rule (one run folder a deck, the kit's .spiceinit,
-one thread), through `make -j4 study` on 2026-12-19 for this sizing. Each deck's printed lines are kept
-in study/NAME.txt, and `make study` writes them to build/study/NAME.out. The corners are mos_tt with
+one thread). We ran them on 2026-12-20 as single targets, `make -j3 build/study/NAME.out` for every name
+on the STUDY line, and not as `make study`, whose tap reach target would have rebuilt the layout that
+other work is changing. Each deck's printed lines are kept in study/NAME.txt. The corners are mos_tt with
 res_typ at 1.2 V and 25 C, and mos_ss with res_wcs at 1.08 V and 125 C.
 
-- Both corners sit in one circuit. A .lib section read inside a subckt stays local to it, so each
-  deck wraps its bench (study/NAME.cir) in a subckt per corner, and the control section reads each
-  corner at its own temperature. study/x1_rate.sp is the exception. It runs the ss circuit, then
-  sources study/x1_rate_tt.cir, so that each transient carries one chain only.
+- Both corners sit in one circuit through subckt wrappers, since a .lib section read inside a subckt
+  stays local to it. study/chain.sp is the exception, as study/x1_rate.sp was. It runs the ss circuit,
+  then sources study/chain_tt.cir, so that each transient carries one corner.
 - A figure a deck cannot measure prints an empty value, and tests/study.test fails on it.
-- Two earlier sizings are quoted as past runs. The first X1 of this release (S 0.35 V, tail 10 x 4.2 um,
-  plain diode bias, rppd 0.5 x 3.17 um) ran on 2026-12-19 in the earlier form of each deck. The sizing
-  before it (J 45 uA/um, pair 2 x 2.23 um, tail 6 x 3.5 um at L 0.5 um) is quoted the same way. Their
-  figures are kept in the prose of each study/NAME.txt. No deck runs them any more.
+- The Release 1 figures come from copies of its CDL and params in study/release1/, taken from git
+  9faf8a1, each with a first line that says so, or from the Release 1 reports quoted as past runs.
+
+Decks retired with this release.
+
+| deck | why | where its figures went |
+|---|---|---|
+| study/mirror.sp, mirror.cir | the mirror with a series rppd and the plain diode beside it no longer exist | tail.sp and x1_op.sp read the tail on the replica, steered and at balance. The Release 1 ratios are quoted in study/tail.txt |
+| study/x1_rate.sp, x1_rate.cir, x1_rate_tt.cir | its chain of three is the first three cells of chain.sp | the 2nd cell of chain.sp sits where benches/x1_tran.sp's cell sits. Its Release 1 figures are kept below as a past run |
+
+study/x1_op.sp now reads the X1 on the replica at tt and ss, steered and at balance. study/stack.sp and
+stack.cir are rewritten for the balance budget. study/steering.cir now places the X1 of the CDL rather
+than devices sized from the params, so that the loads follow the CDL's two segments.
 
 ## Peak-fT density (eq. 4, Fig. 3)
 
 Deck study/ft.sp, report study/ft.txt. X1 pair device at VDS 0.5 V, source and body at 0, fT from the
-PSP operating point [fug] (gm over the gate capacitance with its overlap charge). An AC run of the
-current gain at each peak agrees within 0.1 GHz.
+PSP operating point [fug].
 
 | figure | tt | ss |
 |---|---|---|
-| J_pT | 298 uA/um | 228 uA/um |
-| peak fT | 68.0 GHz | 50.1 GHz |
-| fT at J_op (70 uA/um) | 45.5 GHz | 39.1 GHz |
+| J_pT | 296 uA/um | 226 uA/um |
+| peak fT | 67.1 GHz | 49.5 GHz |
+| fT at J_op (84.7 uA/um) | 49.1 GHz | 41.4 GHz |
+| Release 1, J_pT and peak fT | 298 uA/um, 68.0 GHz | 228 uA/um, 50.1 GHz |
 
-- J_pT at tt falls in the 0.3 to 0.4 mA/um the anchor reports across nodes ("A 2.5-V 45-Gb/s Decision
-  Circuit Using SiGe BiCMOS Logic", Section II, Fig. 3).
-- We do not size from eq. 4. J_pT is an upper bound. The stack budget below caps J at ss near a third
-  of J_pT.
-- The pair did not change with the final sizing, and neither did these figures.
+- J_op lies at 0.29 J_pT at tt and 0.37 J_pT at ss. J_pT stays an upper bound.
 
-## Stack budget at ss
+## The tail about its operating point
 
-Deck study/stack.sp, report study/stack.txt. ON device with its gate at VDD, drain at VDD - S, body at 0
-and its source lifted by the current. Tail VDSAT ([vdss]) at I_T over the tail width. The budget adds
-the 5 mV VSS drop of doc/template.md ("VSS drop budget") and a 50 mV margin.
+Deck study/tail.sp (benches study/x1_op.cir and study/tail.cir), report study/tail.txt. The X1 of the CDL
+on ectile_bias gives the tail's VDS steered and at balance. Copies of the tail, each gate set by a DC
+sweep so that it carries I_T at the cell's steered VDS as the replica sets VBN, give the current at the
+balance VDS. Density is I_T per um of tail width.
 
-| figure | ss | tt |
+| the X1 on ectile_bias | tt | ss |
 |---|---|---|
-| VGS of the ON device at J_op (70 uA/um) | 0.834 V | 0.815 V |
-| VGS at 50 uA/um | 0.784 V | 0.772 V |
-| tail VDSAT at 4.94 uA/um, L 0.3 um | 0.179 V | 0.143 V |
-| J_op_max | 75.5 uA/um | 199 uA/um |
-| margin at J_op | 12.6 mV | 187 mV |
+| VBN | 0.460 V | 0.493 V |
+| tail VDS steered / at balance | 0.349 / 0.278 V | 0.198 / 0.152 V |
+| tail VDSAT | 0.169 V | 0.220 V |
+| tail current / I_T steered | 1.012 | 1.045 |
+| tail current / I_T at balance | 0.962 | 0.959 |
 
-- J_op 70 uA/um keeps 12.6 mV of the budget at ss. The past run at S 0.35 V with 4.2 um tail fingers
-  kept 15.3 mV (J_op_max 76.7 uA/um).
-- The narrower tail finger costs 1.1 mV of VDSAT, and the lower drain of S 0.37 V costs 1.5 mV of VGS.
-- The tail density is the lever. The sizing before (9.52 uA/um, VDSAT 0.235 V at ss) capped J_op_max at
-  57.2 uA/um.
+Current at the balance VDS over the current at the steered VDS, for tail copies at the cell's VDS.
+
+| L | 5 uA/um tt | 10 uA/um tt | 20 uA/um tt | 5 uA/um ss | 10 uA/um ss | 20 uA/um ss |
+|---|---|---|---|---|---|---|
+| 0.13 um | 0.911 | 0.929 | 0.942 | 0.915 | 0.919 | 0.913 |
+| 0.2 um | 0.923 | 0.938 | 0.948 | 0.922 | 0.919 | 0.903 |
+| 0.3 um (X1) | 0.938 | 0.950 | 0.957 | 0.931 | 0.919 | 0.890 |
+
+- At ss the tail runs just below saturation steered (0.198 V against VDSAT 0.220 V) and further below
+  at balance. The X1's copy keeps 0.919 of its steered current there, and the cell itself 0.917.
+- On the built bias the cell reads 0.959 of I_T at balance at ss, because the replica sets 1.045 I_T
+  steered (below, X1 on the replica).
+- At ss width is the lever at the X1's length. Half the density gains 0.012 and twice the density loses
+  0.029. At 10 uA/um length makes no difference at ss. At 5 uA/um a longer tail keeps more and at
+  20 uA/um a shorter one, since below saturation the overdrive at a given density decides.
+- At tt the tail stays saturated at both VDS, the output conductance sets the ratio, and longer and
+  denser tails keep more.
+- Release 1 (study/mirror.txt of 2026-12-19, now retired) read 0.962 steered and 0.912 at balance at
+  ss, with the tail at 0.257 and 0.208 V against VDSAT 0.181 V.
+
+## Stack budget at balance (F1)
+
+Deck study/stack.sp (bench study/stack.cir), report study/stack.txt. The budget of Release 1 added the
+tail's VDSAT. A tail below saturation has no VDSAT to spend, so we put in its place the VDS the tail
+needs at balance to stay inside its row.
+
+The VDS the tail needs is the drain voltage at which the tail, its gate where the replica puts it from
+the steered state, carries 0.85 I_T, the least ratio the row x1_tail allows. In the deck a tail copy
+carries I_T with its drain at the ON device's source (its gate found by KCL), and a second device on
+that gate sinks 0.85 I_T, so its drain settles at that VDS for every J of the sweep.
+
+| at J_op 84.7 uA/um | tt | ss |
+|---|---|---|
+| VGS of the ON device, body effect included | 0.851 V | 0.875 V |
+| tail VDS steered (VDD - VGS) | 0.349 V | 0.205 V |
+| tail VDS at balance (one side at VDD - S/2 carrying 0.425 I_T) | 0.291 V | 0.167 V |
+| tail gate set from the steered state / its VDSAT | 0.459 / 0.169 V | 0.486 / 0.217 V |
+| VDS the tail needs at balance, exact replica | 0.167 V | 0.127 V |
+| VDS the tail needs at balance, on the VBN of ectile_bias as built | 0.158 V | 0.115 V |
+
+The budget is VGS(J) + the VDS the tail needs + 5 mV VSS drop (doc/template.md) + 50 mV <= VDD. The
+balance form puts S/2 plus the balance side's VGS in place of VGS(J). J_op_max is the greatest J of the
+sweep (10 to 400 uA/um in 0.5 uA/um steps) that keeps the budget, 0 where none does and 400 where the
+whole sweep does.
+
+| tail density | J_op_max ss | margin at J_op ss | balance form ss | margin ss | J_op_max tt | balance form tt |
+|---|---|---|---|---|---|---|
+| 5 uA/um | 110 uA/um | +31.8 mV | 75.5 uA/um | -5.9 mV | 242.5 | 400 (all) |
+| 10 uA/um (X1) | 102 uA/um | +22.2 mV | 64.5 uA/um | -15.5 mV | 231 | 399 |
+| 20 uA/um | 91.5 uA/um | +8.1 mV | 48.5 uA/um | -29.7 mV | 214.5 | 385.5 |
+
+- J_op_max at ss is 102 uA/um, and J_op 84.7 uA/um keeps 22.2 mV of the budget.
+- At balance the pair's source sits 38 mV below the steered one. There the tail's 0.167 V clears the
+  0.127 V it needs by 40 mV, 15.5 mV short of the 55 mV the budget asks. The balance form is met at ss
+  up to 64.5 uA/um, and a tail twice as wide would raise that to 75.5 uA/um.
+- So the X1 holds the row at balance with the 5 mV VSS drop and 40 of the 50 mV margin. The built cell
+  reads 0.959 at balance at ss, helped by the replica's 1.045 I_T steered.
+- Release 1 had J_op_max 75.5 uA/um at ss with 12.6 mV at its J_op of 70 uA/um, on the VDSAT form.
 
 ## Swing window (eqs. 5 and 6)
 
-Deck study/steering.sp, report study/steering.txt. X1 pair on its tail, mirrored from ectile_bias, with
-the rppd loads, inputs about VDD - S/2, differential input swept 0 to 0.6 V. The share is read from the
-two load drops.
+Deck study/steering.sp (bench study/steering.cir), report study/steering.txt. The X1 of the CDL on
+ectile_bias, inputs about VDD - S/2, differential input swept 0 to 0.6 V. The share is read from the two
+load drops.
 
 | figure | ss | tt |
 |---|---|---|
-| V_EFF at balance (VGS - [vth], I_T / 2 a side) | 0.203 V | 0.209 V |
-| sqrt(2) V_EFF (eq. 5) | 0.288 V | 0.295 V |
-| 2 V_EFF (eq. 6) | 0.407 V | 0.417 V |
-| input that steers 95 % | 0.342 V | 0.313 V |
-| ON device [vth] at input S, body effect included | 0.490 V | 0.493 V |
-| window | 0.342 to 0.440 V | 0.313 to 0.443 V |
-| share at S = 0.37 V | 96.6 % | 98.1 % |
+| V_EFF at balance | 0.238 V | 0.227 V |
+| sqrt(2) V_EFF (eq. 5) / 2 V_EFF (eq. 6) | 0.337 / 0.476 V | 0.322 / 0.455 V |
+| input that steers 95 % | 0.385 V | 0.330 V |
+| ON device [vth] at input S | 0.486 V | 0.492 V |
+| window | 0.385 to 0.436 V | 0.330 to 0.442 V |
+| share at S = 0.42 V | 96.7 % | 98.9 % |
+| Release 1 window and share at its S (0.37 V) | 0.342 to 0.440 V, 96.6 % | 0.313 to 0.443 V, 98.1 % |
 
-- The 95 % input lies between eqs. 5 and 6 at both corners, as the anchor expects of a pair biased in
-  the transition region (Section II).
-- S = 0.37 V lies inside the ss window, 28 mV above its lower end and 70 mV below its upper end.
-- The knee at ss moved from 0.333 V (past run, S 0.35 V, plain diode) to 0.342 V. The built mirror
-  carries more tail current at ss, which raises V_EFF.
+- S = 0.42 V lies inside the window at both corners, at ss 35 mV above the knee and 16 mV below the
+  upper end.
+- The higher density raised V_EFF from 0.203 to 0.238 V at ss and the knee by 43 mV, while the
+  threshold stayed. The window at ss is 51 mV wide against 98 mV in Release 1.
+- The 95 % input lies between eqs. 5 and 6 at both corners, as the anchor expects of a pair in the
+  transition region ("A 2.5-V 45-Gb/s Decision Circuit Using SiGe BiCMOS Logic", Section II).
 
-Speed at J_op. The stage time constant is S c / J, printed as S / J in ps per fF of node capacitance per
-um of pair width (study/steering.txt).
-
-| S | share at ss | S / J at 70 uA/um |
+| S | share at ss | S / J at 84.7 uA/um |
 |---|---|---|
-| 0.25 V | 87.2 % | 3.6 ps |
-| 0.30 V | 91.9 % | 4.3 ps |
-| 0.35 V | 95.5 % | 5.0 ps |
-| 0.37 V | 96.6 % | 5.3 ps |
-| 0.40 V | 97.8 % | 5.7 ps |
-| 0.45 V | 99.1 % | 6.4 ps |
+| 0.35 V | 92.9 % | 4.1 ps |
+| 0.40 V | 95.8 % | 4.7 ps |
+| 0.45 V | 97.8 % | 5.3 ps |
+| 0.50 V | 99.0 % | 5.9 ps |
+| 0.55 V | 99.6 % | 6.5 ps |
+
+S / J is the stage time constant in ps per fF of node capacitance per um of pair width.
 
 ## Eq. 2 inputs
 
-Deck study/caps.sp (bench study/steering.cir), report study/caps.txt. Capacitances of the ON device fully
-steered at J_op, per um of width, from the PSP operating point. C_GS = [cgs] + [cgsol], C_GD = [cgd] +
-[cgdol], C_DB = [cjd] + [cbd]. A_V = gm R_L with gm at balance.
+Deck study/caps.sp (bench study/steering.cir), report study/caps.txt. Capacitances of the ON device
+fully steered at J_op, per um of width, from the PSP operating point. A_V = gm R_L with gm at balance.
 
 | figure | tt | ss |
 |---|---|---|
-| C_GS | 0.98 fF/um | 0.94 fF/um |
-| C_GD | 0.55 fF/um | 0.53 fF/um |
-| C_DB | 0.18 fF/um | 0.20 fF/um |
-| gm at balance | 0.83 mS | 0.68 mS |
-| R_L | 1851 ohm | 2048 ohm |
-| A_V | 1.54 | 1.40 |
-| R_G (eq. 3, rsh_rsil) | 28 ohm | 30 ohm |
-| tau, output term | 3.9 ps | 3.9 ps |
-| tau, input term | 12.8 ps | 11.8 ps |
-| tau of eq. 2 | 16.7 ps | 15.7 ps |
+| C_GS | 1.00 fF/um | 0.97 fF/um |
+| C_GD | 0.56 fF/um | 0.54 fF/um |
+| C_DB | 0.18 fF/um | 0.21 fF/um |
+| gm at balance | 0.75 mS | 0.65 mS |
+| R_L | 2098 ohm | 2295 ohm |
+| A_V | 1.57 | 1.49 |
+| R_G (eq. 3, rsh_rsil) | 25.6 ohm | 27.1 ohm |
+| tau, output term | 3.7 ps | 3.7 ps |
+| tau, input term | 12.2 ps | 11.6 ps |
+| tau of eq. 2 | 15.9 ps | 15.4 ps |
+| Release 1 tau of eq. 2 | 16.7 ps | 15.7 ps |
 
-- k = 1 and C_INT = 0. Wiring, the loads' own capacitance and fan-out are not in this tau. The
-  datasheet's eq. 2 estimate adds them from extraction.
-- The overlap charge makes C_GD over half of C_GS, so the Miller term dominates even at A_V near 1.4.
-- The past run at S 0.35 V read 15.2 ps at tt and 14.4 ps at ss. The longer load raises R_L and A_V.
+- k = 1 and C_INT = 0. Wiring, the loads' own capacitance and fan-out are not in this tau.
+- S / I_T rose from 1.85 to 2.10 ps per fF while the pair per side fell from 2.86 to 2.36 um.
 
-## Eq. 3 inputs and the sheet that steers sizing
+## Eq. 3 inputs
 
-Deck study/gate_res.sp, report study/gate_res.txt. X1 pair fingers (2 of 1.43 um, L 0.13 um).
-
-| input | value | source |
-|---|---|---|
-| RSHG of the RF model | 3.0 ohm/sq | sg13g2_moslv_parm.lib line 314, `rshg = 'rfmode * 3.0'` |
-| rsh_rsil | 7.0 ohm/sq (res_typ), 7.98 (res_wcs) | cornerRES.lib |
-| R_CONT | 15 ohm a pc | ihp-sg13g2-extract.tech line 91, `contact pc 15000` (mohm), included by ihp-sg13g2.tech line 690 |
-| contacts | one pc per gate bar side, joining both fingers | layout/cells/ectile_cmlbuf_1.tcl |
+Deck study/gate_res.sp, report study/gate_res.txt. X1 pair fingers, 2 of 1.18 um at L 0.13 um. The
+sources of RSHG, rsh_rsil and R_CONT are those of Release 1 (sg13g2_moslv_parm.lib line 314,
+cornerRES.lib, ihp-sg13g2-extract.tech line 91).
 
 | figure | tt | ss |
 |---|---|---|
-| eq. 3 poly term, RSHG | 5.5 ohm | 5.5 ohm |
-| eq. 3 poly term, rsh_rsil | 12.8 ohm | 14.6 ohm |
+| eq. 3 poly term, RSHG / rsh_rsil | 4.5 / 10.6 ohm | 4.5 / 12.1 ohm |
 | eq. 3 contact term | 15 ohm | 15 ohm |
-| RF model [rg] (rfmode=1) | 77.0 ohm | 77.0 ohm |
-| Re(Zin) at 1 GHz, gate off | 138 ohm | 145 ohm |
-| Re(Zin) at 1 GHz, at I_T | 100 ohm | 104 ohm |
+| RF model [rg] (rfmode=1) | 84 ohm | 84 ohm |
+| Re(Zin) at 1 GHz, gate off / at I_T | 159 / 110 ohm | 167 / 115 ohm |
 
-- The RF model's gate resistance has no corner and no temperature term. It takes the gate as contacted
-  at both ends (the kit's subckt passes ngcon=2), and its card sets a fixed rgo = 'rfmode * 40.0' on the
-  same line as RSHG. We did not split its 77 ohm into those parts.
-- rsh_rsil steers sizing. It is the larger sheet, it has corners, and eq. 3 with one-sided contacts is
-  how our cells are drawn. RSHG would under-state the poly term by 2.3 times.
-- The contact term leads the eq. 3 sum at these narrow fingers.
-- Re(Zin) lies above both eq. 3 sums, and we print it beside them rather than fit it. Its check at
-  0.2 GHz (within 0.2 ohm) was made on the earlier 2.23 um fingers and not repeated.
+- rsh_rsil still steers sizing, and the contact term still leads eq. 3.
 
-## Bias cell and its series resistor
+## X1 on the replica
 
-Deck study/mirror.sp (bench study/mirror.cir), report study/mirror.txt. The X1 cell of the CDL fed by
-ectile_bias as built, beside the same bias device with its drains on its gate node (the plain diode of
-the past run). The figure is tail current over 2 x IREF. Steered has the input fully steered by S, and
-balance has both inputs at VDD - S/2, where the tail's drain sits lowest. The row x1_tail holds the
-figure within 0.85 to 1.15 (signoff/ectile.limits.toml).
+Decks study/x1_op.sp (bench study/x1_op.cir) and study/x1_chain_op.sp, reports study/x1_op.txt and
+study/x1_chain_op.txt.
 
-| bias | input | tt | ss | tail VDS at ss | bias device VDS at ss |
-|---|---|---|---|---|---|
-| ectile_bias, series rppd | steered | 1.062 | 0.962 | 0.257 V | 0.299 V |
-| ectile_bias, series rppd | balance | 1.010 | 0.912 | 0.208 V | 0.299 V |
-| plain diode | steered | 0.995 | 0.900 | 0.268 V | 0.391 V |
-| plain diode | balance | 0.944 | 0.852 | 0.216 V | 0.391 V |
+| figure | tt | ss |
+|---|---|---|
+| cell ON drain / replica drain REP | 0.780 / 0.783 V | 0.616 / 0.621 V |
+| cell tail VDS steered / replica tail node RT | 0.349 / 0.334 V | 0.198 / 0.181 V |
+| replica current / its share of I_T | 1.002 | 1.018 |
+| cell tail current / I_T, steered | 1.012 | 1.045 |
+| IREF's copy XMR / IREF | 1.052 | 1.007 |
+| IREF headroom under VDD | 0.68 V | 0.50 V |
+| steered share, swing | 98.9 %, 0.416 V | 96.7 %, 0.448 V |
+| settled chain of seven | | 98.3 %, 0.458 V |
 
-The VDS-matching argument. At L 0.3 um the device's output conductance is high, so the tail copies the
-bias current only as well as its VDS matches the bias device's. A plain diode holds its drain at its
-VGS, near 0.39 V, while the tail's drain sits at the pair's source node, 0.27 V at ss with the input
-steered. In ectile_bias the drains hang from the gate node through the series rppd, which drops IREF R,
-0.090 V at tt and 0.098 V at ss. The bias device's drain then sits at 0.30 V at ss, near the tail's.
-The filter rppd carries no DC current, so VBN equals the gate node.
+- The replica's drain sits within 4.6 mV of the cell's ON drain (F2 asks for them side by side), but
+  its tail node sits 17 mV below the cell's steered tail VDS at ss. The replica's tail copy runs deeper
+  below saturation than the cell's, so VBN comes out high and the cell carries 1.045 I_T at ss.
+- The swing at ss is 1.07 to 1.09 times S, since the reference and the load share the sheet and the
+  tail current rises.
 
-- At ss the series resistor lifts the steered ratio from 0.900 to 0.962 and the balance ratio from
-  0.852 (0.002 above the bound) to 0.912.
-- The cost is at tt. There the tail's drain (0.38 V steered) sits above the bias device's (0.31 V), so
-  the tail carries 1.062, 0.088 inside the 1.15 bound.
-- The signoff sim on extracted cells (`signoff sim signoff/ectile.toml x1_dc`, this session, not run
-  here) reads tail ratios of 1.062 at tt and 0.962 at ss, the steered figures of the built rows above.
+## Replica loop (F4)
 
-Tail length, past run. The earlier form of this deck (plain diode, tail 10 x 4.2 um, 2026-12-19) swept
-the tail and diode length at the sizing's W/L of 140. The tail's VDSAT at ss stayed at 0.178 to 0.181 V
-from L 0.3 to 1.2 um, so a longer tail buys no stack headroom and costs area in proportion to L squared.
-That run read 0.999 at tt and 0.904 at ss at L 0.3 um, 1.044 and 0.962 at 0.6 um, and 1.064 and 0.995
-at 1.2 um. We keep L 0.3 um. The series resistor gives at ss what a 0.6 um tail would have, without the
-area. No deck sweeps the length with the series resistor, since its size lives in the CDL only.
+Deck study/bias_loop.sp (benches study/bias_loop.cir and study/bias_copy.cir), report
+study/bias_loop.txt.
 
-## X1 at ss and the chain
+The loop cannot be opened inside the cell of the CDL, so the deck uses a study copy. We took the copy,
+not a hierarchical CDL: study/bias_copy.cir holds ectile_bias in two parts, the replica core and the
+amplifier, joined in ectile_bias_open with XA1's gate on a port of its own (REPG). Its sizes come from
+sizing/x1_params.spi and study/bias_params.spi. tests/study.test flattens it and holds it to
+cdl/ectile_bias.cdl device by device, nets and sizes, with XA1's gate the one difference allowed. The
+counts of rppd segments are written out in the copy, so a change of count fails that test until the
+copy is edited, as it did once in this session. The same split would serve as a hierarchical CDL if
+the bias cell's owner wants one. Then the copy goes.
 
-study/x1_op.sp and study/x1_chain_op.sp, reports study/x1_op.txt and study/x1_chain_op.txt. Both take
-the bias from ectile_bias. The chain takes its cells from cdl/ectile_cmlbuf_1.cdl.
+The loop is opened at XA1's gate. REP reaches it through 1 kH and the AC source drives it through 1 F.
+A second amplifier of the copy, with its gate on REP and fed by copies of IREF and REF, keeps on REP the
+load that XA1's gate puts there. T = -v(REP) / v(REPG).
 
-| figure | value |
-|---|---|
-| tail VDS / VDSAT | 0.257 V / 0.181 V, headroom 76 mV |
-| bias device VDS | 0.299 V |
-| tail current | 192.4 uA, 0.962 of its mirror value |
-| steering, one cell | 96.6 %, swing 0.367 V |
-| settled chain of seven | 96.1 %, swing 0.360 V |
-
-- The settled chain holds 95 % on the schematic. Its swing of 0.360 V lies 18 mV above the 0.342 V knee
-  of the ss window, so each stage hands the next a swing it still steers fully.
-- The past run at S 0.35 V with the plain diode settled at 91.6 % with 0.287 V. There one cell's
-  swing at ss (0.322 V) sat below that run's 0.333 V knee, and the chain lost steering at each stage.
-- The signoff sim on extracted cells (`signoff sim signoff/ectile.toml x1_dc`, this session, not run
-  here) reads at ss a swing ratio of 0.992, steering 96.57 % and a tail ratio of 0.962. These match the
-  one-cell figures above (0.367 V is 0.992 of S).
-- The chain runs on the schematic only. The chain row on extracted cells stays on signoff/pending.
-
-## Rate at 10 Gb/s
-
-Deck study/x1_rate.sp (chain study/x1_rate.cir, tt circuit study/x1_rate_tt.cir), report
-study/x1_rate.txt. The bench chain of benches/x1_tran.sp on the schematic, PRBS7 at 10 Gb/s, with cw of
-wiring on each output node, biased by ectile_bias. The eye ratio is the least |Y - Y_N| at the bit
-centres over the DC swing.
-
-| corner | cw | eye ratio | DC swing | delay | energy |
-|---|---|---|---|---|---|
-| ss | 1 fF | 0.911 | 0.363 V | 30.6 ps | 20.4 fJ/bit |
-| ss | 1.5 fF | 0.895 | 0.363 V | 32.0 ps | 20.4 fJ/bit |
-| ss | 2 fF | 0.878 | 0.363 V | 33.5 ps | 20.4 fJ/bit |
-| tt | 2 fF | 0.913 | 0.378 V | 30.7 ps | 25.1 fJ/bit |
-
-- The signoff sim on extracted cells (`signoff sim signoff/ectile.toml x1_tran`, this session, not run
-  here) reads 0.902 at ss and 0.936 at tt, with 25.2 fJ/bit at tt and 20.4 at ss. At ss that lies
-  between our runs at 1 and 1.5 fF.
-- The energy matches the extracted figures within 0.1 fJ/bit, so the wiring moves the eye and not the
-  energy.
-
-### The choice at the margin
-
-The 10 Gb/s row at ss is met by 0.002 on extracted cells. We chose the least energy that meets every
-row. The candidates of this session, from the signoff sim on extracted cells (x1_dc and x1_tran, not run
-here) and the schematic chain of study/x1_chain_op.sp, are these.
-
-| candidate | chain at ss (schematic) | eye at ss (extracted) | other rows at ss |
+| load on VBN | figure | tt | ss |
 |---|---|---|---|
-| S 0.35 V, plain diode | 91.6 %, 0.287 V | 0.912 | met, tail 0.904 |
-| S 0.40 V, plain diode | 97.2 % | 0.887, misses | |
-| S 0.37 V, series rppd (X1) | 96.1 %, 0.360 V | 0.902 | met, tail 0.962 |
+| one X1 | DC loop gain | 19.7 dB | 11.4 dB |
+| one X1 | unity-gain frequency | 759 MHz | 267 MHz |
+| one X1 | phase margin | 52.6 degrees | 88.3 degrees |
+| one X1 | closed cell, VBN impedance peak / DC | 1.58 at 891 MHz | no peak |
+| eight X1 | DC loop gain | 19.7 dB | 11.4 dB |
+| eight X1 | unity-gain frequency | 203 MHz | 58 MHz |
+| eight X1 | phase margin | 83.4 degrees | 102.2 degrees |
+| eight X1 | closed cell, VBN impedance peak / DC | no peak | no peak |
 
-- A larger swing holds the chain and costs eye. The swing must clear the ss knee with the chain's own
-  loss, and the 0.37 V of the X1 leaves 18 mV of settled swing above it.
-- The series resistor lifts the tail current by about 6 % at both corners, and the energy per bit with
-  it (20.4 against 19.3 fJ/bit at ss on the schematic). At ss that current buys the swing above the knee.
-- A schematic sweep of this session (helper report, not a study deck, 1.5 fF of wiring per node) tried
-  I_T 200 and 230 uA, J 65 and 70 uA/um, S 0.35, 0.37 and 0.39 V, and the series rppd at 0 or 1.5 um.
-  It found no point at 200 uA with a wider margin on both the chain and the eye. 230 uA at J 70 and
-  S 0.37 V gave an eye of 0.902 on the schematic at 29.3 fJ/bit.
-- The schematic eye at 1.5 fF (0.895) sits below the row. Wiring added to the cell beyond what the
-  extracted X1 carries today would take the row at ss with it, and x1_tran watches that.
+- The margin is least at the least load and at tt, 52.6 degrees. Rail capacitance makes VBN the
+  dominant pole, so VBN decoupling in the tap and fill cells (F4) raises the margin, and the bench with
+  one X1 is the worst case.
+- The closed cell of the CDL agrees without any break. Its VBN impedance peaks at 1.58 times its DC
+  value near the unity-gain frequency at tt with one X1, and nowhere else.
+- XA1's gate load on REP matters. The same break without the second amplifier (a copy of this deck run
+  once in this session, not kept) read 71.7 degrees at the least load at tt.
+- The DC loop gain is 9.6 at tt and 3.7 at ss, so at ss the loop leaves about a fifth of any error it
+  corrects, beside the replica's offset above.
+- Eight X1 stands for the densest row until the array count is stated.
 
-### Past runs
+## The chain (F3)
 
-The single output pole, from the rate investigation (a helper report on the S 0.35 V sizing, schematic
-at ss, 2 fF of wiring), put each output node near 14.5 fF. The pair did not change since.
+Deck study/chain.sp (benches study/chain.cir, study/chain_tt.cir and the copies in study/release1/),
+report study/chain.txt. A chain of eight X1 and a ninth as the eighth's load on one bias cell, driven by
+an ideal source at the stated swing, PRBS7 at 10 Gb/s. The eye of a cell is the least |Y - Y_N| of the
+second pattern with the sign of its bit, at the best of 49 sampling phases 2 ps apart, over the DC
+swing before the pattern. The schematic has no wiring of its own, so every output node carries cw. We
+ran 1 and 1.5 fF, the bracket in which the Release 1 study matched its extracted one-stage eye.
 
-| part of the output node | C |
-|---|---|
-| wiring | 2 fF |
-| own drain | 2.9 fF |
-| next cell's Cgs + Cgd | 5 fF |
-| Miller of the next cell's Cgd | 4.5 fF |
+| release | cw | ss 2nd | ss 4th | ss 8th | tt 2nd | tt 4th | tt 8th | energy ss / tt |
+|---|---|---|---|---|---|---|---|---|
+| Release 1 | 1 fF | 0.968 | 0.929 | 0.828 | 0.980 | 0.977 | 0.959 | 20.4 / 25.2 fJ |
+| Release 2a | 1 fF | 0.968 | 0.943 | 0.903 | 0.973 | 0.971 | 0.968 | 21.9 / 24.1 fJ |
+| Release 1 | 1.5 fF | 0.959 | 0.905 | 0.783 | 0.974 | 0.963 | 0.931 | 20.4 / 25.2 fJ |
+| Release 2a | 1.5 fF | 0.958 | 0.923 | 0.865 | 0.967 | 0.958 | 0.942 | 21.8 / 24.1 fJ |
 
-- The next cell's input is about two thirds of the node. It scales with the pair width I_T / J, so the
-  pair density is the strongest lever on the pole, and the wiring and own drain are the weaker ones.
-- At ss, R_L is now 2048 ohm, so 14.5 fF makes a pole near 30 ps against a 100 ps bit.
-
-The first X1 of this release (S 0.35 V, tail 10 x 4.2 um, plain diode), in the earlier form of
-study/x1_rate.sp on 2026-12-19.
-
-| corner | cw | eye ratio | DC swing | delay | energy |
-|---|---|---|---|---|---|
-| ss | 1 fF | 0.921 | 0.308 V | 29.5 ps | 19.3 fJ/bit |
-| ss | 1.5 fF | 0.905 | 0.308 V | 30.9 ps | 19.3 fJ/bit |
-| ss | 2 fF | 0.890 | 0.308 V | 32.3 ps | 19.3 fJ/bit |
-| tt | 2 fF | 0.919 | 0.326 V | 29.7 ps | 23.7 fJ/bit |
-
-The signoff sim on extracted cells of that sizing read 0.912 at ss and 0.940 at tt.
-
-The S4 finding. At ss with J capped by the stack budget, a swing above the 95 % knee only slows the
-stage. The design review's S4 ("A swing at the lower end of the window makes the slowest cell") holds
-only while J can rise with S. The rate investigation's swing sweeps on the sizing before (helper report,
-schematic at ss, 2 fF) show it.
-
-| S | eye at J 48 | eye at J 70 |
+| release | ss delay to the 8th cell, 1 / 1.5 fF | DC swing at the 8th cell, ss / tt |
 |---|---|---|
-| 0.30 V | 0.844 | |
-| 0.33 V | | 0.912, steering 94.5 %, fails |
-| 0.35 V | 0.812 | 0.899 |
-| 0.40 V | 0.784 | 0.883 |
-| 0.44 V | 0.764 | 0.872 |
+| Release 1 | 135 / 142 ps | 0.360 / 0.379 V |
+| Release 2a | 126 / 133 ps | 0.459 / 0.414 V |
 
-The chain at ss now bounds the swing from below more tightly than one cell does, and that is why the X1
-sits at 0.37 V rather than at the one-cell knee.
+- Release 2a keeps the 2nd cell's eye and gains 0.01 to 0.02 at the 4th and about 0.08 at the 8th
+  cell at ss. It holds 0.9 at the 8th cell at ss with 1 fF and not with 1.5 fF. Release 1 holds it
+  with neither.
+- Its cell 2 draws 7 % more energy a bit at ss than Release 1's and 4 % less at tt, since the replica
+  sets 1.045 I_T at ss.
+- The extracted Release 1 chain (architecture.md, held-out bench) kept 0.92, 0.87 and 0.75 at ss. Our
+  schematic at 1.5 fF reads 0.03 to 0.04 above each, so the wiring that matched one stage does not
+  carry to the chain. The extracted figures of both releases are to come from signoff's benches.
+- tests/study.test runs the deck's measure on ideal chains, with dips in both orders, a clean and an
+  inverted output, and a pattern past the transient, which must print an empty value.
 
-Options. The eye ratio at ss with 2 fF of wiring for each option the rate investigation tried, each one
-change from the sizing before unless stated. The rows marked past run come from the earlier forms of
-study/x1_rate.sp, the others from the helper report.
-
-| option | eye ratio | source |
-|---|---|---|
-| sizing before (J 45, tail 6 x 3.5 um at L 0.5 um) | 0.793 (0.810 at 1.5 fF) | past run |
-| J 50, earlier tail | 0.822 | helper report |
-| S 0.30 V | 0.832 | helper report |
-| I_T 100, 150, 300 uA | 0.744, 0.785, 0.813 | helper report |
-| pair in 1, 4, 6 fingers | 0.732, 0.820, 0.821 | helper report |
-| rppd 1.0 um wide | 0.782 | helper report |
-| neutralising caps, 1 to 2 fF | 0.801 to 0.803 | helper report |
-| tail node caps, 20 to 100 fF | 0.818 to 0.801 | helper report |
-| tail 10 fingers (5.7 uA/um) at J 60 | 0.869 | helper report |
-| tail 20 fingers (2.86 uA/um) at J 70, margin 14.7 mV | 0.899 | past run and helper report |
-| the same at J 75, margin 2.4 mV | 0.910 | helper report |
-| the same at J 80 | fails the stack budget | helper report |
-| first X1, tail 10 x 4.2 um at L 0.3 um, S 0.35 V, plain diode | 0.890 (0.905 at 1.5 fF) | past run |
-| X1, tail 10 x 4.05 um at L 0.3 um, S 0.37 V, ectile_bias | 0.878 (0.895 at 1.5 fF) | study/x1_rate.txt |
-
-- Only the tail-density rows move the eye past 0.85. Current, fingers, load width and added caps do not.
-- The X1 gives up 0.012 of schematic eye at 2 fF against the first X1 for a chain that holds 95 % at ss.
+Past run, Release 1. The retired study/x1_rate.sp (chain of three, eye at a fixed phase of the bit
+centre plus a tenth of a bit after the delay, 2026-12-19) read 0.911, 0.895 and 0.878 at ss with 1, 1.5
+and 2 fF, and 0.913 at tt with 2 fF. The signoff sim on extracted cells then read 0.902 at ss and 0.936
+at tt. The best phase of chain.sp reads about 0.06 higher than that fixed phase at the 2nd cell.
 
 ## Available bandwidth f_A
 
-Deck study/fa.sp (bench study/fa.cir), report study/fa.txt. "10-40GHz design in SiGe-BiCMOS and
-Si-CMOS" (Section II.B) defines f_A as the 3-dB bandwidth of a differential pair driven by a voltage
-source, its load R_L set for 20 dB of low-frequency gain and its output unloaded. Our pair is the X1 pair
-device on an ideal tail with ideal loads. The gates sit at the drains' DC level, as along a chain of such
-pairs, and the pair's source may fall to ground and no lower. J is I_T over one side's width, as J_op.
-The device carries no gate resistance (rfmode 0, as in every deck), so f_V is unbounded and f_A is the
-output bandwidth alone, the CMOS case of Section V.
+Deck study/fa.sp (bench study/fa.cir), report study/fa.txt. The definition and the bench are those of
+Release 1 ("10-40GHz design in SiGe-BiCMOS and Si-CMOS", Section II.B), at the new pair.
 
 | figure | tt | ss |
 |---|---|---|
-| f_A at 25 uA/um | 3.36 GHz | 2.99 GHz |
-| f_A at 50 uA/um | 5.36 GHz | 4.71 GHz |
-| f_A at J_op (70 uA/um) | 6.63 GHz | 5.78 GHz |
-| f_A at 100 uA/um | 8.23 GHz | 7.06 GHz |
-| f_A at 200 uA/um | 11.9 GHz | 9.81 GHz |
-| f_A at 300 uA/um, the greatest of the sweep | 14.3 GHz | 11.4 GHz |
-| gain used | 20 dB | 20 dB |
-| R_L for 20 dB at J_op | 25.2 kohm | 34.1 kohm |
-| its drop R_L I_T / 2 | 2.52 V | 3.41 V |
-| room between VDD and the gate level, source at ground | 0.54 V | 0.40 V |
-| load supply the 20 dB figure needs | 3.18 V | 4.09 V |
-| gain VDD allows at J_op | 11.3 dB | 8.0 dB |
-| gain VDD allows, best of the sweep (10 uA/um) | 15.9 dB | 14.0 dB |
-| bandwidth at the gain VDD allows, J_op | 19.1 GHz | 26.1 GHz |
-| rate estimate from f_A at J_op (Section IV) | 6.6 Gb/s | 5.8 Gb/s |
-| X1 eye at 10 Gb/s, extracted cells (benches/x1_tran.sp) | 0.936 | 0.902 |
+| f_A at J_op (84.7 uA/um), 20 dB | 7.39 GHz | 6.40 GHz |
+| R_L for 20 dB / its drop | 27.0 kohm / 2.70 V | 36.6 kohm / 3.66 V |
+| gain VDD allows at J_op | 10.4 dB | 6.8 dB |
+| rate estimate (Section IV) | 7.4 Gb/s | 6.4 Gb/s |
+| Release 1, f_A at its J_op (70 uA/um) | 6.63 GHz | 5.78 GHz |
 
-- The 1.2 V device reaches 20 dB nowhere in 10 to 300 uA/um. The 20 dB drop would pull the pair's
-  source below ground at every density. We keep 20 dB and return the load to an ideal supply above VDD,
-  because the rule of Section IV, that a chain of such pairs carries data up to about f_A, is stated
-  for the 20 dB figure.
-- The bandwidth at the gain VDD allows is printed and not used. It lacks the loading margin the 20 dB
-  definition builds in (Section IV), and it ranks ss above tt only because ss allows less gain.
-- The X1 carries 10 Gb/s at 1.5 times the estimate at tt and 1.7 times at ss. The eyes are those of the
-  signoff sim on extracted cells (`signoff sim signoff/ectile.toml x1_tran`, this session, not run here).
-  The reference notes that circuits may exceed f_A (Section IV). Its bipolar CML stages run at 6 to
-  12 dB, and the X1 at an A_V of 1.4 to 1.5 (eq. 2 inputs above). Like eq. 2, the estimate is printed,
-  never gated.
-- f_A rises through the whole sweep with no peak. The reference's peak comes from the Miller term
-  C_bc (1 + gm R_b) (Section II.B), which has no gate resistance to act on here. A copy of the deck swept
-  to 1000 uA/um in steps of 20, run once in this session and not kept, still rose there (19.9 GHz tt,
-  14.4 GHz ss).
-- Hand check at tt J_op. The 20 dB output resistance is 10 / gm, 12.0 kohm with the gm at balance of
-  the eq. 2 inputs (0.83 mS), and their C_GD + C_DB put 2.1 fF on 2.86 um. The pole lands at 6.3 GHz
-  against 6.63 GHz simulated.
-- The 0.12 um CMOS process of the reference's Table II has an f_A of 6.7 GHz (Section V). Context only.
+- The device still reaches 20 dB nowhere, so the 20 dB load returns to an ideal supply above VDD, as in
+  Release 1. The estimate is printed, never gated.
 
 ## Summary
 
-- The runs confirm I_T 200 uA, J_op 70 uA/um (below J_op_max 75.5 uA/um at ss, 12.6 mV of budget),
-  S 0.37 V inside the ss window 0.342 to 0.440 V, and the tail and bias device at L 0.3 um.
-- With the series rppd of ectile_bias the mirror ratios are 1.062 at tt and 0.962 at ss, and 0.912 at
-  ss at balance. The plain diode would give 0.995, 0.900 and 0.852.
-- The settled schematic chain of seven steers 96.1 % with 0.360 V at ss.
-- Eye ratios at 10 Gb/s on the schematic at ss are 0.911, 0.895 and 0.878 at 1, 1.5 and 2 fF, and 0.913
-  at tt with 2 fF. The extracted cells read 0.902 at ss (signoff sim, not run here), 0.002 above the row.
-- f_A at J_op is 6.63 GHz at tt and 5.78 GHz at ss at 20 dB, on a load supply above VDD, since VDD
-  allows at most 15.9 dB. The rate estimate of 6.6 and 5.8 Gb/s lies below the 10 Gb/s the X1 carries.
-- No deck here runs the chain on extracted cells.
-- The anchor's 130 nm figures and its 45 Gb/s result are context only.
+- At ss the X1 tail runs just below saturation, 0.198 V steered and 0.152 V at balance against VDSAT
+  0.220 V. It needs 0.127 V at balance to carry 0.85 I_T with an exact replica, 0.115 V on the bias as
+  built.
+- J_op_max at ss is 102 uA/um, and J_op 84.7 uA/um keeps 22.2 mV. At balance the budget holds up to
+  64.5 uA/um, and J_op is 15.5 mV short of its 50 mV margin there. The built cell holds 0.959 at balance.
+- The swing window at ss is 0.385 to 0.436 V and at tt 0.330 to 0.442 V. S = 0.42 V lies inside both.
+- tau of eq. 2 is 15.9 ps at tt and 15.4 ps at ss.
+- The replica loop's phase margin is 52.6 and 83.4 degrees at tt and 88.3 and 102.2 degrees at ss, at
+  one and eight X1.
+- The eye at the 2nd, 4th and 8th cell at ss is 0.968, 0.929 and 0.828 for Release 1 and 0.968, 0.943
+  and 0.903 for Release 2a with 1 fF, and 0.959, 0.905 and 0.783 against 0.958, 0.923 and 0.865 with
+  1.5 fF.

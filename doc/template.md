@@ -43,7 +43,7 @@ row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and nee
 - tests/template.test 5.* hold each drawn cell to the budget, with its current read from
   sizing/cells.tcl, the one place it is written. A cell with no stated current fails there.
 - A block with straps further apart than 20 um breaks the budget. The routed block (Release 1c)
-  places its straps from this figure.
+  places its straps from this figure: three pairs 15.84 um apart over its 48.00 um rows.
 
 VBN choice for the routed block (block/pdn.tcl). VBN is a `joined` port that connects by abutment
 inside a row. In the routed block each row has its own bias cell and its own VBN net (VBN0, VBN1),
@@ -89,7 +89,7 @@ number of cells between taps is taken from the deck itself by tech/tap_reach.py:
 | LU.b | 20 um | cifoutput drc, templayer ptap_reach |
 | X1 cells between two taps | 6 | study/tap_reach.txt (7 fails) |
 | X1 cells beside a tap at a row end | 3 | study/tap_reach.txt (4 fails) |
-| X1 cells between two taps with ectile_bias in the span | 5 | signoff drc on ectile_array_5 (an array of 6 fails LU.b; fault tests/faults/tap_reach.patch) |
+| X1 cells between two taps with ectile_bias in the span | 3 | signoff drc on ectile_array_3 (an array of 4 fails LU.b; fault tests/faults/tap_reach.patch) |
 | flipped row sharing VSS | no change | the ptap is centred on the shared edge |
 
 At the first failing count (7 between taps, 4 at a row end) the deck flags the N+ active of the
@@ -98,6 +98,13 @@ taps and 18.83 um at a row end. The deck flags an active only if no part of it t
 the nearest edge decides. The tail of the farthest passing buffer ends 24.41 um from the ptap, so a
 stricter, far-edge reading of LU.b would allow fewer cells. We follow the kit's deck. CI runs the measure again on every landing
 (`make study`, build/study/tap_reach.txt) and tests/template.test holds the template's counts to it.
+
+The routed block's tap script (block/plan.tcl) takes the reach as six X1 widths, 43.2 um, and counts
+ectile_bias as three X1 of it rather than its 24.48 um: its N+ diffusion lies within 9.04 um of its
+left edge and its right 15.44 um holds only rppd. At its drawn width the block's row (bias and three
+X1, 46.08 um) would take an inner tap. With four X1 after the bias the deck flags the first X1 (the
+tap_reach fault, at x = 29.04 um). The count holds for the bias with its diffusion on the left, as in
+rows of orientation R0 and MX; tests/block.test 1.5 holds it to layout/array.py.
 
 ## VSS drop budget
 
@@ -108,14 +115,14 @@ quoted in finding R10.
 - With the 0.8 um rail (0.135 ohm/sq in the technology LEF) and two rows at the 0.04 mA/um budget,
   the drop at the middle of a 20 um span fed at both ends is 0.169 ohm/um x 0.08 mA/um x 20^2 / 8 =
   0.68 mV. The strap pitch is therefore set by the rail current, not by the drop.
-- The array ectile_array_5 (tap, bias, five X1, tap, 48.96 um) fed at the bias cell's end only, with
+- The array ectile_array_3 (tap, bias, three X1, tap, 48.00 um) fed at the bias cell's end only, with
   rc parasitics, holds this (finding R10). benches/array_dc.sp, `signoff sim signoff/ectile.toml
-  array_dc`:
+  array_dc`, both input states:
 
 | corner | VSS rise at the farthest X1 | its swing / stated swing | its steering |
 |---|---|---|---|
-| tt | 3.4 mV | 0.977 | 97.5 % |
-| ss | 3.1 mV | 0.963 | 96.1 % |
+| tt | 2.06 mV | 0.992 to 0.994 | 98.5 to 98.6 % |
+| ss | 2.11 mV | 1.079 to 1.081 | 96.2 to 96.3 % |
 
   Both are inside the 5 mV budget and the rows vss_drop_swing and vss_drop_switching.
 
