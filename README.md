@@ -1,47 +1,75 @@
 # Ectile
 
 Ectile generates a row-based library of 1.2 V MOS current-mode logic (CML) buffers for IHP SG13G2.
-Each cell is an nMOS differential pair with rppd loads and a tail that mirrors a shared bias rail
-(VBN). The layout is drawn by our own Magic Tcl in `magic -dnull -noconsole` with the kit's tech file,
-and every width, spacing and enclosure is read from that file by `tech/rules.tcl`.
+Each cell is an nMOS differential pair with rppd loads and a tail on a shared bias rail (VBN), which
+ectile_bias sets with a swing replica. The layout is drawn by our own Magic Tcl in
+`magic -dnull -noconsole` with the kit's tech file, and every width, spacing and enclosure is read from
+that file by `tech/rules.tcl`.
 
 The library serves an optical-link receiver that distributes CML data and clocks from the 1.2 V core
 supply, so the figure we optimise is energy per bit at full switching in the slow corner.
 
 ## Cells built so far
 
+Release 2a, on a row of 18 tracks (7.56 um, doc/template.md). Sizes are the LEF's and areas the figure
+CELL.area_um2 of the signoff run of 2026-12-20 (`signoff run signoff/ectile.toml`).
+
 | cell | function | ports | size (um) | area (um2) |
 |---|---|---|---|---|
-| ectile_tap | ptap1 under VSS, rails and VBN pass through, row end | VBN VDD VSS | 0.96 x 12.6 | 12.10 |
-| ectile_bias | bias reference: IREF into the gate of an nMOS whose drains hang from it through an rppd, rppd filter to VBN | IREF VBN VDD VSS | 6.24 x 12.6 | 78.62 |
-| ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.37 V swing | A A_N Y Y_N VBN VDD VSS | 8.16 x 12.6 | 102.82 |
+| ectile_tap | ptap1 under VSS from edge to edge, so that taps of flipped rows one site apart merge. Rails and VBN pass through. Row end | VBN VDD VSS | 0.96 x 7.56 | 7.26 |
+| ectile_bias | bias reference, a swing replica. IREF (50 uA) feeds an nMOS diode, and a copy of IREF drops the swing across four loads to REF. A quarter-size replica of the X1, steered by the swing, drops its current across four loads to REP. An nMOS amplifier with an rppd load sets VBN so that REP meets REF, and the X1 tail carries 4 IREF. nMOS and rppd only, with VBN decoupling | IREF VBN VDD VSS | 24.48 x 7.56 | 185.07 |
+| ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.42 V swing | A A_N Y Y_N VBN VDD VSS | 7.20 x 7.56 | 54.43 |
 | ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.36 (its GDS box, half rails included) | 401.28 |
 
-The routed block (`make block`, block/) places and routes two rows of tap, bias, three X1 and tap with
-OpenROAD, one chain from A, A_N to Y, Y_N; signoff's routed check runs DRC and LVS on its GDS.
+The routed block (`make block`, block/) places and routes two rows of tap, bias, three X1 and tap
+(48.00 um, orientations R0 and MX, 12 instances) with OpenROAD, one chain from A, A_N to Y, Y_N. Its
+power grid has three pairs of Metal4 straps 15.84 um apart, and detailed routing ends with 0
+violations (`make block` of 2026-12-20, build/run/block/flow.log). signoff's routed check runs DRC and
+LVS on its GDS. In the signoff run of 2026-12-20 LVS matches 112 devices and KLayout DRC finds no
+violation.
 
-For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Areas are from
-`signoff run signoff/ectile.toml` (figure CELL.area_um2). Delay, transition, input capacitance and
-power of the X1 beside sg13g2_buf_1 and sg13g2_buf_2 are in doc/characterisation.md (from the Liberty
-in lib/; at tt, 20 ps in, one X1 load: 16.7 ps against 65.1 ps for sg13g2_buf_1, at 255 uW of static
-power against its leakage).
+For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Delay, transition, input
+capacitance and power of the X1 beside sg13g2_buf_1 and sg13g2_buf_2 are in doc/characterisation.md
+(`tclsh char/compare.tcl 20` on the Liberty in lib/). At tt, with 20 ps in and one X1 load, the X1
+takes 15.6 ps against 62.8 ps for sg13g2_buf_1, at 243 uW of static power against its leakage.
 
-The Release 1 cells pass `signoff run signoff/ectile.toml` whole (SIGNOFF PASS, this session's run).
-signoff/pending still holds the plan's rows for Release 2 and later, so no release is made yet.
+## X1, Release 1 and Release 2a
 
-X1 on extracted netlists (`signoff sim signoff/ectile.toml x1_dc` and `x1_tran`, benches/):
+On extracted cells, each release's `signoff run signoff/ectile.toml` with the benches of benches/.
+Release 2a is the run of 2026-12-20 (build/signoff/ectile/spec). Release 1 is the run quoted in this
+README at 9faf8a1 (SIGNOFF PASS), unless the row says otherwise. Each cell gives tt / ss.
 
-| figure | tt | ss | limit |
+| figure (bench, row) | Release 1 | Release 2a | limit |
 |---|---|---|---|
-| swing / stated swing (x1_dc.swing_ratio, lower of Y and Y_N) | 1.021 | 0.992 | 0.8 to 1.25 |
-| tail current steered (x1_dc.steer_pct, lower state) | 98.1 % | 96.6 % | at least 95 % |
-| tail / mirror value (x1_dc.tail_ratio) | 1.062 | 0.962 | 0.85 to 1.15 |
-| steered in the seventh cell of a chain (x1_chain.steer_pct) | 98.4 % | 96.1 % | at least 95 % |
-| eye at 10 Gb/s PRBS7 / DC swing (x1_tran.swing_ratio_10g) | 0.936 | 0.902 | at least 0.9 |
-| energy per bit at 10 Gb/s (x1_tran.energy_fj) | 25.2 fJ | 20.4 fJ | printed |
+| area of the X1 (lvs, ectile_cmlbuf_1.area_um2) | 102.82 um2, 8.16 x 12.6 um | 54.43 um2, 7.20 x 7.56 um | printed |
+| energy per bit at 10 Gb/s (x1_tran, energy_fj) | 25.2 / 20.4 fJ | 24.07 / 21.83 fJ | printed |
+| eye at 10 Gb/s PRBS7, one stage, over the DC swing (x1_tran, x1_rate_10g) | 0.936 / 0.902 | 0.937 / 0.905 | at least 0.9 |
+| eye at 10 Gb/s PRBS7, 8th cell of a chain of eight (x1_chain, x1_chain_eye_8) | not run | 0.963 / 0.878, ss missed | at least 0.9 |
+| the same on the schematic, 1 fF a node (study/chain.txt, 2026-12-20) | 0.959 / 0.828 | 0.968 / 0.903 | |
+| the same on the schematic, 1.5 fF a node (study/chain.txt, 2026-12-20) | 0.931 / 0.783 | 0.942 / 0.865 | |
+| tail / I_T, steered (x1_dc, x1_tail) | 1.062 / 0.962 | 1.012 / 1.045 | 0.85 to 1.15 |
+| tail / I_T at balance (x1_dc, x1_tail_balance) | not run, and 1.010 / 0.912 on the schematic (study/mirror.txt at 9faf8a1) | 0.962 / 0.959 | 0.85 to 1.15 |
+| tail / I_T, steered and at balance, least to greatest of 30 mismatch samples (x1_tail_mc, x1_tail_balance_mc) | not run | 0.896 to 1.091 / 0.914 to 1.132 | 0.85 to 1.15 |
+| the same, mean less and plus 3 sigma (x1_tail_low_3sigma, x1_tail_high_3sigma, x1_tail_balance_3sigma) | not run | 0.849 to 1.138 / 0.877 to 1.169, missed | 0.85 to 1.15 |
+| swing / stated swing, lower of Y and Y_N (x1_dc, x1_swing) | 1.021 / 0.992 | 0.990 / 1.067 | 0.8 to 1.25 |
+| tail current steered, lower state (x1_dc, x1_switching) | 98.1 / 96.6 % | 98.94 / 96.71 % | at least 95 % |
+| steered in the seventh cell of a chain (x1_chain, x1_chain_switching) | 98.4 / 96.1 % | 98.79 / 98.32 % | at least 95 % |
 
-The X1 is the least energy we found that meets every row at ss; the 10 Gb/s eye at ss clears its
-bound by 0.002 (doc/device-study.md).
+- Release 2a takes 47 % less X1 area and keeps the one-stage eye. At balance at ss its tail carries
+  0.959 I_T, where Release 1's read 0.912 on the schematic, and every mismatch sample holds the tail
+  rows. On the schematic its 8th cell keeps 0.903 of the eye at ss with 1 fF a node, against 0.828.
+- It costs 7 % more energy per bit at ss (4.5 % less at tt), since the replica sets 1.045 I_T at ss
+  where Release 1's mirror set 0.962. ectile_bias grows from 78.62 to 185.07 um2, and beside it three
+  X1 fit between two taps where five did in Release 1 (doc/template.md).
+- The 8th cell's eye misses 0.9 at ss. Mean less or plus 3 sigma misses three rows, the tail at
+  balance at tt, the steered tail at ss and the steering at ss (94.80 %). The one-stage eye at ss
+  clears its row by 0.005, short of the 0.92 that issue 12 asks as a margin. doc/device-study.md gives
+  the extracted figures beside the schematic ones.
+
+Release 2a is not signed off. Its signoff run of 2026-12-20 ends SIGNOFF OPEN. Every check but spec
+passes, and the four spec rows that miss (x1_chain_eye_8 at ss, x1_switching_3sigma,
+x1_tail_high_3sigma and x1_tail_balance_3sigma) are on signoff/pending with their values.
+signoff/pending also holds the plan's rows for Release 2 and later, so no release is made.
 
 ## Use
 
@@ -75,13 +103,13 @@ bound by 0.002 (doc/device-study.md).
 | block/ | the routed block: netlist, OpenROAD Tcl (flow, tracks, taps, PDN), def2gds.py |
 | cdl/ | one hand-written CDL file per cell |
 | sizing/ | the committed X1 choice (x1.tcl), the anchor's equations (equations.tcl) and the .param export |
-| benches/ | the specification benches (x1_dc, x1_chain, x1_tran, bias_dc), the PRBS7 source and its generator, figures.tcl |
+| benches/ | the specification benches (x1_dc, x1_chain with chain_eye.tcl, x1_tran, bias_dc, array_dc), the PRBS7 source and its generator, figures.tcl |
 | study/ | the device study: ngspice decks and their short reports (doc/device-study.md) |
 | lef/ | committed LEF views, generated by `make lef` |
 | char/ | the characteriser (Tcl, one ngspice deck a grid point) and its Makefile part |
 | lib/ verilog/ | committed Liberty at tt and ss, and one Verilog module a cell, generated by char/ |
 | signoff/ | ectile.toml with models.toml, array.toml and block.toml, ectile.limits.toml (locked copy), pending |
-| doc/ | template.md, device-study.md, design_review.rst |
+| doc/ | template.md, device-study.md, characterisation.md, design_review.rst |
 | tests/ | tcltest suites, cases/ (our inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs), misses.txt |
 
 A test that fails and is kept as a known miss is listed in tests/misses.txt with its reason. The

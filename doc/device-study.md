@@ -7,9 +7,8 @@ X1 size from it or from the CDL files, and every deck that biases a tail takes i
 of cdl/ectile_bias.cdl. The bias sizes that x1_params.spi does not carry sit in study/bias_params.spi,
 which tests/study.test holds to sizing/x1.tcl.
 
-The sizing moved while this study ran, from the I_T 150 uA, S 0.46 V and J 100 uA/um of the issue to
-the figures below, and every figure here is from the later sizing. The decks follow the params. Only
-study/bias_copy.cir needed editing, for its new counts of rppd segments.
+Issue 12 started from I_T 150 uA, S 0.46 V and J 100 uA/um. Release 2a is the sizing below, and every
+figure here is of it.
 
 | X1 figure | Release 2a | Release 1 |
 |---|---|---|
@@ -30,10 +29,10 @@ study/bias_copy.cir needed editing, for its new counts of rppd segments.
 | VBN decoupling | XDC 2 x 2 um |
 
 All decks run with the commands of the `make study` rule (one run folder a deck, the kit's .spiceinit,
-one thread). We ran them on 2026-12-20 as single targets, `make -j3 build/study/NAME.out` for every name
-on the STUDY line, and not as `make study`, whose tap reach target would have rebuilt the layout that
-other work is changing. Each deck's printed lines are kept in study/NAME.txt. The corners are mos_tt with
-res_typ at 1.2 V and 25 C, and mos_ss with res_wcs at 1.08 V and 125 C.
+one thread). We ran them on 2026-12-20 with `make -j3 build/study/NAME.out` for every name on the STUDY
+line. The tap reach measure of `make study` is in doc/template.md. Each deck's printed lines are kept in
+study/NAME.txt. The corners are mos_tt with res_typ at 1.2 V and 25 C, and mos_ss with res_wcs at
+1.08 V and 125 C.
 
 - Both corners sit in one circuit through subckt wrappers, since a .lib section read inside a subckt
   stays local to it. study/chain.sp is the exception, as study/x1_rate.sp was. It runs the ss circuit,
@@ -52,6 +51,45 @@ Decks retired with this release.
 study/x1_op.sp now reads the X1 on the replica at tt and ss, steered and at balance. study/stack.sp and
 stack.cir are rewritten for the balance budget. study/steering.cir now places the X1 of the CDL rather
 than devices sized from the params, so that the loads follow the CDL's two segments.
+
+## Release 1 and Release 2a
+
+Release 2a is the signoff run of 2026-12-20 on extracted cells (`signoff run signoff/ectile.toml`,
+build/signoff/ectile/spec). Release 1 is its signoff run on extracted cells quoted in the README at
+9faf8a1. A row that names a study report or says schematic comes from that deck instead. Each cell
+gives tt / ss.
+
+| figure (bench, row) | Release 1 | Release 2a |
+|---|---|---|
+| X1 area (lvs, ectile_cmlbuf_1.area_um2) | 102.82 um2, 8.16 x 12.6 um | 54.43 um2, 7.20 x 7.56 um |
+| ectile_bias area | 78.62 um2, 6.24 x 12.6 um | 185.07 um2, 24.48 x 7.56 um |
+| energy per bit at 10 Gb/s (x1_tran, energy_fj) | 25.2 / 20.4 fJ | 24.07 / 21.83 fJ |
+| eye at 10 Gb/s, one stage (x1_tran, x1_rate_10g) | 0.936 / 0.902 | 0.937 / 0.905 |
+| eye at 10 Gb/s, 8th cell, extracted (x1_chain, x1_chain_eye_8) | not run | 0.963 / 0.878 |
+| eye at 10 Gb/s, 8th cell, schematic with 1 fF a node (study/chain.txt) | 0.959 / 0.828 | 0.968 / 0.903 |
+| eye at 10 Gb/s, 8th cell, schematic with 1.5 fF a node (study/chain.txt) | 0.931 / 0.783 | 0.942 / 0.865 |
+| tail / I_T, steered (x1_dc, x1_tail) | 1.062 / 0.962 | 1.012 / 1.045 |
+| tail / I_T at balance (x1_dc, x1_tail_balance) | 1.010 / 0.912 on the schematic (study/mirror.txt, 2026-12-19) | 0.962 / 0.959 |
+| tail / I_T over 30 mismatch samples, steered and at balance, least to greatest | not run | 0.896 to 1.091 / 0.914 to 1.132 |
+| X1 between two taps with the bias cell in the span | 5 | 3 |
+
+Where Release 2a costs more.
+
+- Energy per bit at ss rises 7 %, from 20.4 to 21.83 fJ, since the replica sets 1.045 I_T at ss where
+  the Release 1 mirror set 0.962. At tt it falls 4.5 %, from 25.2 to 24.07 fJ.
+- The bias cell is 2.35 times larger, and three X1 rather than five fit between two taps beside it
+  (doc/template.md). A row of tap, bias, three X1 and tap still takes 362.9 um2 of cells against
+  411.3 um2 in Release 1 (the areas above).
+
+What it buys.
+
+- 47 % less X1 area and a row of 18 tracks rather than 30. The one-stage eye stays where it was.
+- The chain keeps more of its eye. On the schematic the 8th cell at ss reads 0.903 against 0.828 with
+  1 fF a node and 0.865 against 0.783 with 1.5 fF. On extracted cells Release 2a reads 0.878 at ss,
+  short of the row's 0.9, and the Release 1 chain was not run there.
+- The tail holds at balance. At ss it carries 0.959 I_T against 0.912 in Release 1 (schematic), and
+  in every one of the 30 mismatch samples at each corner both tail rows hold. Mean less or plus 3 sigma
+  misses two of the three tail rows (Extracted cells beside the schematic, below).
 
 ## Peak-fT density (eq. 4, Fig. 3)
 
@@ -244,8 +282,7 @@ amplifier, joined in ectile_bias_open with XA1's gate on a port of its own (REPG
 sizing/x1_params.spi and study/bias_params.spi. tests/study.test flattens it and holds it to
 cdl/ectile_bias.cdl device by device, nets and sizes, with XA1's gate the one difference allowed. The
 counts of rppd segments are written out in the copy, so a change of count fails that test until the
-copy is edited, as it did once in this session. The same split would serve as a hierarchical CDL if
-the bias cell's owner wants one. Then the copy goes.
+copy is edited. The same split would serve as a hierarchical CDL, and then the copy goes.
 
 The loop is opened at XA1's gate. REP reaches it through 1 kH and the AC source drives it through 1 F.
 A second amplifier of the copy, with its gate on REP and fed by copies of IREF and REF, keeps on REP the
@@ -268,7 +305,7 @@ load that XA1's gate puts there. T = -v(REP) / v(REPG).
 - The closed cell of the CDL agrees without any break. Its VBN impedance peaks at 1.58 times its DC
   value near the unity-gain frequency at tt with one X1, and nowhere else.
 - XA1's gate load on REP matters. The same break without the second amplifier (a copy of this deck run
-  once in this session, not kept) read 71.7 degrees at the least load at tt.
+  once on 2026-12-20, not kept) read 71.7 degrees at the least load at tt.
 - The DC loop gain is 9.6 at tt and 3.7 at ss, so at ss the loop leaves about a fifth of any error it
   corrects, beside the replica's offset above.
 - Eight X1 stands for the densest row until the array count is stated.
@@ -299,9 +336,9 @@ ran 1 and 1.5 fF, the bracket in which the Release 1 study matched its extracted
   with neither.
 - Its cell 2 draws 7 % more energy a bit at ss than Release 1's and 4 % less at tt, since the replica
   sets 1.045 I_T at ss.
-- The extracted Release 1 chain (architecture.md, held-out bench) kept 0.92, 0.87 and 0.75 at ss. Our
-  schematic at 1.5 fF reads 0.03 to 0.04 above each, so the wiring that matched one stage does not
-  carry to the chain. The extracted figures of both releases are to come from signoff's benches.
+- On extracted Release 2a cells signoff's x1_chain reads 0.962, 0.932 and 0.878 at ss and 0.972, 0.970
+  and 0.963 at tt (signoff run of 2026-12-20). Each lies between the 1 and 1.5 fF rows above. The
+  Release 1 chain was not run on extracted cells in the project.
 - tests/study.test runs the deck's measure on ideal chains, with dips in both orders, a clean and an
   inverted output, and a pattern past the transient, which must print an empty value.
 
@@ -326,6 +363,64 @@ Release 1 ("10-40GHz design in SiGe-BiCMOS and Si-CMOS", Section II.B), at the n
 - The device still reaches 20 dB nowhere, so the 20 dB load returns to an ideal supply above VDD, as in
   Release 1. The estimate is printed, never gated.
 
+## Extracted cells beside the schematic
+
+The signoff run of 2026-12-20 (`signoff run signoff/ectile.toml`, verdict SIGNOFF OPEN, outputs in
+build/signoff/ectile/spec) ran the benches of benches/ on the extracted cells. Their extraction adds
+capacitance only (signoff pex, 10.39 fF in ectile_cmlbuf_1 and 35.01 fF in ectile_bias, no resistors).
+The schematic figures are those of the decks above, study/x1_op.txt for DC and study/chain.txt for the
+chain, whose 2nd cell sits where benches/x1_tran.sp's cell sits.
+
+| figure | schematic tt | extracted tt | schematic ss | extracted ss |
+|---|---|---|---|---|
+| tail / I_T, steered (x1_tail) | 1.012 | 1.012 | 1.045 | 1.045 |
+| tail / I_T at balance (x1_tail_balance) | 0.962 | 0.962 | 0.959 | 0.959 |
+| steering, one cell (x1_switching) | 98.9 % | 98.94 % | 96.7 % | 96.71 % |
+| steering, seventh cell of a chain (x1_chain_switching, and study/x1_chain_op.txt at ss only) | not run | 98.79 % | 98.32 % | 98.32 % |
+| energy per bit, 2nd cell at 10 Gb/s, 1 fF / x1_tran | 24.07 fJ | 24.07 fJ | 21.85 fJ | 21.83 fJ |
+| delay to the 2nd cell, 1 / 1.5 fF / x1_tran | 26.0 / 27.4 ps | 27.6 ps | 28.2 / 29.8 ps | 30.0 ps |
+| eye of the 2nd cell at the best phase, 1 / 1.5 fF / x1_chain | 0.973 / 0.967 | 0.972 | 0.968 / 0.958 | 0.962 |
+| eye of the 4th cell | 0.971 / 0.958 | 0.970 | 0.943 / 0.923 | 0.932 |
+| eye of the 8th cell (x1_chain_eye_8) | 0.968 / 0.942 | 0.963 | 0.903 / 0.865 | 0.878, missed |
+| eye of one stage at the bit centre (x1_rate_10g) | not run | 0.937 | not run | 0.905 |
+
+- DC figures agree within 0.0003, as the extraction adds no resistance.
+- The extracted chain's eye lies between the schematic's 1 and 1.5 fF a node at every cell read and at
+  both corners, and its delay through two cells lies 0.1 to 0.2 ps past the 1.5 fF figure. For Release
+  2a, 1 to 1.5 fF a node brackets the extracted eye along the chain.
+- x1_rate_10g samples each bit at its centre, placed by the delay of one edge, where the chain's reader
+  takes the best phase. On the cell in the same place at ss they read 0.905 and 0.962. The row
+  x1_rate_10g is met by 0.005 at ss, short of the 0.92 that issue 12 asks as a margin (an aim on
+  signoff/pending).
+- x1_tran also prints the cell's least supply current over its DC value, which dips where the input
+  crosses balance, 0.808 at tt and 0.828 at ss (F1). With one bias cell serving three X1 it prints a
+  VBN ripple of 5.0 and 4.1 mV peak to peak (F4).
+- ectile_bias leaves IREF 0.676 V of headroom at tt and 0.496 V at ss (bias_dc, row bias_headroom, at
+  least 0.4 V). Its amplifier's error is 5.39 % (23.8 mV) at tt and 0.56 % (2.6 mV) at ss.
+
+Mismatch, 30 fixed seeds at each corner on extracted cells (x1_dc). The means and sigmas in the notes
+are from build/signoff/ectile/spec/values.csv, and mean less or plus 3 sigma of them gives the run's
+_3sigma figures again.
+
+| row | tt | ss | limit |
+|---|---|---|---|
+| swing / stated swing, every sample (x1_swing_mc) | 0.931 to 1.088 | 1.013 to 1.168 | 0.8 to 1.25 |
+| steering, every sample (x1_switching_mc) | 98.28 to 99.43 % | 95.30 to 97.71 % | at least 95 % |
+| tail / I_T steered, every sample (x1_tail_mc) | 0.946 to 1.091 | 0.992 to 1.132 | 0.85 to 1.15 |
+| tail / I_T at balance, every sample (x1_tail_balance_mc) | 0.896 to 1.038 | 0.914 to 1.028 | 0.85 to 1.15 |
+| swing, mean less / plus 3 sigma (x1_swing_low_3sigma, x1_swing_high_3sigma) | 0.869 / 1.127 | 0.972 / 1.196 | 0.8 to 1.25 |
+| steering of the weaker state, mean less 3 sigma (x1_switching_3sigma) | 97.94 % | 94.80 %, missed | at least 95 % |
+| tail steered, mean less / plus 3 sigma (x1_tail_low_3sigma, x1_tail_high_3sigma) | 0.896 / 1.138 | 0.949 / 1.169, missed | 0.85 to 1.15 |
+| tail at balance, mean less / plus 3 sigma (x1_tail_balance_3sigma) | 0.849, missed / 1.084 | 0.877 / 1.065 | 0.85 to 1.15 |
+
+- Every sample meets its row at both corners.
+- Three 3 sigma rows miss. The larger steered tail ratio at ss has a mean of 1.062 and a sigma of
+  0.036, the tail ratio at balance at tt a mean of 0.966 and a sigma of 0.039, and the weaker state's
+  steering at ss a mean of 96.16 % and a sigma of 0.45 %. All three are on signoff/pending.
+- A sigma from 30 samples has a standard error of about 13 % of itself. On these rows that is 0.014 to
+  0.015 of the tail ratios and 0.18 % of steering, the size of the misses (0.019, 0.001 and 0.20 %).
+- Release 1 had no mismatch rows.
+
 ## Summary
 
 - At ss the X1 tail runs just below saturation, 0.198 V steered and 0.152 V at balance against VDSAT
@@ -337,6 +432,14 @@ Release 1 ("10-40GHz design in SiGe-BiCMOS and Si-CMOS", Section II.B), at the n
 - tau of eq. 2 is 15.9 ps at tt and 15.4 ps at ss.
 - The replica loop's phase margin is 52.6 and 83.4 degrees at tt and 88.3 and 102.2 degrees at ss, at
   one and eight X1.
-- The eye at the 2nd, 4th and 8th cell at ss is 0.968, 0.929 and 0.828 for Release 1 and 0.968, 0.943
-  and 0.903 for Release 2a with 1 fF, and 0.959, 0.905 and 0.783 against 0.958, 0.923 and 0.865 with
-  1.5 fF.
+- The eye at the 2nd, 4th and 8th cell at ss on the schematic is 0.968, 0.929 and 0.828 for Release 1
+  and 0.968, 0.943 and 0.903 for Release 2a with 1 fF, and 0.959, 0.905 and 0.783 against 0.958, 0.923
+  and 0.865 with 1.5 fF.
+- On extracted cells (signoff run of 2026-12-20) the Release 2a chain reads 0.962, 0.932 and 0.878 at
+  ss, inside the schematic's 1 to 1.5 fF bracket, and misses 0.9 at the 8th cell. The one-stage eye is
+  0.937 at tt and 0.905 at ss, against 0.936 and 0.902 in Release 1.
+- Against Release 1, Release 2a spends 7 % more energy per bit at ss (21.83 against 20.4 fJ) and 4.5 %
+  less at tt. It takes 47 % less X1 area, keeps more of the chain's eye on the schematic, and holds the
+  tail at balance, 0.959 I_T at ss against 0.912 (Release 1 on the schematic), and in all 30 mismatch
+  samples at each corner.
+- Three mismatch rows of mean less or plus 3 sigma miss, with every sample inside its row.

@@ -1,7 +1,8 @@
 # Ectile row template
 
-The template is fixed in Release 1. Every row cell is drawn on it by layout/ and checked against it
-by tech/invariants.tcl (tests/template.test). The values live in tech/template.tcl; each number below
+The template dates from Release 1. Release 2a lowers the row from 30 to 18 tracks for the redrawn X1
+and runs the tap's ptap from edge to edge. Every row cell is drawn on it by layout/ and checked against
+it by tech/invariants.tcl (tests/template.test). The values live in tech/template.tcl; each number below
 names the file, command or run that made it. Rule values come from the kit's Magic tech file through
 tech/rules.tcl unless a line says otherwise.
 
@@ -14,15 +15,39 @@ tech/rules.tcl unless a line says otherwise.
 | track | 0.42 um | Metal1 PITCH of the same LEF |
 | Metal2 tracks in a cell | x = 0.24 + k * 0.48 um | half a pitch, so no track lies on a cell edge |
 | Metal1 and Metal3 tracks | y = k * 0.42 um | rails and VBN sit on tracks |
-| cell height | 30 tracks, 12.6 um | the X1 column, below |
+| cell height | 18 tracks, 7.56 um | the X1 column, below |
 | grid | 5 nm | Magic's GDS grid for this kit |
 
-We set the height from the X1 column. Stacked from VSS, the tail (4.05 um fingers), the tail node, the
-pair (1.43 um fingers), the gate bars and the two rppd loads (0.5 um by 3.37 um) end at y = 11.95 um. The
-loads' pSD grows 0.18 um past that and keeps half the pSD spacing (0.155 um) from the shared VDD edge,
-so the column needs 12.285 um. 29 tracks give 12.18 um, so 30 tracks it is (build/gds/ectile_cmlbuf_1.gds
-from `make`, sizing of sizing/x1.tcl). ectile_cmlbuf_1 stops the build with a message if its loads do
-not fit.
+We set the height from the X1 column (layout/cells/ectile_cmlbuf_1.tcl, sizing of sizing/x1.tcl).
+The figures below are measured on build/gds/ectile_cmlbuf_1.gds from `make`, the GDS of the signoff
+run of 2026-12-20, with y from the VSS edge.
+
+| part of the X1 column | y (um) |
+|---|---|
+| tail gate bar on the VBN track (y = 0.84 um), poly | from 0.69 |
+| tail, 8 fingers of 2.5 um, diffusion | 1.105 to 3.605 |
+| tail node bar (Metal1) | 3.765 to 3.925 |
+| pair, two fingers of 1.18 um a side, diffusion | 4.145 to 5.325 |
+| output bars (Metal1) | 4.165 to 5.695 |
+| gate bars with the A and A_N poly contacts | to 6.13 |
+| Metal2 pins A, A_N, Y, Y_N | 5.445 to 6.445 |
+| the two folded loads beside the pair, rppd poly with heads (2 x 2 segments of 0.5 by 1.79 um) | 4.34 to 6.99 |
+| their pSD | 4.16 to 7.17 |
+| VDD rail (Metal1) | from 7.16 |
+
+- The loads stand beside the pair and over the tail's diffusion, which spans 0.73 to 6.47 um of the
+  7.20 um width. They set the height. Their pSD keeps pSD.j (0.30 um) from the tail's diffusion, and
+  the joint of their top heads keeps M1.e (0.22 um) from the VDD rail. Placed at the least, the loads'
+  poly would run from 4.085 to 6.735 um and the rail would start at 6.905 um, so the column needs
+  7.305 um.
+- The pair column alone needs 7.055 um. Its pins end at 6.445 um, and Metal2 keeps the 0.61 um band
+  along the VDD edge (the third review, S3).
+- 17 tracks give 7.14 um and 18 tracks 7.56 um, so 18 tracks it is. A build of the X1 at 17 tracks (a
+  copy of tech/, layout/ and sizing/ with height_tracks 17, 2026-12-20, not kept) stops with
+  `ectile_cmlbuf_1: the loads' pSD reaches the tail; the row is too low`, the message with which
+  ectile_cmlbuf_1 stops the build whenever its loads do not fit.
+- Release 1 stacked one 0.5 by 3.37 um load a side above a pair of 1.43 um fingers and a tail of
+  4.05 um fingers, in 30 tracks (12.6 um).
 
 ## Rails and VBN
 
@@ -38,8 +63,11 @@ AVERAGE 1). We budget the densest row at 0.04 mA of tail current per um of row a
 straps every 20 um. Two flipped rows share a rail, and a span fed at both ends carries half of each
 row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and needs 0.8 um.
 
-- ectile_cmlbuf_1 draws 200 uA over 8.16 um, 0.025 mA/um, inside the budget. ectile_bias draws
-  100 uA over 6.24 um, 0.016 mA/um.
+- ectile_cmlbuf_1 draws 200 uA over 7.20 um, 0.028 mA/um, inside the budget. ectile_bias draws
+  210 uA over 24.48 um, 0.0086 mA/um. Both currents are those of sizing/cells.tcl. The 210 uA is the
+  bias cell's own VDD current at tt without IREF. An operating point of cdl/ectile_bias.cdl with one
+  steered X1 (ngspice, tt, run once and not kept) read 209 uA, and 259 uA with IREF's 50 uA, which
+  leaves on VSS 0.011 mA/um.
 - tests/template.test 5.* hold each drawn cell to the budget, with its current read from
   sizing/cells.tcl, the one place it is written. A cell with no stated current fails there.
 - A block with straps further apart than 20 um breaks the budget. The routed block (Release 1c)
@@ -71,7 +99,9 @@ abutting cells can never bring their pSD closer than its spacing.
 | least pSD area | 0.25 um2 | pSD.k of the KLayout deck's table (sg13g2_tech_default.json) |
 
 Magic's drc section has no pSD.k, so a tap that Magic finds clean can still fail the KLayout deck.
-We read that one value from the deck's own table; ectile_tap sizes its ptap (0.44 um square) from it.
+We read that one value from the deck's own table, and ectile_tap sizes its ptap from it. The ptap is
+0.44 um high and runs from edge to edge less 0.185 um (0.59 um wide), so the taps of flipped rows one
+site apart merge.
 
 Other layers keep half their spacing from the side edges: diffusion 0.105 um (Act.b), poly 0.09 um
 (Gat.b), Metal1 0.09 um (M1.b), Metal2 0.105 um (M2.b).
@@ -89,15 +119,19 @@ number of cells between taps is taken from the deck itself by tech/tap_reach.py:
 | LU.b | 20 um | cifoutput drc, templayer ptap_reach |
 | X1 cells between two taps | 6 | study/tap_reach.txt (7 fails) |
 | X1 cells beside a tap at a row end | 3 | study/tap_reach.txt (4 fails) |
-| X1 cells between two taps with ectile_bias in the span | 3 | signoff drc on ectile_array_3 (an array of 4 fails LU.b; fault tests/faults/tap_reach.patch) |
+| X1 cells between two taps with ectile_bias in the span | 3 | signoff drc on ectile_array_3 passes, and the fault tests/faults/tap_reach.patch (a fourth X1) is caught by LU.b (signoff run of 2026-12-20) |
 | flipped row sharing VSS | no change | the ptap is centred on the shared edge |
 
 At the first failing count (7 between taps, 4 at a row end) the deck flags the N+ active of the
-farthest buffer; the nearest gap it flags is 25.07 um, and the farthest gap it passes is 19.31 um between
-taps and 18.83 um at a row end. The deck flags an active only if no part of it touches the grown ptap, so
-the nearest edge decides. The tail of the farthest passing buffer ends 24.41 um from the ptap, so a
-stricter, far-edge reading of LU.b would allow fewer cells. We follow the kit's deck. CI runs the measure again on every landing
-(`make study`, build/study/tap_reach.txt) and tests/template.test holds the template's counts to it.
+farthest buffer. The nearest gap it flags is 22.515 um and the farthest gap it passes is 17.015 um,
+between taps and at a row end alike. The deck flags an active only if no part of it touches the grown
+ptap, so the nearest edge decides. The tail of the farthest passing buffer ends 21.055 um from the
+ptap, so a stricter, far-edge reading of LU.b would allow fewer cells. We follow the kit's deck.
+
+- The gaps are from tech/tap_reach.py (`make study`, report study/tap_reach.txt of 2026-12-20) on the
+  present tap and X1.
+- CI runs the measure again on every landing (`make study`, build/study/tap_reach.txt) and
+  tests/template.test holds the template's counts to it.
 
 The routed block's tap script (block/plan.tcl) takes the reach as six X1 widths, 43.2 um, and counts
 ectile_bias as three X1 of it rather than its 24.48 um: its N+ diffusion lies within 9.04 um of its
@@ -116,8 +150,8 @@ quoted in finding R10.
   the drop at the middle of a 20 um span fed at both ends is 0.169 ohm/um x 0.08 mA/um x 20^2 / 8 =
   0.68 mV. The strap pitch is therefore set by the rail current, not by the drop.
 - The array ectile_array_3 (tap, bias, three X1, tap, 48.00 um) fed at the bias cell's end only, with
-  rc parasitics, holds this (finding R10). benches/array_dc.sp, `signoff sim signoff/ectile.toml
-  array_dc`, both input states:
+  rc parasitics, holds this (finding R10). benches/array_dc.sp in the signoff run of 2026-12-20
+  (`signoff run signoff/ectile.toml`, bench array_dc), in both input states.
 
 | corner | VSS rise at the farthest X1 | its swing / stated swing | its steering |
 |---|---|---|---|
