@@ -1,8 +1,9 @@
 replica loop of ectile_bias, loop gain and phase margin
 * The loop of bias_loop.cir opened at XA1's gate.  Loop gain T = -v(REP) /
 * v(REPG), positive at DC; its unity-gain frequency and phase margin at the
-* least VBN load (one X1) and the greatest (eight X1, the densest row of
-* the block until the array count is stated), at tt and ss.  Beside it,
+* least VBN load (one X1) and eight X1, more than the three of the densest
+* row a bias cell serves (ectile_array_3, the routed block), at tt and ss.
+* Beside it,
 * the closed cell of the CDL: its VBN impedance at DC and its peak, which
 * a small margin raises near the unity-gain frequency.
 .include ../sizing/x1_params.spi

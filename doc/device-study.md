@@ -308,7 +308,8 @@ load that XA1's gate puts there. T = -v(REP) / v(REPG).
   once on 2026-12-20, not kept) read 71.7 degrees at the least load at tt.
 - The DC loop gain is 9.6 at tt and 3.7 at ss, so at ss the loop leaves about a fifth of any error it
   corrects, beside the replica's offset above.
-- Eight X1 stands for the densest row until the array count is stated.
+- Eight X1 load VBN more than the three X1 of the densest row a bias cell serves (ectile_array_3 and the
+  routed block). The margin at tt is 52.6 degrees with one X1 and 83.4 with eight; three X1 were not run.
 
 ## The chain (F3)
 

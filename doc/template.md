@@ -165,19 +165,21 @@ quoted in finding R10.
 CI must finish within 60 minutes on a 2-core machine (finding R12). .ci/run prints the time of each
 step; the figures below are from the run named.
 
-| step | budget | 2 cores, 2026-12-19 |
+| step | budget | 2 cores, 2026-12-20 |
 |---|---|---|
-| apt packages | 2 min | 5 s |
-| venv with liberty-parser | 2 min | 28 s |
-| build (make all) | 3 min | 9 s |
-| study (decks and tap reach) | 5 min | 99 s |
-| abutment arrays (make arrays) | 1 min | 4 s |
+| apt packages | 2 min | 4 s |
+| venv with liberty-parser | 2 min | 25 s |
+| build (make all) | 3 min | 10 s |
+| study (decks and tap reach) | 8 min | 349 s |
+| abutment arrays (make arrays) | 1 min | 5 s |
 | routed block (make block) | 3 min | 5 s |
-| characterisation (make char, 144 decks) | 10 min | 185 s |
-| tests (tclsh tests/all.tcl) | 3 min | 30 s |
-| signoff run, whole | 20 min | 133 s |
-| total | 60 min | 498 s |
+| characterisation (make char, 192 decks) | 10 min | 496 s |
+| tests (tclsh tests/all.tcl) | 3 min | 86 s |
+| signoff run, whole | 20 min | 433 s |
+| total | 60 min | 1413 s |
 
-The run is `taskset -c 0,1 bash .ci/run` in a fresh clone, with no locale and an empty HOME (nproc 2),
-at commit "Release 1d". The budget column is what each step may grow to as more cells, drives and
-corners arrive; its sum leaves 11 minutes spare.
+The run is `taskset -c 6,7 bash .ci/run` in a fresh clone, with no locale and an empty HOME (nproc 2),
+at commit "Release 2a documents". It ended 499 passed, 0 failed, with signoff OPEN on the rows of
+signoff/pending. The budget column is what each step may grow to as more cells, drives and corners
+arrive. The study grew past its earlier 5 minutes with the chain of eight (study/chain.sp), so it now
+takes 3 of the spare minutes, and the sum leaves 8 minutes spare.
