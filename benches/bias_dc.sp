@@ -1,6 +1,6 @@
 bias_dc: ectile_bias at its reference current, beside a steered X1
 * The amplifier sets VBN so that the replica's drain (REP) meets the
-* reference (REF), a copy of IREF through three loads.  Its error REP - REF
+* reference (REF), a copy of IREF through four loads.  Its error REP - REF
 * is printed in mV and as a share of the reference drop VDD - REF; that
 * share is what the replica's current, and so the tail current, falls short
 * (a negative share is current over).  One X1 on VBN is steered by the
