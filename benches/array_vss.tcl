@@ -6,24 +6,16 @@
 # Run: tclsh benches/array_vss.tcl NETLIST RAW
 # (signoff's post step passes neither; it sets SIGNOFF_NETLIST and SIGNOFF_DIR)
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval ::ectile::array_vss {
     variable cell xbuf3
     variable instance xdut
 }
 
-proc ::ectile::array_vss::slurp {path} {
-    if {![file isfile $path]} {
-        error "array_vss: $path is missing"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # VSS pieces on devices that touch a net of the cell (xbuf3_tail and its pieces).
 proc ::ectile::array_vss::pieces {netlist cell} {
-    set text [string map [list "\n+" " "] [slurp $netlist]]
+    set text [string map [list "\n+" " "] [::ectile::bench::slurp array_vss $netlist]]
     set found {}
     foreach line [split $text \n] {
         if {![regexp -nocase {^[xm]} $line]} continue
@@ -49,7 +41,7 @@ proc ::ectile::array_vss::pieces {netlist cell} {
 
 # ngspice ASCII raw file: vector name to its list of values.
 proc ::ectile::array_vss::vectors {raw} {
-    set text [slurp $raw]
+    set text [::ectile::bench::slurp array_vss $raw]
     if {![regexp {No\. Variables:\s*(\d+)} $text -> count] ||
         ![regexp {No\. Points:\s*(\d+)} $text -> points] ||
         ![regexp {\nVariables:\s*\n(.*)\nValues:\s*\n(.*)$} $text -> header body]} {

@@ -13,16 +13,6 @@ namespace eval ::ectile::chain_eye {
     variable cells {2 4 8}
 }
 
-proc ::ectile::chain_eye::slurp {path} {
-    if {![file isfile $path]} {
-        error "chain_eye: $path is missing"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # Start of the second pattern and bit period in seconds, and its bit count.
 proc ::ectile::chain_eye::pattern {text} {
     set pattern [dict create]
@@ -140,8 +130,8 @@ proc ::ectile::chain_eye::eye {times values pattern} {
 # Figure lines for every cell of the chain, from the bench's two files.
 proc ::ectile::chain_eye::report {folder} {
     variable cells
-    set pattern [pattern [slurp [file join $folder chain_pattern.txt]]]
-    set columns [columns [slurp [file join $folder chain_eye.txt]]]
+    set pattern [pattern [::ectile::bench::slurp chain_eye [file join $folder chain_pattern.txt]]]
+    set columns [columns [::ectile::bench::slurp chain_eye [file join $folder chain_eye.txt]]]
     set lines {}
     foreach cell $cells {
         if {![dict exists $columns eye$cell]} {

@@ -35,3 +35,15 @@ proc ::ectile::bench::within {value reference share} {
     }
     return [expr {abs($value - $reference) <= $share * abs($reference)}]
 }
+
+# The whole text of a file a post step reads; a missing file is an error
+# that names the step.
+proc ::ectile::bench::slurp {step path} {
+    if {![file isfile $path]} {
+        error "$step: $path is missing"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}

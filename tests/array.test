@@ -33,7 +33,7 @@ proc write_case {name text} {
 
 proc edited {name map} {
     global cases
-    set text [::ectile::array_vss::slurp [file join $cases $name]]
+    set text [::ectile::bench::slurp array_vss [file join $cases $name]]
     set changed [string map $map $text]
     if {$changed eq $text} {
         error "edit $map matched nothing in $name"

@@ -143,41 +143,6 @@ proc ::ectile::bias::rppd_string {x_first pitch count rows width length poly_top
                 last_y [dict get $l_segment ${l_side}_y] last_x $l_x]
 }
 
-# RPPD ACROSS
-# One rppd lying along x, heads at its ends, drawn as ::ectile::res::draw
-# draws an upright one turned a quarter: x0 y0 is the lower left of its
-# poly.  Returns a dict: left and right (the head pads), left_x and right_x
-# (their contact columns), x1 (the right end of the poly).
-proc ::ectile::bias::rppd_across {x0 y0 width length} {
-    set r ::ectile::rules::get
-    set d ::ectile::draw
-    if {$width < [$r Rppd.a] - 1e-9} {
-        fail "rppd width $width is below Rppd.a"
-    }
-    set a [$r Cnt.a]
-    set enclosure [$r Cnd.d]
-    set head [::ectile::res::head]
-    set y1 [expr {$y0 + $width}]
-    set body0 [expr {$x0 + $head}]
-    set body1 [expr {$body0 + $length}]
-    set x1 [expr {$body1 + $head}]
-    $d\::rect poly $x0 $y0 $body0 $y1
-    $d\::rect poly $body1 $y0 $x1 $y1
-    $d\::rect pres $body0 $y0 $body1 $y1
-    # head contacts across the width
-    set pc_y0 [expr {$y0 + $enclosure}]
-    set pc_y1 [expr {$y1 - $enclosure}]
-    set end [$r M1.c1]
-    set result [dict create x1 $x1]
-    foreach side {left right} cx [list [expr {$x0 + $enclosure + $a / 2.0}] [expr {$x1 - $enclosure - $a / 2.0}]] {
-        $d\::rect pc [expr {$cx - $a / 2.0}] $pc_y0 [expr {$cx + $a / 2.0}] $pc_y1
-        dict set result $side [$d\::m1_pad [expr {$cx - $a / 2.0}] [expr {$pc_y0 - $end}] \
-                                   [expr {$cx + $a / 2.0}] [expr {$pc_y1 + $end}] x]
-        dict set result ${side}_x $cx
-    }
-    return $result
-}
-
 # THE CELL
 proc ::ectile::cells::ectile_bias {magdir gdsdir} {
     set r ::ectile::rules::get
@@ -595,7 +560,7 @@ proc ::ectile::cells::ectile_bias {magdir gdsdir} {
     lassign [dict get $upright bottom] px0 py0 px1 py1
     set previous [list $px0 $py0 $px1 $py1]
     for {set k 1} {$k < $rt_count} {incr k} {
-        set across [::ectile::bias::rppd_across $x $across_floor $rw $rt_length]
+        set across [::ectile::res::across $x $across_floor $rw $rt_length]
         lassign $previous ax0 ay0 ax1 ay1
         lassign [dict get $across left] bx0 by0 bx1 by1
         $d\::rect m1 [expr {min($ax0, $bx0)}] [expr {max($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {min($ay1, $by1)}]
