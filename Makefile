@@ -1,12 +1,12 @@
 # ECTILE LIBRARY
 # `make` builds every view; `make check` runs the tests and signoff whole.
 
-CELLS := ectile_tap ectile_bias ectile_cmlbuf_1
+CELLS := ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := $(wildcard tech/*.tcl layout/*.tcl layout/cells/*.tcl sizing/*.tcl)
 
-.PHONY: all layout gds lef params study check test signoff pending clean
+.PHONY: all layout gds lef cdl params study check test signoff pending clean
 .SECONDARY:
 
 all: gds
@@ -43,6 +43,13 @@ sizing/x1_params.spi: sizing/x1.tcl sizing/equations.tcl sizing/spice_params.tcl
 	tclsh sizing/spice_params.tcl $@
 
 params: sizing/x1_params.spi
+
+# BUFFER FAMILY CDL (committed; tests/sizing.test holds it to a fresh run)
+DRIVES := 1 2 4 8
+cdl/ectile_cmlbuf_%.cdl: cdl/cmlbuf.tcl $(LAYOUT_SOURCES)
+	tclsh cdl/cmlbuf.tcl $* $@
+
+cdl: $(DRIVES:%=cdl/ectile_cmlbuf_%.cdl)
 
 # PRBS7 source of the transient benches (committed)
 benches/prbs7_10g.inc: benches/prbs7.tcl

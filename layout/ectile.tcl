@@ -11,7 +11,7 @@ if {[info exists ::env(ECTILE_RULES)]} {
     source [file join $root tech rules.tcl]
 }
 source [file join $root tech template.tcl]
-source [file join $root sizing x1.tcl]
+source [file join $root sizing drives.tcl]
 foreach part {draw nmos res lef} {
     source [file join $root layout $part.tcl]
 }

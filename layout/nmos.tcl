@@ -52,15 +52,29 @@ proc ::ectile::nmos::draw {x_first pitch fingers width length y0} {
                 poly_bottom [expr {$y0 - $endcap}] poly_top [expr {$y1 + $endcap}]]
 }
 
+# MIRROR ROW
+# The bottom of a mirror device's diffusion: above the gate bar on the VBN
+# track and clear of its pc and via1 pads.
+proc ::ectile::nmos::mirror_y0 {} {
+    set r ::ectile::rules::get
+    set vbn [::ectile::template::get vbn_y]
+    set a [$r Cnt.a]
+    set landing [expr {$a / 2.0 + [$r Cnd.d]}]
+    # Metal1 of the pc and via1 pads reaches this far above the track.
+    set pad [expr {max($a / 2.0, [$r {V1.a + 2 * M2.c}] / 2.0 + [$r {V1.c - M2.c}])}]
+    return [expr {max($vbn + $landing + [$r Gat.d], $vbn + $a / 2.0 + [$r Cnt.e], \
+                      $vbn + $pad + [$r M1.b] + [$r M1.c1] - [$r Cnt.c])}]
+}
+
 # MIRROR DEVICE
 # The tail of a buffer and the diode of ectile_bias: fingers on the VBN
 # track's gate bar, sources down to VSS, drains up to a Metal1 node bar.
 # The gate bar takes its pc under the first and last drains, whose Metal1
 # stops above the bar, so the fingers may sit at the least contacted pitch.
 # With stack 1 those pc take a via stack to the VBN rail.
-# Returns the device dict with node0 node1 (the bar's Metal1 band) and taps
-# (the x of the two pc).
-proc ::ectile::nmos::mirror {x_first pitch fingers width length stack} {
+# Returns the device dict with node0 node1 (the bar's Metal1 band, M1.a
+# wide unless node_width is given) and taps (the x of the two pc).
+proc ::ectile::nmos::mirror {x_first pitch fingers width length stack {node_width ""}} {
     set r ::ectile::rules::get
     set d ::ectile::draw
     set vbn [::ectile::template::get vbn_y]
@@ -68,11 +82,7 @@ proc ::ectile::nmos::mirror {x_first pitch fingers width length stack} {
     set landing [expr {$a / 2.0 + [$r Cnd.d]}]
     set bar0 [expr {$vbn - $landing}]
     set bar1 [expr {$vbn + $landing}]
-    # Metal1 of the pc and via1 pads reaches this far above the track.
-    set pad [expr {max($a / 2.0, [$r {V1.a + 2 * M2.c}] / 2.0 + [$r {V1.c - M2.c}])}]
-    set y0 [expr {max($bar1 + [$r Gat.d], $vbn + $a / 2.0 + [$r Cnt.e], \
-                      $vbn + $pad + [$r M1.b] + [$r M1.c1] - [$r Cnt.c])}]
-    set device [draw $x_first $pitch $fingers $width $length $y0]
+    set device [draw $x_first $pitch $fingers $width $length [mirror_y0]]
     set gates [dict get $device gates]
     set contacts [dict get $device contacts]
     set l2 [expr {$length / 2.0}]
@@ -96,7 +106,10 @@ proc ::ectile::nmos::mirror {x_first pitch fingers width length stack} {
     set m1 [dict get $device m1]
     set top [lindex [lindex $m1 0] 3]
     set node0 [expr {$top + [$r M1.b]}]
-    set node1 [expr {$node0 + [$r M1.a]}]
+    if {$node_width eq ""} {
+        set node_width [$r M1.a]
+    }
+    set node1 [expr {$node0 + $node_width}]
     set i 0
     foreach box $m1 {
         lassign $box x0 y0 x1 y1

@@ -3,7 +3,7 @@
 # and nowhere else; tech/invariants.tcl holds it to the row budget.  A
 # cell with no entry is an error, so a new cell must state its current.
 
-source [file join [file dirname [file normalize [info script]]] x1.tcl]
+source [file join [file dirname [file normalize [info script]]] drives.tcl]
 
 proc ::ectile::sizing::cell_current_ua {cell} {
     switch -- $cell {
@@ -15,9 +15,9 @@ proc ::ectile::sizing::cell_current_ua {cell} {
             # (ectile_bias at tt on the schematic, doc/device-study.md)
             return 210
         }
-        ectile_cmlbuf_1 {
-            return [x1 tail_current_ua]
-        }
+    }
+    if {[regexp {^ectile_cmlbuf_(\d+)$} $cell -> drive] && $drive in [family drives]} {
+        return [drive $drive tail_current_ua]
     }
     error "sizing: no current is stated for $cell"
 }
