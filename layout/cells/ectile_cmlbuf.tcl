@@ -63,10 +63,13 @@ proc ::ectile::buffer::stack {n finger_width} {
     # at the ends only, so it is as tall as the contact or the via pad
     set landing [expr {$a / 2.0 + [$r Cnd.d]}]
     set strap_half [expr {max($a / 2.0, $via_half)}]
-    # A bar past the deck's wide-line width keeps M1.e from the strap.
-    set gap [$r M1.b]
+    # The strap keeps a Metal2 pitch from the bar, more than the rules ask,
+    # since their coupling is gate to drain and the input sees it doubled
+    # by the gain (x1_tran at ss: 0.892 at M1.b, 0.905 at a pitch).  A bar
+    # past the deck's wide-line width needs M1.e in any case.
+    set gap [expr {max([$r M1.b], [$t pitch])}]
     if {$bar_width > [::ectile::template::deck_rule M1.e_w] - 1e-9} {
-        set gap [$r M1.e]
+        set gap [expr {max($gap, [$r M1.e])}]
     }
     set pc_y [expr {max($bar1 + $gap + $strap_half, \
                         $diff_y1 + [$r Cnt.e] + $a / 2.0, \
