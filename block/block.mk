@@ -3,7 +3,7 @@
 # (block/def2gds.py), in one recipe and one run folder, so that the odb
 # and the GDS always come from the same run.  ORFS's Makefile is not used
 # because it needs Liberty, which comes with the characteriser.
-BLOCK_RUN := build/run/block
+BLOCK_RUN := build/run/block/flow
 BLOCK_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_LEFS := $(BLOCK_TECH_LEF) lef/ectile_site.lef $(CELLS:%=lef/%.lef)
 BLOCK_SOURCES := $(wildcard block/*.tcl block/*.v block/*.py block/*.map) tech/rules.tcl tech/template.tcl

@@ -1,5 +1,5 @@
 # ROUTED BLOCK FLOW
-# Plain OpenROAD steps, run by block/block.mk in build/run/block:
+# Plain OpenROAD steps, run by block/block.mk in build/run/block/flow:
 #   openroad -exit block/flow.tcl
 # with ECTILE_ROOT the repository and ECTILE_OUT the output folder.  There
 # is no Liberty yet, so no step here needs one.
@@ -13,13 +13,6 @@ foreach file {tech/rules.tcl tech/template.tcl block/plan.tcl block/tracks.tcl b
 ::ectile::template::build
 set t ::ectile::template::get
 
-# ROWS
-# Cells left to right, taps left out; block/tap.tcl puts the netlist's
-# taps where the reach asks for them.
-set rows {
-    {r0_bias r0_buf0 r0_buf1 r0_buf2}
-    {r1_bias r1_buf3 r1_buf4 r1_buf5}
-}
 # Core margin for the block pins, whole pitches and tracks.
 set margin_x [expr {5 * [$t pitch]}]
 set margin_y [expr {6 * [$t track]}]
@@ -27,7 +20,7 @@ set margin_y [expr {6 * [$t track]}]
 # READ
 read_lef [::ectile::template::techlef]
 read_lef [file join $root lef ectile_site.lef]
-foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1} {
+foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8} {
     read_lef [file join $root lef $cell.lef]
 }
 read_verilog [file join $root block ectile_block.v]
@@ -35,11 +28,12 @@ link_design ectile_block
 
 # TAPS
 # The reach is the template's count of X1 between taps times the X1 width;
-# the bias cell uses three X1 widths of it (block/plan.tcl).
+# the bias cell uses three X1 widths of it and the X8 all of it
+# (block/plan.tcl).  The rows are block/plan.tcl's.
 set x1 [[ord::get_db] findMaster ectile_cmlbuf_1]
 set x1_width [expr {double([$x1 getWidth]) / [[ord::get_db_block] getDbUnitsPerMicron]}]
 set reach [::ectile::block::tap_reach [$t max_cells_between_taps] $x1_width]
-set sequences [::ectile::block::tap_rows $rows ectile_tap $reach $x1_width]
+set sequences [::ectile::block::tap_rows $::ectile::block::rows ectile_tap $reach $x1_width]
 puts "ectile: tap reach $reach um ([$t max_cells_between_taps] X1)"
 
 # FLOORPLAN

@@ -10,6 +10,18 @@ proc ::ectile::block::positive {what value} {
     return $value
 }
 
+# ROWS
+# The block's cells left to right, taps left out, row 0 at the bottom.
+# row_plan puts the netlist's taps where the reach asks for them.  Row 1
+# holds the cells in the other order, so that the tap rule meets each
+# neighbour on both sides.
+namespace eval ::ectile::block {
+    variable rows {
+        {r0_bias r0_buf0 r0_buf1 r0_buf2 r0_buf3}
+        {r1_buf7 r1_buf6 r1_bias r1_buf5 r1_buf4}
+    }
+}
+
 # TAP REACH
 # The kit's LU.b deck passes this many X1 between two taps
 # (study/tap_reach.txt), so the reach is that count of X1 widths.
@@ -22,14 +34,20 @@ proc ::ectile::block::tap_reach {cells x1_width} {
 }
 
 # REACH WIDTH
-# The length of the tap reach that a cell uses up: its width, but for
-# ectile_bias, whose N+ diffusion lies within 9.04 um of its left edge and
-# whose right 15.44 um holds only rppd.  It uses what three X1 would, since
-# signoff drc passes tap, bias, three X1, tap (ectile_array_3) and flags
-# four (tests/faults/tap_reach.patch).  That holds with the diffusion on
-# the left, so only for rows in R0 or MX.
+# The length of the tap reach that a cell uses up, in X1 widths where it
+# is not the cell's own width.
+# - ectile_bias: three X1.  Its N+ diffusion lies within 9.04 um of its
+#   left edge and its right 15.44 um holds only rppd.  signoff drc passes
+#   tap, bias, three X1, tap (ectile_array_3) and flags four
+#   (tests/faults/tap_reach.patch).  That holds with the diffusion on the
+#   left, so only for rows in R0 or MX.
+# - ectile_cmlbuf_8: the whole reach, so that it has a tap span of its
+#   own.  At 44.16 um it is wider than the reach measured on X1, and its
+#   tail diffusion runs from 0.17 um of one edge to 0.17 um of the other,
+#   so no X1 count says what may share its span.  signoff routed's DRC
+#   holds tap, X8, tap in both row orientations.
 namespace eval ::ectile::block {
-    variable reach_x1s {ectile_bias 3}
+    variable reach_x1s {ectile_bias 3 ectile_cmlbuf_8 6}
 }
 
 proc ::ectile::block::reach_width {master width x1_width} {
@@ -68,6 +86,102 @@ proc ::ectile::block::tap_slots {widths reach} {
     }
     lappend slots $index
     return $slots
+}
+
+# ROW PLAN
+# Each row's members left to right with the taps that the reach asks for,
+# slot k of row r taking the tap instance r<r>_tap<k>.  masters maps every
+# instance of the netlist to its master and widths every master to its
+# drawn width in um.  Every instance must sit in a row and every tap the
+# rows name must be a tap_master, so the netlist carries every tap the
+# reach asks for and no other.
+proc ::ectile::block::row_plan {rows masters widths tap_master reach x1_width} {
+    if {[llength $rows] == 0} {
+        error "block: no rows"
+    }
+    set sequences {}
+    set index 0
+    foreach members $rows {
+        set reach_widths {}
+        foreach name $members {
+            if {![dict exists $masters $name]} {
+                error "block: the netlist has no instance $name"
+            }
+            set master [dict get $masters $name]
+            if {$master eq $tap_master} {
+                error "block: $name is a $tap_master in row $index, where the reach places taps"
+            }
+            if {![dict exists $widths $master]} {
+                error "block: no width for $master"
+            }
+            lappend reach_widths [reach_width $master [dict get $widths $master] $x1_width]
+        }
+        set slots [tap_slots $reach_widths $reach]
+        set sequence {}
+        set slot 0
+        for {set i 0} {$i <= [llength $members]} {incr i} {
+            if {$i in $slots} {
+                set tap r${index}_tap$slot
+                if {![dict exists $masters $tap]} {
+                    error "block: the netlist has no instance $tap"
+                }
+                if {[dict get $masters $tap] ne $tap_master} {
+                    error "block: $tap is no $tap_master"
+                }
+                lappend sequence $tap
+                incr slot
+            }
+            if {$i < [llength $members]} {
+                lappend sequence [lindex $members $i]
+            }
+        }
+        lappend sequences $sequence
+        incr index
+    }
+    set placed [concat {*}$sequences]
+    if {[llength [lsort -unique $placed]] != [llength $placed]} {
+        error "block: an instance sits in two places"
+    }
+    foreach name [lsort [dict keys $masters]] {
+        if {$name ni $placed} {
+            error "block: $name is in no row; a [dict get $masters $name] the reach does not ask for?"
+        }
+    }
+    return $sequences
+}
+
+# NETLIST CELLS
+# Instance to master of a structural Verilog netlist as block/ectile_block.v
+# is written, one instance a line, so that the tests read it without
+# OpenROAD.
+proc ::ectile::block::netlist_cells {path} {
+    if {[catch {open $path} f]} {
+        error "block: cannot read $path"
+    }
+    set text [read $f]
+    close $f
+    set masters [dict create]
+    set modules 0
+    foreach line [split $text \n] {
+        set line [string trim [regsub {//.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^module\s} $line]} {
+            incr modules
+            continue
+        }
+        if {[regexp {^(input|output|inout|wire|endmodule)\M} $line]} continue
+        if {![regexp {^([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(.*\);$} $line -> master name]} {
+            error "block: $path: unread line \"$line\""
+        }
+        if {[dict exists $masters $name]} {
+            error "block: $path: instance $name twice"
+        }
+        dict set masters $name $master
+    }
+    if {$modules != 1 || [dict size $masters] == 0} {
+        error "block: $path holds no module with instances"
+    }
+    return $masters
 }
 
 # STRAP PLAN

@@ -1,9 +1,8 @@
 # TAP SCRIPT
 # Each row is given as its cells left to right, taps left out.  The tap
-# slots come from the template's reach and each cell's reach width
-# (block/plan.tcl), and slot k of row r takes the netlist's instance
-# r<r>_tap<k>, so the netlist carries every tap the reach asks for and no
-# other.
+# slots come from the template's reach and each cell's reach width, and
+# slot k of row r takes the netlist's instance r<r>_tap<k>
+# (block/plan.tcl, row_plan).
 
 proc ::ectile::block::width_um {inst} {
     set block [ord::get_db_block]
@@ -18,46 +17,17 @@ proc ::ectile::block::find_inst {name} {
     return $inst
 }
 
-# Row members left to right, taps included.
+# Row members left to right, taps included, from the database's masters
+# and widths (block/plan.tcl, row_plan).
 proc ::ectile::block::tap_rows {rows tap_master reach x1_width} {
-    set sequences {}
-    set used {}
-    set index 0
-    foreach members $rows {
-        set widths {}
-        foreach name $members {
-            set inst [find_inst $name]
-            lappend widths [reach_width [[$inst getMaster] getName] [width_um $inst] $x1_width]
-        }
-        set slots [tap_slots $widths $reach]
-        set sequence {}
-        set slot 0
-        for {set i 0} {$i <= [llength $members]} {incr i} {
-            if {$i in $slots} {
-                set tap r${index}_tap$slot
-                set inst [find_inst $tap]
-                if {[[$inst getMaster] getName] ne $tap_master} {
-                    error "block: $tap is no $tap_master"
-                }
-                lappend sequence $tap
-                lappend used $tap
-                incr slot
-            }
-            if {$i < [llength $members]} {
-                lappend sequence [lindex $members $i]
-            }
-        }
-        lappend sequences $sequence
-        incr index
-    }
-    # every instance sits in a row
-    set placed [concat {*}$sequences]
+    set masters [dict create]
+    set widths [dict create]
     foreach inst [[ord::get_db_block] getInsts] {
-        if {[$inst getName] ni $placed} {
-            error "block: [$inst getName] is in no row; a $tap_master the reach does not ask for?"
-        }
+        set master [[$inst getMaster] getName]
+        dict set masters [$inst getName] $master
+        dict set widths $master [width_um $inst]
     }
-    return $sequences
+    return [row_plan $rows $masters $widths $tap_master $reach $x1_width]
 }
 
 proc ::ectile::block::row_length {sequence} {

@@ -79,7 +79,7 @@ First review
      - high
      - Routed block in CI from Release 1c, with platform pieces of our own (site, tracks of 0.48 um in x
        and 0.42 um in y, tap script at the template's reach with the bias cell taken as three X1, PDN
-       of 0.8 um followpins and Metal4 straps 15.84 um apart). We run them as plain OpenROAD Tcl
+       of 0.8 um followpins and Metal4 straps 15.36 um apart). We run them as plain OpenROAD Tcl
        (block/flow.tcl), not through ORFS's Makefile, because every ORFS step reads Liberty, which
        comes with the characteriser.
      - signoff routed (DRC and LVS of build/block/ectile_block.gds), on every landing (make block).
@@ -97,7 +97,7 @@ First review
      - Rail width from Metal1's DC density and a row budget of 0.04 mA/um with straps every 20 um:
        0.8 um (doc/template.md); each cell's current stated in sizing/cells.tcl.
      - tests/template.test 1.3 and 5.* (each drawn cell against the budget, one case just past it);
-       the routed block's PDN (Metal4 straps 15.84 um apart, block/plan.tcl).
+       the routed block's PDN (Metal4 straps 15.36 um apart, block/plan.tcl).
    * - R12
      - CI time exceeded 60 minutes.
      - high

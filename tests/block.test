@@ -53,13 +53,52 @@ test block-1.6 {a garbled cell width fails} -body {
     ::ectile::block::reach_width ectile_bias "7.2 ;" $x1_width
 } -returnCodes error -match glob -result {*cell width*}
 
+# The drawn widths of the row cells, from the SIZE line of their LEF.
+# Read here rather than by ::ectile::invariants::read_lef, whose pin
+# pattern takes seconds on the X4 and X8 views.
+proc lef_width {master} {
+    global root
+    set f [open [file join $root lef $master.lef]]
+    set text [read $f]
+    close $f
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+\S+\s*;} $text -> width]} {
+        error "lef/$master.lef: no SIZE"
+    }
+    return $width
+}
+set widths [dict create]
+foreach master {ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8} {
+    dict set widths $master [lef_width $master]
+}
+proc drawn {master} {
+    global widths
+    return [dict get $widths $master]
+}
+proc reach_of {master} {
+    global x1_width
+    return [::ectile::block::reach_width $master [drawn $master] $x1_width]
+}
+
+test block-1.7 {the X8, wider than the reach, uses all of it; the X2 and X4 their own widths} {
+    list [drawn ectile_cmlbuf_8] [format %.3f [reach_of ectile_cmlbuf_8]] \
+        [format %.3f [reach_of ectile_cmlbuf_2]] [format %.3f [reach_of ectile_cmlbuf_4]]
+} {44.160 43.200 14.400 28.800}
+
+test block-1.8 {the X8's X1 count is the template's whole count} {
+    dict get $::ectile::block::reach_x1s ectile_cmlbuf_8
+} [$t max_cells_between_taps]
+
+test block-1.9 {a missing X1 width fails for the X8} -body {
+    ::ectile::block::reach_width ectile_cmlbuf_8 [drawn ectile_cmlbuf_8] ""
+} -returnCodes error -match glob -result {*X1 width*}
+
 # TAP SLOTS
 proc block_row {count} {
     global bias_width x1_width
     return [list [::ectile::block::reach_width ectile_bias $bias_width $x1_width] {*}[x1s $count]]
 }
 
-test block-2.1 {the block's row, bias and three X1, needs taps at its ends only} {
+test block-2.1 {the bias and three X1 need taps at their ends only} {
     ::ectile::block::tap_slots [block_row 3] $reach
 } {0 4}
 
@@ -91,6 +130,30 @@ test block-2.8 {a cell wider than the reach fails} -body {
     ::ectile::block::tap_slots {43.21} $reach
 } -returnCodes error -match glob -result {*wider than the tap reach*}
 
+test block-2.9 {the X8 alone fills a span} {
+    ::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_8]] $reach
+} {0 1}
+
+test block-2.10 {an X1 beside the X8 takes a tap between them, in both orders} {
+    list [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_1] [reach_of ectile_cmlbuf_8]] $reach] \
+        [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_8] [reach_of ectile_cmlbuf_1]] $reach]
+} {{0 1 2} {0 1 2}}
+
+test block-2.11 {the X8 at its drawn width fails as wider than the reach} -body {
+    ::ectile::block::tap_slots [list [drawn ectile_cmlbuf_8]] $reach
+} -returnCodes error -match glob -result {*wider than the tap reach*}
+
+test block-2.12 {X4 and X2 fill a span; one X1 more takes a tap, in both orders} {
+    list [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_4] [reach_of ectile_cmlbuf_2]] $reach] \
+        [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_4] [reach_of ectile_cmlbuf_2] $x1_width] $reach] \
+        [::ectile::block::tap_slots [list $x1_width [reach_of ectile_cmlbuf_2] [reach_of ectile_cmlbuf_4]] $reach]
+} {{0 2} {0 2 3} {0 2 3}}
+
+test block-2.13 {the bias with an X4 takes a tap between them, in both orders} {
+    list [::ectile::block::tap_slots [list [reach_of ectile_bias] [reach_of ectile_cmlbuf_4]] $reach] \
+        [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_4] [reach_of ectile_bias]] $reach]
+} {{0 1 2} {0 1 2}}
+
 # STRAP PLAN
 # The last test width that one pair can serve is 18.40 um: the first strap
 # at 8.40 um and the second at 9.84 um, both within 10 um of their ends.
@@ -99,9 +162,9 @@ proc plan {width} {
     ::ectile::block::strap_plan $width [$t strap_pitch] [$t pitch] [$t m2_offset] 0.80 0.24
 }
 
-test block-3.1 {the block's row takes three pairs 15.84 um apart, on Metal4 tracks} {
-    plan 48.00
-} {3 15.840 7.440 8.880}
+test block-3.1 {the block's row takes eight pairs 15.36 um apart, on Metal4 tracks} {
+    plan 122.88
+} {8 15.360 6.960 8.400}
 
 test block-3.2 {one pair serves a row of 18.40 um} {
     lindex [plan 18.40] 0
@@ -114,6 +177,10 @@ test block-3.3 {a row of 18.41 um takes a second pair} {
 test block-3.4 {a missing budget fails} -body {
     ::ectile::block::strap_plan 32.64 "" 0.48 0.24 0.80 0.24
 } -returnCodes error -match glob -result {*strap budget*}
+
+test block-3.5 {a row of tap, bias, three X1 and tap takes three pairs 15.84 um apart} {
+    plan 48.00
+} {3 15.840 7.440 8.880}
 
 # STRAP CHECK
 test block-4.1 {straps 20 um apart pass, in either order} {
@@ -148,5 +215,88 @@ test block-5.2 {a row budget just past it widens the strap} {
 test block-5.3 {a garbled current density fails} -body {
     ::ectile::block::strap_width 2 [$t row_budget_ma_per_um] [$t strap_pitch] "1 ;" [$t rail_width]
 } -returnCodes error -match glob -result {*current density*}
+
+# ROW PLAN
+set netlist [::ectile::block::netlist_cells [file join $root block ectile_block.v]]
+
+proc row_plan {rows masters} {
+    global widths reach x1_width
+    ::ectile::block::row_plan $rows $masters $widths ectile_tap $reach $x1_width
+}
+
+proc row_length {sequence} {
+    global netlist
+    set length 0.0
+    foreach name $sequence {
+        set length [expr {$length + [drawn [dict get $netlist $name]]}]
+    }
+    return [format %.3f $length]
+}
+
+test block-6.1 {the block's rows take the netlist's taps, four a row} {
+    row_plan $::ectile::block::rows $netlist
+} {{r0_tap0 r0_bias r0_buf0 r0_buf1 r0_tap1 r0_buf2 r0_tap2 r0_buf3 r0_tap3} {r1_tap0 r1_buf7 r1_tap1 r1_buf6 r1_tap2 r1_bias r1_buf5 r1_buf4 r1_tap3}}
+
+test block-6.2 {the block's rows are of equal length, as abutted rows with no fill must be} {
+    lsort -unique [lmap sequence [row_plan $::ectile::block::rows $netlist] {row_length $sequence}]
+} 122.880
+
+test block-6.3 {the block uses every row cell} {
+    lsort -unique [dict values $netlist]
+} {ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8 ectile_tap}
+
+test block-6.4 {a tap that the reach does not ask for fails} -body {
+    row_plan $::ectile::block::rows [dict replace $netlist r0_tap4 ectile_tap]
+} -returnCodes error -match glob -result {*r0_tap4 is in no row*}
+
+test block-6.5 {a tap missing from the netlist fails} -body {
+    row_plan $::ectile::block::rows [dict remove $netlist r1_tap2]
+} -returnCodes error -match glob -result {*no instance r1_tap2*}
+
+test block-6.6 {a row cell in a tap slot's name fails} -body {
+    row_plan $::ectile::block::rows [dict replace $netlist r0_tap1 ectile_cmlbuf_1]
+} -returnCodes error -match glob -result {*r0_tap1 is no ectile_tap*}
+
+test block-6.7 {a row member missing from the netlist fails} -body {
+    row_plan {{r0_bias r0_buf0 r0_buf9}} $netlist
+} -returnCodes error -match glob -result {*no instance r0_buf9*}
+
+test block-6.8 {a master with no width fails} -body {
+    ::ectile::block::row_plan {{r0_bias}} {r0_tap0 ectile_tap r0_tap1 ectile_tap r0_bias ectile_bias} \
+        {ectile_tap 0.96} ectile_tap $reach $x1_width
+} -returnCodes error -match glob -result {*no width for ectile_bias*}
+
+test block-6.9 {an instance named in two rows fails} -body {
+    row_plan {{r0_buf0} {r0_buf0}} {r0_tap0 ectile_tap r0_tap1 ectile_tap r1_tap0 ectile_tap r1_tap1 ectile_tap r0_buf0 ectile_cmlbuf_1}
+} -returnCodes error -match glob -result {*two places*}
+
+test block-6.10 {a tap listed as a row member fails} -body {
+    row_plan {{r0_tap0 r0_bias}} $netlist
+} -returnCodes error -match glob -result {*r0_tap0 is a ectile_tap in row 0*}
+
+test block-6.11 {no rows fail} -body {
+    row_plan {} $netlist
+} -returnCodes error -match glob -result {*no rows*}
+
+# NETLIST CELLS
+test block-7.1 {the netlist reader gives each instance its master} {
+    list [dict size $netlist] [dict get $netlist r1_buf7] [dict get $netlist r0_tap3]
+} {18 ectile_cmlbuf_8 ectile_tap}
+
+test block-7.2 {a missing netlist fails} -body {
+    ::ectile::block::netlist_cells [file join $root tests cases block nofile.v]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test block-7.3 {a garbled instance line fails} -body {
+    ::ectile::block::netlist_cells [file join $root tests cases block garbled.v]
+} -returnCodes error -match glob -result {*unread line*}
+
+test block-7.4 {an instance named twice fails} -body {
+    ::ectile::block::netlist_cells [file join $root tests cases block twice.v]
+} -returnCodes error -match glob -result {*r0_tap0 twice*}
+
+test block-7.5 {a netlist with no instance fails} -body {
+    ::ectile::block::netlist_cells [file join $root tests cases block empty.v]
+} -returnCodes error -match glob -result {*no module with instances*}
 
 cleanupTests

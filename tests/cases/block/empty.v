@@ -1,0 +1,5 @@
+// A block netlist with ports and no instance.
+module empty (A, Y);
+  input A;
+  output Y;
+endmodule

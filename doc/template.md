@@ -18,9 +18,9 @@ tech/rules.tcl unless a line says otherwise.
 | cell height | 18 tracks, 7.56 um | the X1 column, below |
 | grid | 5 nm | Magic's GDS grid for this kit |
 
-We set the height from the X1 column (layout/cells/ectile_cmlbuf_1.tcl, sizing of sizing/x1.tcl).
-The figures below are measured on build/gds/ectile_cmlbuf_1.gds from `make`, the GDS of the signoff
-run of 2026-12-20, with y from the VSS edge.
+We set the height from the X1 column (layout/cells/ectile_cmlbuf.tcl at drive 1, sizing of sizing/x1.tcl).
+The figures below are measured on build/gds/ectile_cmlbuf_1.gds from `make` at Release 2a, with y
+from the VSS edge. Release 2b moves only the gate wiring above the pair (next section).
 
 | part of the X1 column | y (um) |
 |---|---|
@@ -49,6 +49,47 @@ run of 2026-12-20, with y from the VSS edge.
 - Release 1 stacked one 0.5 by 3.37 um load a side above a pair of 1.43 um fingers and a tail of
   4.05 um fingers, in 30 tracks (12.6 um).
 
+## Buffer family (Release 2b)
+
+One generator, layout/cells/ectile_cmlbuf.tcl, draws every drive; cdl/cmlbuf.tcl writes each CDL
+from the same plan (::ectile::buffer::plan). Drive n has n unit tail currents (8n tail fingers of
+2.5 um at L 0.3 um), 1/n of the unit load (two rppd segments a side, n x 0.5 um wide) and the unit's
+pair density (eq. 4), so every drive has the stated swing of 0.42 V and any drive switches any other.
+
+| drive | I_T | width (um) | width budget (um) | pair fingers a side | finger bound | widest finger the row holds | load segment (um) | VDD strap, output bar, node bar (um) |
+|---|---|---|---|---|---|---|---|---|
+| X1 | 200 uA | 7.20 | 7.20 | 2 x 1.18 um | width | 1.73 um | 0.50 x 1.79 | 0.16, 0.21, 0.16 |
+| X2 | 400 uA | 14.40 | 14.40 | 7 x 0.68 um | width | 1.73 um | 1.00 x 1.77 | 0.20, 0.21, 0.16 |
+| X4 | 800 uA | 28.80 | 28.80 | 17 x 0.56 um | width | 1.54 um | 2.00 x 1.76 | 0.40, 0.40, 0.20 |
+| X8 | 1600 uA | 44.16 | 43.20 | 22 x 0.86 um | width | 0.96 um | 4.00 x 1.76 | 0.80, 0.80, 0.40 |
+
+The figures are the plan's (`make gds` prints the finger choice of each drive, 2026-12-20).
+
+- **Finger choice (eq. 3, review R6).** At the drive's pair width the plan tries every finger count,
+  each finger rounded up to 10 nm and contacted once at its top. A count is allowed when its finger
+  is no narrower than one ndc with its enclosure (0.30 um), no wider than the row holds (the widest
+  finger column above, found by stacking the pair, bars, gate straps and pins under the VDD rail), and
+  the pair's fingers fit the width budget less the loads and their pSD gaps. Of the allowed counts we
+  take the least R_G; sizing/drives.tcl `finger_choice` reports the bound that stops one finger more
+  (rules, width, or resistance on a tie). tests/family.test holds a case just past each bound.
+- **Width budget.** A drive may take n X1 widths (15 pitches each), at most the six X1 of the tap
+  reach (90 pitches, 43.20 um), so it costs no more row than the X1 it replaces. Eq. 3 alone would
+  always take the narrowest finger (review R6); the budget is what stops it. The R_G it buys is small
+  beside R_L (X8: 1.38 ohm of eq. 3 against 262 ohm), so we take the budget as a plain area bound.
+- **X8 is set by its tail.** 64 tail fingers at the contacted pitch of 0.68 um need 44.16 um, 0.96 um
+  over the budget; the pair and loads use 42.6 um of the 43.20. The tail is the replica's unit finger
+  and its length, which the plan keeps for every drive.
+- **Metal1 for the current.** Each side of a drive carries I_T/2 on average under data. The VDD straps
+  and output bars are sized for that at the technology LEF's 1 mA/um, and the tail node bar for I_T/4,
+  a bound on what flows along it. A static input puts the whole I_T on one side; that case is not
+  sized (a listed weakness, signoff/pending).
+- **Gate wiring.** Every pair finger has its own pc at its top, and the pcs of a side are strapped in
+  Metal1 out to the input's via. The strap keeps a Metal2 pitch (0.48 um) from the output bar, more
+  than M1.b, since that coupling is gate to drain and the gain doubles it at the input: a strap at
+  M1.b took the X1's one-stage eye at ss from 0.905 to 0.892 (x1_tran, signoff sim of 2026-12-20 on
+  extracted cells, not kept), and the pitch gives 0.905 back. Release 2a joined a side's two gates
+  with a poly bar and one pc.
+
 ## Rails and VBN
 
 | item | value | source |
@@ -70,8 +111,8 @@ row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and nee
   leaves on VSS 0.011 mA/um.
 - tests/template.test 5.* hold each drawn cell to the budget, with its current read from
   sizing/cells.tcl, the one place it is written. A cell with no stated current fails there.
-- A block with straps further apart than 20 um breaks the budget. The routed block (Release 1c)
-  places its straps from this figure: three pairs 15.84 um apart over its 48.00 um rows.
+- A block with straps further apart than 20 um breaks the budget. The routed block places its straps
+  from this figure: eight pairs 15.36 um apart over its 122.88 um rows (Release 2b).
 
 VBN choice for the routed block (block/pdn.tcl). VBN is a `joined` port that connects by abutment
 inside a row. In the routed block each row has its own bias cell and its own VBN net (VBN0, VBN1),
@@ -139,6 +180,12 @@ left edge and its right 15.44 um holds only rppd. At its drawn width the block's
 X1, 46.08 um) would take an inner tap. With four X1 after the bias the deck flags the first X1 (the
 tap_reach fault, at x = 29.04 um). The count holds for the bias with its diffusion on the left, as in
 rows of orientation R0 and MX; tests/block.test 1.5 holds it to layout/array.py.
+
+It counts the X8 as the whole reach, so that it has a span of its own: at 44.16 um it is wider than
+the reach measured on X1, and its tail runs nearly edge to edge. signoff routed passes tap, X8, tap in
+R0 and MX. Its N+ reaches 22.8 um from the nearest ptap at its middle (measured on the block's GDS,
+2026-12-20), so this too rests on the deck's nearest-edge reading of LU.b; an every-point reading
+would need a ptap inside the X8.
 
 ## VSS drop budget
 
