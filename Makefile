@@ -44,7 +44,7 @@ sizing/x1_params.spi: sizing/x1.tcl sizing/equations.tcl sizing/spice_params.tcl
 
 params: sizing/x1_params.spi
 
-# BUFFER FAMILY CDL (committed; tests/sizing.test holds it to a fresh run)
+# BUFFER FAMILY CDL (committed; tests/family.test holds it to a fresh run)
 DRIVES := 1 2 4 8
 cdl/ectile_cmlbuf_%.cdl: cdl/cmlbuf.tcl $(LAYOUT_SOURCES)
 	tclsh cdl/cmlbuf.tcl $* $@
@@ -56,7 +56,7 @@ benches/prbs7_10g.inc: benches/prbs7.tcl
 	cd benches && tclsh prbs7.tcl 10 2 prbs7_10g.inc
 
 # STUDY (one run folder a deck, one thread)
-STUDY := x1_op x1_chain_op ft stack steering caps gate_res fa tail bias_loop chain
+STUDY := x1_op x1_chain_op ft stack steering caps gate_res fa tail bias_loop chain eq3
 # A failed .meas or an ngspice error leaves exit 0, so the log is read for both.
 build/study/%.out: study/%.sp $(wildcard study/*.cir) sizing/x1_params.spi $(wildcard cdl/*.cdl)
 	@mkdir -p build/run/study_$* build/study
@@ -66,12 +66,30 @@ build/study/%.out: study/%.sp $(wildcard study/*.cir) sizing/x1_params.spi $(wil
 	grep " = " build/run/study_$*/ngspice.out | grep -v "^Doing" > $@
 	@cat $@
 
+# EQ. 3 CHECK (study/eq3.tcl exits 1 on a miss or a missing or garbled input)
+study/eq3.spi: study/eq3.tcl $(DRIVES:%=cdl/ectile_cmlbuf_%.cdl)
+	tclsh study/eq3.tcl fingers $@
+
+build/study/eq3.out: study/eq3.spi
+
+build/run/eq3/x%/gate.spice: build/mag/ectile_cmlbuf_%.mag study/eq3_extract.tcl
+	rm -rf build/run/eq3/x$* && mkdir -p build/run/eq3/x$*
+	cp $< build/run/eq3/x$*/
+	cd build/run/eq3/x$* && ECTILE_CELL=ectile_cmlbuf_$* $(MAGIC) $(CURDIR)/study/eq3_extract.tcl \
+	  < /dev/null > magic.out 2>&1 || { cat magic.out; exit 1; }
+
+build/study/eq3_check.txt: build/study/eq3.out $(DRIVES:%=build/run/eq3/x%/gate.spice) study/eq3.tcl \
+                           sizing/drives.tcl sizing/x1.tcl sizing/equations.tcl
+	tclsh study/eq3.tcl check build/study/eq3.out build/run/eq3 $@.new || { cat $@.new 2>/dev/null; rm -f $@.new; exit 1; }
+	mv $@.new $@
+	@cat $@
+
 # tap reach with the kit's own LU.b deck (study/tap_reach.txt is the committed run)
 build/study/tap_reach.txt: build/gds/ectile_tap.gds build/gds/ectile_cmlbuf_1.gds tech/tap_reach.py
 	@mkdir -p build/study
 	TAP_REACH_REPORT=$@ klayout -zz -r tech/tap_reach.py
 
-study: $(STUDY:%=build/study/%.out) build/study/tap_reach.txt
+study: $(STUDY:%=build/study/%.out) build/study/tap_reach.txt build/study/eq3_check.txt
 
 # ABUTMENT ARRAYS, THE ROUTED BLOCK AND CHARACTERISATION
 include layout/array.mk

@@ -42,9 +42,9 @@ set status [catch {
         puts "ectile: $cell drawn, $width um wide"
     }
 } message]
+# Magic exits 0 after quit, so a failed draw leaves by exit alone.
 if {$status} {
     puts stderr "ectile: $message"
-    quit -noprompt
     exit 1
 }
 quit -noprompt

@@ -41,8 +41,6 @@ set temps = ( 25 125 )
 let rshg = 3.0
 * pc contact resistance, ihp-sg13g2-extract.tech "contact pc 15000" (mohm)
 let rcont = 15
-* contacts per gate bar side: one pc joins both fingers of a side
-let ncont_nf = 1
 let k = 1
 while k <= 2
   set c = $corners[$&k]
@@ -51,7 +49,8 @@ while k <= 2
   let poly_geom = v(wf) / (3 * v(ng) * v(l))
   let poly_rshg = rshg * poly_geom
   let poly_rsil = v(x{$c}.rsh) * poly_geom
-  let cont = rcont / ncont_nf
+  * one pc on every finger (Release 2b)
+  let cont = rcont / v(ng)
   let rg_model = @n.x{$c}.n.xrf.nsg13_lv_nmos[rg]
   let rsil = v(x{$c}.rsh)
   echo "gate_rsh_rsil_$c = $&rsil"

@@ -243,11 +243,71 @@ cornerRES.lib, ihp-sg13g2-extract.tech line 91).
 | figure | tt | ss |
 |---|---|---|
 | eq. 3 poly term, RSHG / rsh_rsil | 4.5 / 10.6 ohm | 4.5 / 12.1 ohm |
-| eq. 3 contact term | 15 ohm | 15 ohm |
+| eq. 3 contact term, one pc a finger | 7.5 ohm | 7.5 ohm |
 | RF model [rg] (rfmode=1) | 84 ohm | 84 ohm |
 | Re(Zin) at 1 GHz, gate off / at I_T | 159 / 110 ohm | 167 / 115 ohm |
 
-- rsh_rsil still steers sizing, and the contact term still leads eq. 3.
+- rsh_rsil still steers sizing. With a pc on every finger (Release 2b) the contact term falls to
+  7.5 ohm, below the poly term; Release 2a's one pc a side gave 15 ohm.
+
+## Eq. 3 in two parts
+
+Magic's extract section has no sheet for gate poly, so we hold eq. 3 against two references at each
+drive's pair as the family generator draws it, one pc a finger strapped in Metal1 to a via1 under the
+pin. study/eq3.tcl makes every comparison and fails on a miss or on a missing or garbled input (deck
+study/eq3.sp, report study/eq3.txt; Magic script study/eq3_extract.tcl; tests tests/eq3.test). The
+figures are of build/study/eq3_check.txt, run 2026-12-20 on one core (2.2 s for the deck, the four
+extractions and the check) with build/mag of 07:45 that day.
+
+- Contacts: Magic's pc resistors in parallel (extresist network of A and of A_N) against eq. 3's contact
+  term R_CONT / (N_CONT N_F), R_CONT 15 ohm. Tolerance 2 %.
+- Gate net: Magic's resistance from the pin to all gates tied together, against the contact and metal
+  term. The term holds the pin's Metal2 from its far end, the input via1 (9 ohm a cut), the Metal1
+  strap as a ladder with a pc rung at each finger, and the contacts, at the extract section's nominal
+  values. Tolerance 2 %.
+- Poly: eq. 3's poly term at rsh_rsil against the RF model's distributed poly part, at tt and ss.
+  Tolerance 2 %. The deck reads sg13_lv_nmos rfmode=1 [rg] at one, two and four times the finger
+  width, and from rg = a + b W_F + c / W_F it takes b W_F. The kit's subcircuit sets ngcon=2, so the
+  model contacts each finger at both ends; a gate contacted at one end, as drawn, has ngcon squared
+  (4) times that part. We take it to rsh_rsil by rsh_rsil / RSHG.
+
+Contact and metal part, A (A_N reads the same at every drive), ohm.
+
+| drive | fingers | eq. 3 contacts | Magic contacts | pin M2 + via1 + strap | term | Magic, pin to gates | ratio |
+|---|---|---|---|---|---|---|---|
+| X1 | 2 x 1.18 um | 7.50 | 7.57 | 0.35 + 9.00 + 0.17 | 17.02 | 17.02 | 1.000 |
+| X2 | 7 x 0.68 um | 2.14 | 2.15 | 0.35 + 9.00 + 0.61 | 12.11 | 12.11 | 1.000 |
+| X4 | 17 x 0.56 um | 0.88 | 0.88 | 0.39 + 9.00 + 1.04 | 11.32 | 11.30 | 0.999 |
+| X8 | 22 x 0.86 um | 0.68 | 0.68 | 0.48 + 9.00 + 1.62 | 11.78 | 11.78 | 1.000 |
+
+Poly part, ohm. eq. 3 at rsh_rsil and at RSHG; the model's part at one end (4 b W_F); the model's whole
+[rg] with its fixed part (rgo 40 ohm a device and the poly from contact to channel) and its area part
+(rint). The model's figures are the same at tt and ss.
+
+| drive | eq. 3, rsh_rsil tt / ss | eq. 3, RSHG | model, one end | ratio tt / ss | model [rg] | fixed / area |
+|---|---|---|---|---|---|---|
+| X1 | 10.59 / 12.07 | 4.54 | 4.54 | 1.000 / 1.000 | 84.2 | 40.6 / 42.5 |
+| X2 | 1.74 / 1.99 | 0.75 | 0.75 | 1.000 / 1.000 | 61.4 | 40.2 / 21.0 |
+| X4 | 0.59 / 0.67 | 0.25 | 0.25 | 1.000 / 1.000 | 50.7 | 40.1 / 10.5 |
+| X8 | 0.70 / 0.80 | 0.30 | 0.30 | 1.000 / 1.000 | 45.4 | 40.1 / 5.3 |
+
+- rsh_rsil steers sizing (7.0 ohm/sq at res_typ, sizing/drives.tcl gate_sheet_ohm; the check holds the
+  two equal). It is the kit's sheet of silicided gate poly (the rsil resistor), with corners. RSHG
+  (3.0) is one parameter of the RF model's fit, made with ngcon=2 beside rgo and rint, which carry at
+  least 97.9 % of its [rg]; it is not a sheet to scale fingers by. The higher sheet keeps eq. 3's poly
+  term above the model's, 2.33 times at tt.
+- The choice of sheet moves R_G, not the fingers. finger_choice with the sheet at 3.0, 6.02, 7.0, 7.98
+  and 30 ohm/sq picks the same fingers at every drive (a tclsh run of ::ectile::buffer::plan with the
+  sheet replaced, 2026-12-20), since every drive stops at its width budget.
+- The input via1 leads the gate net at every drive: 9 of 17.0 ohm at X1, of 12.1 ohm at X2 and of
+  11.8 ohm at X8, where eq. 3's contact term is 0.68 ohm. Eq. 3 as sizing uses it (R_G 1.38 ohm at
+  X8) leaves out the via, the strap and the pin. A second via1 cut would take 4.5 ohm off every drive.
+- The RF model gives 45 to 84 ohm, most of it rgo, which does not scale with the fingers. Eq. 3 with
+  Magic's gate net gives 12.5 ohm at X8 and 27.6 ohm at X1.
+- Neither part holds the neck, the gate poly 0.13 um wide from the channel up to each pc: 0.875 um at
+  X1 and X2, 1.065 um at X4, 1.465 um at X8, where the RF model takes 0.1 um (xgw). At rsh_rsil, fingers
+  in parallel, it adds 23.6 ohm at X1, 6.7 at X2, 3.4 at X4 and 3.6 at X8 (printed by the check, not
+  compared): more than eq. 3's whole R_G at every drive.
 
 ## X1 on the replica
 
