@@ -56,17 +56,24 @@ First review
      - The eq. 3 comparison cannot catch a factor of 2.
      - high
      - Two-part check: contact and metal term against Magic, poly term against rfmode=1.
-     - Release 2 (pending).
+     - study/eq3.tcl on every drive (make study, build/study/eq3_check.txt): eq. 3's contacts and the
+       pin, via and strap against Magic's extracted gate net, and eq. 3's poly term against the RF
+       model's distributed part, each within 2 %; tests/eq3.test holds a case just past each tolerance
+       in both directions (study/eq3.txt, doc/device-study.md).
    * - R6
      - Minimising eq. 3 alone picks the narrowest finger.
      - high
      - Minimise within rules, height and a width budget, and report the bound.
-     - Release 2 (pending).
+     - sizing/drives.tcl finger_choice, run by ::ectile::buffer::plan for every drive (make gds prints
+       the choice and its bound); tests/family.test 1.* (a case just past each bound) and 3.*
+       (doc/template.md, buffer family).
    * - R7
      - The X4 width fault can round back inside netgen's 1 %.
      - medium
      - Move every tail finger by whole grid steps, 1.1 % to 2 % in all.
-     - Release 2 (pending).
+     - tests/faults/x4_tail_width.patch (six 5 nm steps on 2.5 um fingers, 80 to 80.96 um, 1.2 %),
+       caught by signoff lvs of ectile_cmlbuf_4; tests/faults.test computes the step count from the
+       sizing and reads the extracted width back.
    * - R8
      - A shifted VBN rail is invisible to a DRC-only abutment check.
      - medium
