@@ -85,7 +85,7 @@ build/study/eq3_check.txt: build/study/eq3.out $(DRIVES:%=build/run/eq3/x%/gate.
 	@cat $@
 
 # tap reach with the kit's own LU.b deck (study/tap_reach.txt is the committed run)
-build/study/tap_reach.txt: build/gds/ectile_tap.gds build/gds/ectile_cmlbuf_1.gds tech/tap_reach.py
+build/study/tap_reach.txt: $(CELLS:%=build/gds/%.gds) tech/tap_reach.py
 	@mkdir -p build/study
 	TAP_REACH_REPORT=$@ klayout -zz -r tech/tap_reach.py
 

@@ -2,9 +2,11 @@
 # The rc netlist splits VSS into pieces named VSS__*, with no piece named
 # after its place, so the pieces are found as terminals of the farthest X1's
 # devices in the run's netlist and read from the vectors that array_dc wrote.
-# Prints the greatest of them over both input states, in mV.
+# Prints the greatest of them over both input states, in mV.  The farthest
+# buffer is xbuf3 in both arrays (array_dc and array_drives).
 # Run: tclsh benches/array_vss.tcl NETLIST RAW
-# (signoff's post step passes neither; it sets SIGNOFF_NETLIST and SIGNOFF_DIR)
+# (as signoff's post step it takes the raw file's name alone, array_dc.raw
+# unless given, and reads SIGNOFF_NETLIST and SIGNOFF_DIR)
 
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
@@ -99,11 +101,16 @@ proc ::ectile::array_vss::rise_mv {netlist raw} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] == 2} {
         lassign $argv netlist raw
-    } elseif {[info exists env(SIGNOFF_NETLIST)] && [info exists env(SIGNOFF_DIR)]} {
+    } elseif {[llength $argv] <= 1 && [info exists env(SIGNOFF_NETLIST)] && [info exists env(SIGNOFF_DIR)]} {
         set netlist $env(SIGNOFF_NETLIST)
-        set raw [file join $env(SIGNOFF_DIR) array_dc.raw]
+        set name [expr {[llength $argv] == 1 ? [lindex $argv 0] : "array_dc.raw"}]
+        if {[file tail $name] ne $name} {
+            puts stderr "array_vss: $name is a path, not a file name in SIGNOFF_DIR"
+            exit 2
+        }
+        set raw [file join $env(SIGNOFF_DIR) $name]
     } else {
-        puts stderr "usage: tclsh benches/array_vss.tcl NETLIST RAW"
+        puts stderr "usage: tclsh benches/array_vss.tcl NETLIST RAW, or RAW_NAME as signoff's post step"
         exit 2
     }
     if {[catch {::ectile::array_vss::rise_mv $netlist $raw} rise]} {

@@ -1,7 +1,7 @@
 # ABUTMENT ARRAYS
 # Listed as cells in signoff/array.toml; layout/array.py places the cells' GDS.
-ARRAYS := ectile_array_3
-ARRAY_CELLS := ectile_tap ectile_bias ectile_cmlbuf_1
+ARRAYS := ectile_array_3 ectile_array_2_4_8
+ARRAY_CELLS := ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8
 
 .PHONY: arrays
 arrays: $(ARRAYS:%=build/gds/%.gds)

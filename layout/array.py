@@ -1,6 +1,6 @@
 # ABUTMENT ARRAYS
-# Tap, bias, X1 buffers and tap abutted at the fixed pitch, as instances of the
-# cells' own GDS, with every port labelled in the top cell.
+# Taps, one bias cell and buffers abutted at the fixed pitch, as instances of
+# the cells' own GDS, with every port labelled in the top cell.
 # Run: klayout -zz -r layout/array.py -rd name=ectile_array_3 -rd gds=build/gds
 #        -rd output=build/gds/ectile_array_3.gds
 # With -rd describe=1 it prints the placement and writes nothing; with
@@ -11,6 +11,10 @@ import klayout.db as db
 TAP = "ectile_tap"
 BIAS = "ectile_bias"
 BUFFER = "ectile_cmlbuf_1"
+X2 = "ectile_cmlbuf_2"
+X4 = "ectile_cmlbuf_4"
+X8 = "ectile_cmlbuf_8"
+BUFFERS = (BUFFER, X2, X4, X8)
 PITCH_UM = 0.48
 BOUNDARY = (189, 4)
 TEXT_PURPOSE = 25
@@ -22,6 +26,13 @@ ARRAYS = {"ectile_array_3": 3}
 # Rails, VBN and IREF are labelled once, on the bias cell, so the array is
 # fed at that end and the far cells see the rails' resistance.
 SHARED = ("VBN", "VDD", "VSS")
+
+# The larger drives, cell by cell.  X2 and X4 fill the six-X1 reach between
+# two taps, and the X8 has a span of its own, beyond the bias cell's, so that
+# it is the tail farthest from the feed.  The deck would also pass bias and
+# X8 in one span, with N+ 34.7 um from a ptap, which LU.b's wording forbids
+# (study/tap_reach.txt).
+ROWS = {"ectile_array_2_4_8": (TAP, X2, X4, TAP, BIAS, TAP, X8, TAP)}
 
 
 class Failure(Exception):
@@ -36,8 +47,8 @@ def option(key, default=None):
 
 
 # CELLS
-def read_cells(layout, folder):
-    for cell_name in (TAP, BIAS, BUFFER):
+def read_cells(layout, folder, cells):
+    for cell_name in cells:
         path = f"{folder}/{cell_name}.gds"
         part = db.Layout()
         try:
@@ -53,7 +64,7 @@ def read_cells(layout, folder):
     boundary = layout.layer(*BOUNDARY)
     widths = {}
     heights = set()
-    for cell_name in (TAP, BIAS, BUFFER):
+    for cell_name in cells:
         box = db.Region(layout.cell(cell_name).begin_shapes_rec(boundary)).bbox()
         if box.empty() or box.left != 0 or box.bottom != 0:
             raise Failure(f"array: {cell_name} has no prBoundary {BOUNDARY[0]}/{BOUNDARY[1]} from the origin")
@@ -65,10 +76,16 @@ def read_cells(layout, folder):
 
 
 # PLACEMENT
+def row_cells(name):
+    if name in ARRAYS:
+        return [TAP, BIAS] + [BUFFER] * ARRAYS[name] + [TAP]
+    if name in ROWS:
+        return list(ROWS[name])
+    raise Failure(f"array: unknown array {name}; known: {' '.join(sorted({**ARRAYS, **ROWS}))}")
+
+
 def planned(name, widths):
-    if name not in ARRAYS:
-        raise Failure(f"array: unknown array {name}; known: {' '.join(sorted(ARRAYS))}")
-    row = [TAP, BIAS] + [BUFFER] * ARRAYS[name] + [TAP]
+    row = row_cells(name)
     placement = []
     x = 0
     for cell_name in row:
@@ -84,7 +101,7 @@ def read_placement(path, layout):
             fields = line.split()
             if not fields or fields[0].startswith("#"):
                 continue
-            if len(fields) != 2 or fields[0] not in (TAP, BIAS, BUFFER):
+            if len(fields) != 2 or fields[0] not in (TAP, BIAS) + BUFFERS:
                 raise Failure(f"array: {path}:{number}: expected CELL X_UM, got {line.strip()!r}")
             try:
                 x = round(float(fields[1]) / layout.dbu)
@@ -99,6 +116,13 @@ def check(placement, widths, dbu):
     pitch = round(PITCH_UM / dbu)
     if not placement or placement[0][0] != TAP or placement[-1][0] != TAP:
         raise Failure("array: a row starts and ends with a tap")
+    # The rails and VBN are labelled on the bias cell alone.
+    biases = sum(1 for cell_name, x in placement if cell_name == BIAS)
+    if biases != 1:
+        raise Failure(f"array: a row holds one bias cell, where it is fed, not {biases}")
+    for cell_name, x in placement:
+        if cell_name not in widths:
+            raise Failure(f"array: {cell_name} is not a cell of this array")
     expected = 0
     for index, (cell_name, x) in enumerate(placement):
         if x > expected:
@@ -129,10 +153,10 @@ def place(layout, name, placement):
     buffer_index = 0
     for cell_name, x in placement:
         top.insert(db.CellInstArray(layout.cell(cell_name).cell_index(), db.Trans(x, 0)))
-        if cell_name == BUFFER:
+        if cell_name in BUFFERS:
             buffer_index += 1
         for text, layer, disp in cell_labels(layout, cell_name):
-            if cell_name == BUFFER and text not in SHARED:
+            if cell_name in BUFFERS and text not in SHARED:
                 label = f"{text}_{buffer_index}"
             elif cell_name == BIAS:
                 label = text
@@ -147,10 +171,11 @@ def main():
     name = option("name")
     layout = db.Layout()
     layout.dbu = 0.001
-    widths = read_cells(layout, option("gds"))
     if globals().get("placement"):
         row = read_placement(globals()["placement"], layout)
+        widths = read_cells(layout, option("gds"), sorted({cell_name for cell_name, x in row}))
     else:
+        widths = read_cells(layout, option("gds"), sorted(set(row_cells(name))))
         row = planned(name, widths)
     width = check(row, widths, layout.dbu)
     if globals().get("describe"):
@@ -161,8 +186,9 @@ def main():
     output = option("output")
     top = place(layout, name, row)
     layout.write(output)
+    drives = [cell_name.rsplit("_", 1)[1] for cell_name, x in row if cell_name in BUFFERS]
     print(f"array: {name}: {len(row)} cells, {width * layout.dbu:.3f} um wide, "
-          f"{sum(1 for cell_name, x in row if cell_name == BUFFER)} X1 -> {output}")
+          f"buffers X{' X'.join(drives)} -> {output}")
 
 
 main()

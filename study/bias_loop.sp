@@ -1,9 +1,9 @@
 replica loop of ectile_bias, loop gain and phase margin
 * The loop of bias_loop.cir opened at XA1's gate.  Loop gain T = -v(REP) /
 * v(REPG), positive at DC; its unity-gain frequency and phase margin at the
-* least VBN load (one X1) and eight X1, more than the three of the densest
-* row a bias cell serves (ectile_array_3, the routed block), at tt and ss.
-* Beside it,
+* least VBN load (one X1), at eight X1, more than the three of
+* ectile_array_3, and at the X8 row, the X2, X4 and X8 of
+* ectile_array_2_4_8 (fourteen X1 tails), at tt and ss.  Beside it,
 * the closed cell of the CDL: its VBN impedance at DC and its peak, which
 * a small margin raises near the unity-gain frequency.
 .include ../sizing/x1_params.spi
@@ -34,8 +34,8 @@ xss ss
 set num_threads=1
 set corners = ( tt ss )
 set temps = ( 25 125 )
-set loads = ( least most )
-set cells = ( 1 8 )
+set loads = ( least most x8row )
+set cells = ( 1 8 14 )
 let k = 1
 while k <= 2
   set c = $corners[$&k]
@@ -48,7 +48,7 @@ while k <= 2
   echo "loop_vbn_open_v_$c = $&vbn_open"
   echo "loop_rep_v_$c = $&rep"
   ac dec 20 10 100g
-  foreach n 1 2
+  foreach n 1 2 3
     set load = $loads[$n]
     set cellsn = $cells[$n]
     let t = -v(x{$c}.rep{$cellsn}) / v(x{$c}.repg{$cellsn})

@@ -87,17 +87,32 @@ proc ::ectile::invariants::read_lef {path} {
     }
     set site ""
     regexp {SITE\s+(\S+)\s*;} $text -> site
+    # Read line by line: a regular expression with a back reference to the
+    # pin's name takes seconds on a wide cell's LEF.
     set pins [dict create]
-    foreach {all name body} [regexp -all -inline {PIN\s+(\S+)\n(.*?)\n\s*END\s+\1\y} $text] {
-        set layer ""
-        set boxes {}
-        foreach line [split $body \n] {
-            if {[regexp {LAYER\s+(\S+)\s*;} $line -> layer]} continue
-            if {[regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> x0 y0 x1 y1]} {
-                lappend boxes [list $layer $x0 $y0 $x1 $y1]
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$name eq ""} {
+            if {[llength $words] == 2 && [lindex $words 0] eq "PIN"} {
+                set name [lindex $words 1]
+                set layer ""
+                set boxes {}
             }
+            continue
         }
-        dict set pins $name $boxes
+        if {$words eq [list END $name]} {
+            dict set pins $name $boxes
+            set name ""
+            continue
+        }
+        if {[regexp {LAYER\s+(\S+)\s*;} $line -> layer]} continue
+        if {[regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $line -> x0 y0 x1 y1]} {
+            lappend boxes [list $layer $x0 $y0 $x1 $y1]
+        }
+    }
+    if {$name ne ""} {
+        error "$path: PIN $name has no END"
     }
     if {[dict size $pins] == 0} {
         error "$path: no PIN"
@@ -275,4 +290,231 @@ proc ::ectile::invariants::cell_current {cell magpath} {
     lassign [dict get $mag bbox] x0 y0 x1 y1
     set width [expr {($x1 - $x0) * [dict get $mag unit]}]
     return [row_current $width [::ectile::sizing::cell_current_ua $cell]]
+}
+
+# RAIL CURRENT AND DROP BETWEEN STRAPS (finding R11, issue 13)
+# The row budget above spreads a cell's current over its width.  The rails
+# take it only where the cell's Metal1 meets them: the loads' feeds on VDD,
+# the tail's source straps on VSS.  We read those feeds from each cell's
+# .mag and share the cell's current equally among its feeds on each rail,
+# the long-term average of a cell that switches.  A rail between two straps
+# P apart is a uniform line fed at both ends; a current entering at
+# distance d from one strap reaches it as I (P - d) / P.
+
+# Metal1 sheet resistance, RESISTANCE RPERSQ of the technology LEF.
+proc ::ectile::invariants::sheet_ohm {layer} {
+    set path [::ectile::template::techlef]
+    if {![file readable $path]} {
+        error "technology LEF $path is missing"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp "LAYER\\s+$layer\\s*\n(.*?)\nEND\\s+$layer\\y" $text -> body]} {
+        error "technology LEF has no LAYER $layer"
+    }
+    if {![regexp -line {^\s*RESISTANCE\s+RPERSQ\s+(\S+)\s*;} $body -> ohm]
+        || ![string is double -strict $ohm] || $ohm <= 0} {
+        error "technology LEF: LAYER $layer has no usable RESISTANCE RPERSQ"
+    }
+    return $ohm
+}
+
+# Feeds of one cell: Metal1 that reaches a rail from inside the cell, as
+# x centres in um, touching pieces merged.  Returns a dict: width, vdd, vss.
+proc ::ectile::invariants::rail_feeds {magpath} {
+    set t ::ectile::template::get
+    set mag [read_mag $magpath]
+    set unit [dict get $mag unit]
+    lassign [dict get $mag bbox] x0 y0 x1 y1
+    set half [expr {round([$t rail_half] / $unit)}]
+    set vss_top [expr {$y0 + $half}]
+    set vdd_bottom [expr {$y1 - $half}]
+    set spans [dict create vdd {} vss {}]
+    foreach {layer box} [dict get $mag rects] {
+        if {$layer ne "metal1"} continue
+        lassign $box bx0 by0 bx1 by1
+        if {$by0 < $vdd_bottom && $by1 >= $vdd_bottom} {
+            dict lappend spans vdd [list $bx0 $bx1]
+        }
+        if {$by1 > $vss_top && $by0 <= $vss_top} {
+            dict lappend spans vss [list $bx0 $bx1]
+        }
+    }
+    set feeds [dict create width [format %.3f [expr {($x1 - $x0) * $unit}]]]
+    foreach rail {vdd vss} {
+        set centres {}
+        set last ""
+        foreach span [lsort -integer -index 0 [dict get $spans $rail]] {
+            lassign $span a b
+            if {$last ne "" && $a <= [lindex $last 1]} {
+                lset last 1 [expr {max($b, [lindex $last 1])}]
+                continue
+            }
+            if {$last ne ""} {
+                lappend centres [format %.3f [expr {(([lindex $last 0] + [lindex $last 1]) / 2.0 - $x0) * $unit}]]
+            }
+            set last $span
+        }
+        if {$last ne ""} {
+            lappend centres [format %.3f [expr {(([lindex $last 0] + [lindex $last 1]) / 2.0 - $x0) * $unit}]]
+        }
+        dict set feeds $rail $centres
+    }
+    return $feeds
+}
+
+# One cell of a row for rail_figures: its feeds and its stated current.
+proc ::ectile::invariants::rail_cell {cell magpath} {
+    set feeds [rail_feeds $magpath]
+    dict set feeds name $cell
+    dict set feeds current_ua [::ectile::sizing::cell_current_ua $cell]
+    return $feeds
+}
+
+# Feeds of a row of cells abutted from x = 0, as {x current_ma} pairs a rail.
+proc ::ectile::invariants::row_feeds {cells} {
+    if {[llength $cells] == 0} {
+        error "rail: a row with no cells"
+    }
+    set x 0.0
+    set points [dict create vdd {} vss {}]
+    foreach cell $cells {
+        foreach key {name width current_ua vdd vss} {
+            if {![dict exists $cell $key]} {
+                error "rail: a cell has no $key"
+            }
+        }
+        set name [dict get $cell name]
+        set width [dict get $cell width]
+        set current [dict get $cell current_ua]
+        if {![string is double -strict $width] || $width <= 0} {
+            error "rail: $name has width \"$width\""
+        }
+        if {![string is double -strict $current] || $current < 0} {
+            error "rail: $name has current \"$current\""
+        }
+        foreach rail {vdd vss} {
+            set feeds [dict get $cell $rail]
+            if {$current > 0 && [llength $feeds] == 0} {
+                error "rail: $name draws $current uA and has no feed on [string toupper $rail]"
+            }
+            foreach feed $feeds {
+                if {![string is double -strict $feed] || $feed < 0 || $feed > $width} {
+                    error "rail: $name has a [string toupper $rail] feed at \"$feed\""
+                }
+                dict lappend points $rail [list [expr {$x + $feed}] \
+                    [expr {$current / 1000.0 / [llength $feeds]}]]
+            }
+        }
+        set x [expr {$x + $width}]
+    }
+    return [list $x $points]
+}
+
+# Greatest current into a strap (mA) and greatest rise between straps (mV)
+# of one rail of one row, straps pitch apart placed anywhere along the row.
+# A strap's current peaks with a feed just inside its span, so the spans
+# tried start or end at every feed; the rise is read at the feeds of those
+# spans and of spans on a grid of step.  A row end is fed from one side,
+# by a strap at most half a pitch in (block/plan.tcl).
+proc ::ectile::invariants::rail_span {width points pitch ohm_per_um step} {
+    set starts {}
+    foreach point $points {
+        lassign $point x current
+        lappend starts $x [expr {$x - $pitch}]
+    }
+    for {set a [expr {-$pitch}]} {$a < $width} {set a [expr {$a + $step}]} {
+        lappend starts $a
+    }
+    set current_ma 0.0
+    set rise_mv 0.0
+    foreach a $starts {
+        set b [expr {$a + $pitch}]
+        set inside {}
+        set left 0.0
+        set right 0.0
+        foreach point $points {
+            lassign $point x current
+            if {$x < $a - 1e-9 || $x > $b + 1e-9} continue
+            lappend inside $point
+            set left [expr {$left + $current * ($b - $x) / $pitch}]
+            set right [expr {$right + $current * ($x - $a) / $pitch}]
+        }
+        set current_ma [expr {max($current_ma, $left, $right)}]
+        foreach probe $inside {
+            set v 0.0
+            set p [lindex $probe 0]
+            foreach point $inside {
+                lassign $point x current
+                set v [expr {$v + $current * (min($p, $x) - $a) * ($b - max($p, $x)) / $pitch}]
+            }
+            set rise_mv [expr {max($rise_mv, $v * $ohm_per_um)}]
+        }
+    }
+    # row ends, each fed by one strap half a pitch in
+    set half [expr {$pitch / 2.0}]
+    foreach {lo hi strap} [list 0.0 $half $half [expr {$width - $half}] $width [expr {$width - $half}]] {
+        set total 0.0
+        set v 0.0
+        foreach point $points {
+            lassign $point x current
+            if {$x < $lo - 1e-9 || $x > $hi + 1e-9} continue
+            set total [expr {$total + $current}]
+            set v [expr {$v + $current * abs($x - $strap)}]
+        }
+        set current_ma [expr {max($current_ma, $total)}]
+        set rise_mv [expr {max($rise_mv, $v * $ohm_per_um)}]
+    }
+    return [list $current_ma $rise_mv]
+}
+
+# Figures of a row whose rails it shares with its flipped twin, so every
+# figure is twice the row's own: rail current per rail (mA) against the
+# rail's DC limit, and the VSS rise between straps (mV) against the drop
+# budget.  rail_figures rounds them for reading; rail_check judges them
+# unrounded.
+proc ::ectile::invariants::rail_raw {cells pitch} {
+    set t ::ectile::template::get
+    if {$pitch eq ""} {
+        set pitch [$t strap_pitch]
+    }
+    if {![string is double -strict $pitch] || $pitch <= 0} {
+        error "rail: strap pitch \"$pitch\" is not a length"
+    }
+    lassign [row_feeds $cells] width points
+    set ohm_per_um [expr {[sheet_ohm Metal1] / [$t rail_width]}]
+    set figures [dict create width_um $width limit_ma [expr {[$t rail_width] * [$t m1_dc_ma_per_um]}]]
+    foreach rail {vdd vss} {
+        lassign [rail_span $width [dict get $points $rail] $pitch $ohm_per_um 0.48] current rise
+        dict set figures ${rail}_ma [expr {2 * $current}]
+        dict set figures ${rail}_rise_mv [expr {2 * $rise}]
+    }
+    return $figures
+}
+
+proc ::ectile::invariants::rail_figures {cells {pitch ""}} {
+    set figures [rail_raw $cells $pitch]
+    foreach key [dict keys $figures] {
+        dict set figures $key [format %.3f [dict get $figures $key]]
+    }
+    return $figures
+}
+
+proc ::ectile::invariants::rail_check {cells {pitch ""}} {
+    set t ::ectile::template::get
+    set figures [rail_raw $cells $pitch]
+    set limit [dict get $figures limit_ma]
+    set problems {}
+    foreach rail {vdd vss} {
+        set current [dict get $figures ${rail}_ma]
+        if {$current > $limit + 1e-9} {
+            lappend problems "[string toupper $rail] rail carries [format %.4f $current] mA into a strap, over its [format %.3f $limit] mA"
+        }
+    }
+    set rise [dict get $figures vss_rise_mv]
+    if {$rise > [$t vss_drop_budget_mv] + 1e-9} {
+        lappend problems "VSS rises [format %.3f $rise] mV between straps, over the [$t vss_drop_budget_mv] mV budget"
+    }
+    return $problems
 }

@@ -16,14 +16,31 @@ import klayout.rdb as rdb
 ROOT = Path(__file__).resolve().parent.parent
 TAP = "ectile_tap"
 BUFFER = "ectile_cmlbuf_1"
-GDS = {name: Path("build/gds") / f"{name}.gds" for name in (TAP, BUFFER)}
-OUT = Path("build/tap_reach")
+BIAS = "ectile_bias"
+X2 = "ectile_cmlbuf_2"
+X4 = "ectile_cmlbuf_4"
+X8 = "ectile_cmlbuf_8"
+GDS = {name: Path("build/gds") / f"{name}.gds" for name in (TAP, BUFFER, BIAS, X2, X4, X8)}
+# Deck runs go to build/tap_reach unless TAP_REACH_OUT names another folder.
+OUT = Path(os.environ.get("TAP_REACH_OUT", "build/tap_reach"))
 # CI writes its own copy under build/ so the committed report stays as run.
 REPORT = Path(os.environ.get("TAP_REACH_REPORT", "study/tap_reach.txt"))
 LIMIT = 40
 WORKERS = 2
 TABLE = "latchup"
 RULE = "LU.b"
+
+# Rows of the larger drives, each run once through the deck, beside six X1
+# for comparison.  bias_x8 and x8_x8 probe the deck's nearest-edge reading
+# and are no rows we build.
+ROWS = (
+    ("x1_x6_between", (TAP,) + (BUFFER,) * 6 + (TAP,)),
+    ("x2_x4_between", (TAP, X2, X4, TAP)),
+    ("x8_between", (TAP, X8, TAP)),
+    ("x8_end", (TAP, X8)),
+    ("bias_x8_between", (TAP, BIAS, X8, TAP)),
+    ("x8_x8_between", (TAP, X8, X8, TAP)),
+)
 
 
 class Failure(Exception):
@@ -81,7 +98,7 @@ def read_cells():
         if box.empty() or box.left != 0 or box.bottom != 0:
             raise Failure(f"{name} has no prBoundary 189/4 from the origin")
         size[name] = (box.width() * layout.dbu, box.height() * layout.dbu)
-    if abs(size[TAP][1] - size[BUFFER][1]) > 1e-6:
+    if len({round(height, 6) for width, height in size.values()}) != 1:
         raise Failure(f"row heights differ: {size}")
     return layout, size, digest
 
@@ -91,15 +108,18 @@ def read_cells():
 def build_array(layout, size, case, count):
     flip = case.endswith("_flip")
     closed = case.startswith("between")
-    name = f"tap_reach_{case}_{count}"
+    row = [TAP] + [BUFFER] * count + ([TAP] if closed else [])
+    return build_row(layout, size, f"tap_reach_{case}_{count}", row, flip)
+
+
+def build_row(layout, size, name, row, flip=False):
     array = db.Layout()
     array.dbu = layout.dbu
     top = array.create_cell(name)
     local = {}
-    for cell_name in GDS:
+    for cell_name in sorted(set(row)):
         local[cell_name] = array.create_cell(cell_name)
         local[cell_name].copy_tree(layout.cell(cell_name))
-    row = [TAP] + [BUFFER] * count + ([TAP] if closed else [])
     for mirror in ([False, True] if flip else [False]):
         x = 0.0
         for cell_name in row:
@@ -201,6 +221,37 @@ def gap(box, taps):
     return min(max(0.0, box.left - tap.right, tap.left - box.right) for tap in taps)
 
 
+def point_gap(x, y, tap):
+    dx = max(0.0, tap.left - x, x - tap.right)
+    dy = max(0.0, tap.bottom - y, y - tap.top)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+# The greatest distance from any point of an N+ active to its nearest ptap,
+# the rule's own wording ("any portion"), as against the deck's reading.
+# Along a box the distance peaks at its ends or midway between two taps.
+def far_point(array, layers):
+    taps, nact = regions(array, layers)
+    if not taps:
+        raise Failure(f"{array.top_cell().name}: no ptap")
+    edges = sorted(x for tap in taps for x in (tap.left, tap.right))
+    greatest = 0.0
+    for box in nact:
+        xs = [box.left, box.right] + [(a + b) / 2.0 for a, b in zip(edges, edges[1:])
+                                     if box.left < (a + b) / 2.0 < box.right]
+        for x in xs:
+            for y in (box.bottom, box.top):
+                greatest = max(greatest, min(point_gap(x, y, tap) for tap in taps))
+    return greatest
+
+
+def run_row(layout, size, runner, layers, case, row):
+    name = f"tap_reach_row_{case}"
+    name, path, array = build_row(layout, size, name, row)
+    errors, flagged, shown = run_deck(runner, name, path)
+    return {"errors": errors, "far": far_point(array, layers), "command": shown}
+
+
 # Far edge from the nearer tap's ptap edge: over the tails (nearest VSS) and over all.
 def far_edges(array, layers):
     taps, nact = regions(array, layers)
@@ -237,8 +288,11 @@ def main():
     cases = ["between", "end", "between_flip", "end_flip"]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
     futures = {case: pool.submit(search, layout, size, runner, case) for case in cases}
+    row_futures = {case: pool.submit(run_row, layout, size, runner, layers, case, row)
+                   for case, row in ROWS}
     try:
         runs = {case: futures[case].result() for case in cases}
+        row_runs = {case: row_futures[case].result() for case, row in ROWS}
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -246,6 +300,10 @@ def main():
     lines = [
         ("gds_sha256_tap", digest[TAP]),
         ("gds_sha256_buffer", digest[BUFFER]),
+        ("gds_sha256_bias", digest[BIAS]),
+        ("gds_sha256_x2", digest[X2]),
+        ("gds_sha256_x4", digest[X4]),
+        ("gds_sha256_x8", digest[X8]),
         ("lu_b_um", f"{lu_b:g}"),
         ("tap_width_um", f"{size[TAP][0]:g}"),
         ("buffer_width_um", f"{size[BUFFER][0]:g}"),
@@ -265,7 +323,10 @@ def main():
         flagged_rows[case] = sorted({(round(b.bottom, 3), round(b.top, 3)) for b in boxes})
         lines.append((f"gap_passed_{case}_um", f"{passed:.3f}"))
         lines.append((f"gap_flagged_{case}_um", f"{failed:.3f}"))
-    lines.append(("deck_runs", sum(len(r) for r in runs.values())))
+    for case, row in ROWS:
+        lines.append((f"row_{case}_lu_b_items", row_runs[case]["errors"]))
+        lines.append((f"row_{case}_far_um", f"{row_runs[case]['far']:.3f}"))
+    lines.append(("deck_runs", sum(len(r) for r in runs.values()) + len(ROWS)))
     lines.append(("run_time_s", f"{time.time() - start:.1f}"))
 
     text = [f"{name} = {value}" for name, value in lines]
@@ -274,6 +335,8 @@ def main():
     centred = all(abs(tap.bottom + tap.top) < 1e-6 for tap in taps)
     same = result["between"] == result["between_flip"] and result["end"] == result["end_flip"]
     commands = [run["command"] for case in cases for run in runs[case]]
+    commands += [row_runs[case]["command"] for case, row in ROWS]
+    short = {TAP: "tap", BUFFER: "X1", BIAS: "bias", X2: "X2", X4: "X4", X8: "X8"}
     report = [
         "Tap reach of ectile_tap under LU.b; generated by tech/tap_reach.py, do not edit.",
         "",
@@ -283,6 +346,8 @@ def main():
         "- between: tap, M buffers, tap.",
         "- end: tap, M buffers, row end.",
         "- *_flip: the same row plus its copy mirrored about the shared VSS edge y=0.",
+        "- row_*: one row of the larger drives, run once:",
+        *[f"  {case}: {', '.join(short[c] for c in row)}." for case, row in ROWS],
         "",
         "RESULTS",
         *text,
@@ -298,6 +363,9 @@ def main():
         "- Flagged N+ active at the first failing M, y from-to in um: "
         + ", ".join(f"{case} {' '.join(f'{a:g}-{b:g}' for a, b in flagged_rows[case])}" for case in ("between", "end"))
         + ".",
+        "- row_*_lu_b_items counts the deck's LU.b items (0 passes). row_*_far_um is the",
+        "  greatest distance from any point of an N+ active to its nearest ptap, the rule's",
+        "  wording; rows over lu_b_um there pass the deck only by its nearest-edge reading.",
         f"- The flipped neighbour row sharing VSS {'changes nothing' if same else 'changes the answer'}."
         + (" Its tap's ptap," if centred else ""),
         *(["  centred on y=0, is the same polygon as ours."] if centred else []),

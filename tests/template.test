@@ -146,6 +146,10 @@ test template-2.13 {a LEF with no SIZE fails} -body {
     problems nosize {} {"SIZE 0.960 BY 7.560 ;" ""}
 } -returnCodes error -match glob -result {*no SIZE*}
 
+test template-2.18 {a LEF pin with no END fails} -body {
+    problems noend {} {"END VSS" "END"}
+} -returnCodes error -match glob -result {*PIN VSS has no END*}
+
 # TAP REACH
 # The template's counts must equal a fresh run of the kit's LU.b deck.
 proc tap_reach {path} {
@@ -184,8 +188,70 @@ test template-4.4 {a missing report fails} -body {
     tap_reach [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*missing*}
 
+# FAR POINT OF THE TAP REACH REPORT
+# tech/tap_reach.py's far_point on layouts of our own: ptap boxes 1 um wide
+# on the VSS edge, N+ boxes from y = 1 to 3 um.  A point midway between two
+# taps, 20 um from a tap edge and 2.78 um above the ptap, lies 20.192 um off.
+set far_point_script {
+import importlib.util, sys
+import klayout.db as db
+spec = importlib.util.spec_from_file_location("tap_reach", "tech/tap_reach.py")
+tr = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tr)
+LAYERS = {"activ_drw": (1, 0), "psd_drw": (14, 0), "nsd_block": (7, 21), "nwell_drw": (31, 0), "pwell_block": (46, 21)}
+
+def layout(taps, nacts):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("case")
+    activ = ly.layer(1, 0)
+    psd = ly.layer(14, 0)
+    for x0, x1 in taps:
+        box = db.DBox(x0, -0.22, x1, 0.22)
+        top.shapes(activ).insert(box)
+        top.shapes(psd).insert(box.enlarged(0.03, 0.03))
+    for x0, y0, x1, y1 in nacts:
+        top.shapes(activ).insert(db.DBox(x0, y0, x1, y1))
+    return ly
+
+cases = {
+    "between": ([(0, 1), (41, 42)], [(2, 1, 40, 3)]),
+    "order_ab": ([(0, 1), (61, 62)], [(2, 1, 20, 3), (22, 1, 60, 3)]),
+    "order_ba": ([(0, 1), (61, 62)], [(22, 1, 60, 3), (2, 1, 20, 3)]),
+    "notap": ([], [(2, 1, 40, 3)]),
+}
+try:
+    print(f"{tr.far_point(layout(*cases[sys.argv[1]]), LAYERS):.3f}")
+except tr.Failure as error:
+    print(f"failure: {error}")
+}
+
+proc far_point {case} {
+    global root far_point_script
+    set here [pwd]
+    cd $root
+    set status [catch {exec $::env(PYTHON_EXE) -c $far_point_script $case 2>@1} output]
+    cd $here
+    if {$status} {
+        error "far_point: $output"
+    }
+    return $output
+}
+
+test template-4.5 {the far point of an N+ box is midway between two taps} {
+    far_point between
+} 20.192
+
+test template-4.6 {the greater of two N+ boxes' far points, in both orders} {
+    list [far_point order_ab] [far_point order_ba]
+} {30.129 30.129}
+
+test template-4.7 {a layout with no ptap fails} {
+    far_point notap
+} {failure: case: no ptap}
+
 # INVARIANTS ON THE DRAWN CELLS
-foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1} {
+foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8} {
     test template-3.$cell "$cell keeps the template" {
         ::ectile::invariants::check [file join $root build mag $cell.mag] [file join $root build lef $cell.lef]
     } {}
@@ -209,10 +275,125 @@ test template-5.4 {a garbled current fails} -body {
     ::ectile::invariants::row_current 8.16 lots
 } -returnCodes error -result {cell current "lots" is not a current}
 
-foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1} {
+foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8} {
     test template-5.$cell "$cell keeps the row budget" {
         ::ectile::invariants::cell_current $cell [file join $root build mag $cell.mag]
     } {}
 }
+
+# RAIL CURRENT AND DROP BETWEEN STRAPS
+# Two flipped rows share each rail, so every figure is twice the row's.
+# The rail is 0.80 um of Metal1 at 1 mA/um (0.800 mA) and 0.135 ohm/sq,
+# 0.16875 ohm/um; straps 20 um apart, a row end fed half a pitch in.
+proc drawn {cell} {
+    global root
+    return [::ectile::invariants::rail_cell $cell [file join $root build mag $cell.mag]]
+}
+
+# A cell of our own: width, current in uA and one feed a rail at x.
+proc point_cell {name width current x} {
+    return [dict create name $name width $width current_ua $current vdd [list $x] vss [list $x]]
+}
+
+proc gap_cell {width} {
+    return [dict create name gap width $width current_ua 0 vdd {} vss {}]
+}
+
+test template-6.1 {feeds are read where Metal1 meets a rail, touching pieces merged} {
+    set map {"<< metal2 >>" "rect 20 60 40 200\nrect 40 70 60 200\nrect 150 1300 170 1440\n<< metal2 >>"}
+    lassign [variant feeds $map {}] mag
+    set feeds [::ectile::invariants::rail_feeds $mag]
+    list [dict get $feeds width] [dict get $feeds vdd] [dict get $feeds vss]
+} {0.960 0.800 0.200}
+
+test template-6.2 {a piece that stops short of a rail is no feed} {
+    lassign [variant short_feed {"<< metal2 >>" "rect 20 81 40 200\n<< metal2 >>"} {}] mag
+    dict get [::ectile::invariants::rail_feeds $mag] vss
+} {}
+
+test template-6.3 {the X8 takes VDD at its two edges and VSS at its tail's 33 straps} {
+    set feeds [drawn ectile_cmlbuf_8]
+    list [dict get $feeds vdd] [llength [dict get $feeds vss]]
+} {{0.490 43.670} 33}
+
+# 400 uA at one feed, doubled, is the 0.800 mA limit.
+test template-6.4 {a feed just inside the rail's limit passes} {
+    ::ectile::invariants::rail_check [list [point_cell a 0.96 399.9 0.48]]
+} {}
+
+test template-6.5 {a feed just past the rail's limit fails on both rails} {
+    ::ectile::invariants::rail_check [list [point_cell a 0.96 400.1 0.48]]
+} {{VDD rail carries 0.8002 mA into a strap, over its 0.800 mA} {VSS rail carries 0.8002 mA into a strap, over its 0.800 mA}}
+
+# With straps 80 um apart the row end's strap is 40 um in: a feed at
+# 0.48 um rises 2 x I x 0.16875 x 39.52 mV, 5 mV at I = 374.9 uA.
+test template-6.6 {a VSS rise just inside the budget passes} {
+    ::ectile::invariants::rail_check [list [point_cell a 0.96 374.8 0.48]] 80
+} {}
+
+test template-6.7 {a VSS rise just past the budget fails} {
+    ::ectile::invariants::rail_check [list [point_cell a 0.96 375.1 0.48]] 80
+} {{VSS rises 5.003 mV between straps, over the 5.0 mV budget}}
+
+test template-6.8 {the greater of two unequal feeds 30.96 um apart, in both orders} {
+    set big [point_cell big 0.96 300 0.48]
+    set small [point_cell small 0.96 100 0.48]
+    list [dict get [::ectile::invariants::rail_figures [list $big [gap_cell 30] $small]] vdd_ma] \
+        [dict get [::ectile::invariants::rail_figures [list $small [gap_cell 30] $big]] vdd_ma]
+} {0.600 0.600}
+
+# Two feeds 1 um apart near a strap, the second 1 um further in.
+test template-6.9 {feeds in one span add by their distance to the strap} {
+    dict get [::ectile::invariants::rail_figures [list [gap_cell 30] [point_cell a 1 100 0.5] \
+        [point_cell b 1 100 0.5] [gap_cell 30]]] vdd_ma
+} {0.390}
+
+test template-6.10 {a cell that draws current with no feed fails} -body {
+    ::ectile::invariants::rail_check [list [dict create name nofeed width 1 current_ua 10 vdd {} vss {0.5}]]
+} -returnCodes error -result {rail: nofeed draws 10 uA and has no feed on VDD}
+
+test template-6.11 {a garbled feed fails} -body {
+    ::ectile::invariants::rail_check [list [point_cell garbled 1 10 0.5x]]
+} -returnCodes error -result {rail: garbled has a VDD feed at "0.5x"}
+
+test template-6.12 {a feed outside its cell fails} -body {
+    ::ectile::invariants::rail_check [list [point_cell outside 1 10 1.5]]
+} -returnCodes error -result {rail: outside has a VDD feed at "1.5"}
+
+test template-6.13 {a cell with no current key fails} -body {
+    ::ectile::invariants::rail_check [list [dict create name bare width 1 vdd {} vss {}]]
+} -returnCodes error -result {rail: a cell has no current_ua}
+
+test template-6.14 {a missing view fails} -body {
+    ::ectile::invariants::rail_cell ectile_cmlbuf_1 [file join $scratch none.mag]
+} -returnCodes error -match glob -result {*missing*}
+
+# DENSEST ROWS
+# The block's row keeps the rails.  A row of X8, each between taps, is the
+# densest with an X8; X2 and X4 fill the six-X1 reach.
+test template-7.1 {the block's row, tap, bias, three X1 and tap, keeps the rails} {
+    set tap [drawn ectile_tap]
+    set x1 [drawn ectile_cmlbuf_1]
+    ::ectile::invariants::rail_check [list $tap [drawn ectile_bias] $x1 $x1 $x1 $tap]
+} {}
+
+test template-7.2 {six X1 between taps, twice over, keep the rails} {
+    set tap [drawn ectile_tap]
+    set x1 [drawn ectile_cmlbuf_1]
+    ::ectile::invariants::rail_check [list $tap {*}[lrepeat 6 $x1] $tap {*}[lrepeat 6 $x1] $tap]
+} {}
+
+test template-7.3 {the densest row with an X8, X8 between taps, keeps the rails} {
+    set tap [drawn ectile_tap]
+    set x8 [drawn ectile_cmlbuf_8]
+    ::ectile::invariants::rail_check [list $tap $x8 $tap $x8 $tap $x8 $tap]
+} {}
+
+test template-7.4 {X2 and X4 between taps, twice over, keep the rails} {
+    set tap [drawn ectile_tap]
+    set x2 [drawn ectile_cmlbuf_2]
+    set x4 [drawn ectile_cmlbuf_4]
+    ::ectile::invariants::rail_check [list $tap $x2 $x4 $tap $x2 $x4 $tap]
+} {}
 
 cleanupTests

@@ -82,7 +82,7 @@ The figures are the plan's (`make gds` prints the finger choice of each drive, 2
 - **Metal1 for the current.** Each side of a drive carries I_T/2 on average under data. The VDD straps
   and output bars are sized for that at the technology LEF's 1 mA/um, and the tail node bar for I_T/4,
   a bound on what flows along it. A static input puts the whole I_T on one side; that case is not
-  sized (a listed weakness, signoff/pending).
+  sized (signoff/pending, design:static_input_current).
 - **Gate wiring.** Every pair finger has its own pc at its top, and the pcs of a side are strapped in
   Metal1 out to the input's via. The strap keeps a Metal2 pitch (0.48 um) from the output bar, more
   than M1.b, since that coupling is gate to drain and the gain doubles it at the input: a strap at
