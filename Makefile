@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := $(wildcard tech/*.tcl layout/*.tcl layout/cells/*.tcl sizing/*.tcl)
 
-.PHONY: all layout gds lef cdl params study check test signoff pending clean
+.PHONY: all layout gds lef cdl benches params study check test signoff pending clean
 .SECONDARY:
 
 all: gds
@@ -50,6 +50,13 @@ cdl/ectile_cmlbuf_%.cdl: cdl/cmlbuf.tcl $(LAYOUT_SOURCES)
 	tclsh cdl/cmlbuf.tcl $* $@
 
 cdl: $(DRIVES:%=cdl/ectile_cmlbuf_%.cdl)
+
+# DRIVE BENCHES (committed; tests/bench.test holds them to a fresh run)
+DRIVE_BENCHES := $(foreach n,2 4 8,benches/x$(n)_dc.sp benches/x$(n)_tran.sp)
+$(DRIVE_BENCHES) &: benches/drives.tcl $(DRIVES:%=lef/ectile_cmlbuf_%.lef)
+	tclsh benches/drives.tcl
+
+benches: $(DRIVE_BENCHES)
 
 # PRBS7 source of the transient benches (committed)
 benches/prbs7_10g.inc: benches/prbs7.tcl

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches figures.tcl]
 source [file join $root benches chain_eye.tcl]
 source [file join $root sizing x1.tcl]
+source [file join $root benches drives.tcl]
 set cases [file join $root tests cases bench]
 set scratch [file join $root build run bench_test]
 file mkdir $scratch
@@ -256,5 +257,125 @@ test bench-5.16 {the post step exits non-zero on a missing folder} -body {
     set status [catch {exec tclsh [file join $root benches chain_eye.tcl] [file join $scratch nowhere]} output]
     list $status $output
 } -match glob -result {1 {chain_eye: */chain_pattern.txt is missing*}}
+
+# DRIVE BENCHES
+# The case LEF gives Metal2 the greater R (0.6 ohm/um) and Metal3 the
+# greater C (0.102 fF/um), and Via2 25 ohm.
+proc tech_case {{map {}}} {
+    set text [read_case tech.lef]
+    if {[llength $map] == 0} {
+        return $text
+    }
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "edit $map matched nothing in tech.lef"
+    }
+    return $changed
+}
+
+test bench-6.1 {the committed drive decks equal a fresh run} {
+    set differ {}
+    dict for {name text} [::ectile::drives::decks] {
+        set path [file join $root benches $name]
+        if {![file isfile $path]} {
+            lappend differ $name
+            continue
+        }
+        set f [open $path]
+        set committed [read $f]
+        close $f
+        if {$committed ne $text} {
+            lappend differ $name
+        }
+    }
+    list [lsort [dict keys [::ectile::drives::decks]]] $differ
+} {{x2_dc.sp x2_tran.sp x4_dc.sp x4_tran.sp x8_dc.sp x8_tran.sp} {}}
+
+test bench-6.2 {R and C per um of a layer at its width} {
+    ::ectile::drives::layer_rc [tech_case] Metal2
+} {width_um 0.20 r_ohm_um 0.6 c_ff_um 0.084}
+
+test bench-6.3 {the wire takes the greater R and the greater C, in either layer order} {
+    list [::ectile::drives::wire_rc [tech_case]] \
+        [::ectile::drives::wire_rc [tech_case {Metal2 Metal3 Metal3 Metal2}]]
+} {{r_ohm_um 0.6 c_ff_um 0.102 width_um 0.2} {r_ohm_um 0.6 c_ff_um 0.102 width_um 0.2}}
+
+test bench-6.4 {an X2's wire runs half its width, then one X1 a load} {
+    set wire [::ectile::drives::wire 2 [tech_case] 14.4 7.2]
+    list [dict get $wire sections] [dict get $wire length_um] [dict get $wire cut_ohm]
+} {{7.2 7.2 7.2} 21.6 25}
+
+test bench-6.5 {each load is tapped at its X1's far edge, and the wire sums to its length} {
+    set wire [::ectile::drives::wire 2 [tech_case] 14.4 7.2]
+    set lines [::ectile::drives::wire_lines $wire y]
+    set r 0
+    set c 0
+    foreach line $lines {
+        lassign $line name from to value
+        if {[string match ry_cut* $name]} continue
+        if {[string match r* $name]} {
+            set r [expr {$r + $value}]
+        } else {
+            set c [expr {$c + [string trimright $value f]}]
+        }
+    }
+    list [lsearch -all -inline -glob $lines ry_cut*] [format %.3f $r] [format %.3f $c]
+} {{{ry_cut0 y y_w0 25} {ry_cut1 y_w2 y_1 25} {ry_cut2 y_w3 y_2 25}} 12.960 2.203}
+
+test bench-6.6 {a missing statement fails} -body {
+    ::ectile::drives::layer_rc [tech_case {"EDGECAPACITANCE 5.0E-05 ;" ""}] Metal3
+} -returnCodes error -result {drives: LAYER Metal3 has 0 'EDGECAPACITANCE' statements, not one}
+
+test bench-6.7 {a statement given twice fails} -body {
+    ::ectile::drives::layer_rc [tech_case {"RESISTANCE RPERSQ 0.10 ;" "RESISTANCE RPERSQ 0.10 ;\n  RESISTANCE RPERSQ 0.11 ;"}] Metal3
+} -returnCodes error -result {drives: LAYER Metal3 has 2 'RESISTANCE RPERSQ' statements, not one}
+
+test bench-6.8 {a garbled value fails} -body {
+    ::ectile::drives::layer_rc [tech_case {"CPERSQDIST 1.0E-05" "CPERSQDIST 1.0F-05"}] Metal3
+} -returnCodes error -result {drives: LAYER Metal3 'CAPACITANCE CPERSQDIST' is '1.0F-05', not a positive number}
+
+test bench-6.9 {a zero value fails} -body {
+    ::ectile::drives::layer_rc [tech_case {"WIDTH 0.20 ;\n  RESISTANCE RPERSQ 0.10" "WIDTH 0 ;\n  RESISTANCE RPERSQ 0.10"}] Metal3
+} -returnCodes error -result {drives: LAYER Metal3 'WIDTH' is '0', not a positive number}
+
+test bench-6.10 {a missing layer fails} -body {
+    ::ectile::drives::wire_rc [tech_case {"LAYER Metal3" "LAYER Metal4" "END Metal3" "END Metal4"}]
+} -returnCodes error -result {drives: the technology LEF has no LAYER Metal3}
+
+test bench-6.11 {a layer without its END fails} -body {
+    ::ectile::drives::cut_ohm [tech_case {"END Via2" ""}] Via2
+} -returnCodes error -result {drives: LAYER Via2 has no END}
+
+test bench-6.12 {a cell LEF without SIZE fails} -body {
+    ::ectile::drives::cell_width "MACRO ectile_cmlbuf_2\n  CLASS CORE ;\nEND ectile_cmlbuf_2\n" ectile_cmlbuf_2
+} -returnCodes error -result {drives: the LEF of ectile_cmlbuf_2 has no SIZE}
+
+test bench-6.13 {a drive without a committed LEF fails} -body {
+    ::ectile::drives::kit_wire 3
+} -returnCodes error -match glob -result {drives: */lef/ectile_cmlbuf_3.lef is missing}
+
+test bench-6.14 {without PDK_ROOT the generator fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    catch {::ectile::drives::decks} result
+    set ::env(PDK_ROOT) $saved
+    set result
+} -result {drives: PDK_ROOT is not set, so the kit's technology LEF cannot be read}
+
+# Each DC deck on the schematic prints every figure its rows read, with
+# the tail current near n times the X1's.  signoff runs them extracted.
+foreach {n number} {2 15 4 16 8 17} {
+    test bench-6.$number "x${n}_dc runs on the schematic and prints its figures" -body {
+        set output [run_deck test_x${n}_dc [file join $root benches x${n}_dc.sp]]
+        set found {}
+        foreach name {swing_ratio steer_pct tail_ratio tail_ratio_balance} {
+            lappend found $name [llength [all_values $output $name]]
+        }
+        foreach value [all_values $output tail_ratio] {
+            lappend found [::ectile::bench::within $value 1 0.15]
+        }
+        set found
+    } -result {swing_ratio 2 steer_pct 2 tail_ratio 2 tail_ratio_balance 1 1 1}
+}
 
 cleanupTests

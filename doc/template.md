@@ -111,6 +111,21 @@ row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and nee
   leaves on VSS 0.011 mA/um.
 - tests/template.test 5.* hold each drawn cell to the budget, with its current read from
   sizing/cells.tcl, the one place it is written. A cell with no stated current fails there.
+- Where a cell draws its current matters as much as how much (Release 2b). tech/invariants.tcl
+  reads each cell's rail contacts from its .mag, shares the cell's current among them, tries straps
+  20 um apart at every position and doubles the result for the two rows on a rail (tests/template.test
+  7.*). Each drive takes its load current on VDD at its two side edges, beside its loads:
+
+  | row, two rows on each rail | VDD rail (mA) | VSS rail (mA) | VSS rise between straps (mV) |
+  |---|---|---|---|
+  | tap, bias, three X1, tap | 0.705 | 0.605 | 0.47 |
+  | six X1 between taps | 0.758 | 0.605 | 0.47 |
+  | X8 between taps | 3.045 | 0.762 | 0.60 |
+  | X2 and X4 between taps | 1.463 | 0.740 | 0.59 |
+
+  The rows with X2 and up break the 0.8 mA of the rail (template-7.3 and 7.4 are listed misses, and
+  signoff/pending holds design:vdd_entry). No strap pitch mends it while the loads sit at the cell's
+  ends; a wider VDD rail for rows with X2 and up, or straps over the taps beside each drive, would.
 - A block with straps further apart than 20 um breaks the budget. The routed block places its straps
   from this figure: eight pairs 15.36 um apart over its 122.88 um rows (Release 2b).
 
@@ -181,6 +196,25 @@ X1, 46.08 um) would take an inner tap. With four X1 after the bias the deck flag
 tap_reach fault, at x = 29.04 um). The count holds for the bias with its diffusion on the left, as in
 rows of orientation R0 and MX; tests/block.test 1.5 holds it to layout/array.py.
 
+The drives (tech/tap_reach.py, `make study`, study/tap_reach.txt of 2026-12-20, 28 deck runs). "far"
+is the distance from the farthest point of any N+ active to its nearest ptap, as the rule is worded;
+the deck flags an active only if no part of it touches the grown ptap.
+
+| row | deck LU.b items | far (um) |
+|---|---|---|
+| tap, six X1, tap | 0 | 21.325 |
+| tap, X2, X4, tap | 0 | 22.242 |
+| tap, X8, tap | 0 | 22.812 |
+| tap, X8, row end | 0 | 44.305 |
+| tap, bias, X8, tap | 0 | 34.671 |
+| tap, X8, X8, tap | 0 | 44.305 |
+
+- The deck passes every row here, since the X8's tail runs nearly edge to edge. We do not take that
+  reach: the abutment array ectile_array_2_4_8 (tap, X2, X4, tap, bias, tap, X8, tap) and the routed
+  block give the X8 a span of its own, 22.81 um from a ptap at worst, beside the 21.3 um that six X1
+  already take.
+- So no fault of one X8 past the reach can exist while the deck reads LU.b by the nearest edge.
+
 It counts the X8 as the whole reach, so that it has a span of its own: at 44.16 um it is wider than
 the reach measured on X1, and its tail runs nearly edge to edge. signoff routed passes tap, X8, tap in
 R0 and MX. Its N+ reaches 22.8 um from the nearest ptap at its middle (measured on the block's GDS,
@@ -206,6 +240,17 @@ quoted in finding R10.
 | ss | 2.11 mV | 1.079 to 1.081 | 96.2 to 96.3 % |
 
   Both are inside the 5 mV budget and the rows vss_drop_swing and vss_drop_switching.
+- The array ectile_array_2_4_8 (tap, X2, X4, tap, bias, tap, X8, tap, 115.68 um) fed at its bias cell
+  only, with rc parasitics, puts the X8 farthest from the bias on one side and the X2 and X4 on the
+  other (benches/array_drives.sp, `signoff sim signoff/ectile.toml array_drives`, 2026-12-20):
+
+  | corner | VSS rise at the X8 | X8 swing / stated | X8 steering | X2, X4 swing / stated | X2, X4 steering |
+  |---|---|---|---|---|---|
+  | tt | 7.76 mV | 0.972 to 0.993 | 98.21 to 98.25 % | 0.949 to 0.975 | 97.38 to 98.30 % |
+  | ss | 8.08 mV | 1.059 to 1.079 | 95.95 to 96.06 % | 1.036 to 1.051 | 95.37 to 96.12 % |
+
+  The X8's rise misses the 5 mV budget (signoff/pending). Fed from one end its own 44.16 um of rail
+  drops about 6 mV, so no array fed at the bias alone meets it; straps 20 um apart give 0.60 mV.
 
 ## CI time budget
 
