@@ -1,6 +1,8 @@
 # CHARACTERISER
-#   tclsh char/char.tcl jobs                   every job of one corner
-#   tclsh char/char.tcl run CORNER JOB OUT     one deck, its figures to OUT
+#   tclsh char/char.tcl jobs                   every job of one corner, a buffer each
+#   tclsh char/char.tcl run CORNER CELL OUT EXTRACTED
+#                                              one deck on the netlists in EXTRACTED,
+#                                              its figures to OUT
 #   tclsh char/char.tcl liberty CORNER OUT     the library of one corner, checked
 #   tclsh char/char.tcl check LIB              transition coverage of one library
 #   tclsh char/char.tcl verilog LIB CELL OUT   one cell's Verilog from a library
@@ -8,14 +10,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
 source [file join $here verilog.tcl]
-
-proc ::ectile::char::write_file {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path.part w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $path.part $path
-}
 
 proc ::ectile::char::main {words} {
     switch -- [lindex $words 0] {
@@ -26,14 +20,17 @@ proc ::ectile::char::main {words} {
             puts [join [corner_names] " "]
         }
         grid {
-            puts "[llength [grid slew]] slews x [llength [grid load]] loads x [llength [dict keys $::ectile::char::arcs]] arcs"
+            puts "[llength [grid slew]] slews x [llength [grid load]] loads x [llength [dict keys $::ectile::char::arcs]] arcs x [llength [buffers]] buffers"
         }
         lib_name {
             puts [corner [lindex $words 1] lib]
         }
         run {
-            lassign [lrange $words 1 end] corner job output
-            run_job $corner $job $output
+            if {[llength $words] != 5} {
+                error "usage: tclsh char/char.tcl run CORNER CELL OUT EXTRACTED"
+            }
+            lassign [lrange $words 1 end] corner cell output extracted
+            run_job $corner $cell $output $extracted
         }
         liberty {
             # Checked before it is written, so make never keeps a library that fails.

@@ -1,10 +1,10 @@
 # CORNERS AND GRID
-# The corners of doc/characterisation.md, the index grid of every timing
-# and power table, and the limits the grid must keep.  The Liberty writer
-# holds the load axis to one to eight X1 input loads, with the X1 pin
-# capacitance measured at each corner.
+# The corners of doc/characterisation.md, the buffers of the family, the
+# index grid of every timing and power table, and the limits the grid must
+# keep.  The Liberty writer holds the load axis of drive n to n to 8 n X1
+# input loads, with the X1 pin capacitance measured at each corner.
 
-source [file join [file dirname [file normalize [info script]]] .. sizing x1.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sizing drives.tcl]
 
 namespace eval ::ectile::char {
     variable corners [dict create \
@@ -23,7 +23,8 @@ namespace eval ::ectile::char {
     # hold (deck.tcl stops at half).  20 ps stays index 2, where the
     # Verilog delays and the pin capacitance are read.
     variable slews {5 10 20 40 80 160 360 800}
-    # output load on each of Y and Y_N, in fF
+    # output load of the X1 on each of Y and Y_N, in fF; drive n takes n
+    # times each, so every drive sees the same R C at the same index
     variable loads {2.5 5 10 20 40 60}
 
     # GRID LIMITS
@@ -79,23 +80,27 @@ proc ::ectile::char::check_axis {name values} {
     return $values
 }
 
-# The load axis, in fF, covers one to eight X1 inputs of input_ff each.
-proc ::ectile::char::check_loads {values input_ff} {
+# The load axis of drive n, in fF, covers n to 8 n X1 inputs of input_ff
+# each.
+proc ::ectile::char::check_loads {values input_ff {drive 1}} {
     variable least_top_load
     variable most_bottom_load
     check_axis load $values
-    set bottom [expr {[lindex $values 0] / $input_ff}]
-    set top [expr {[lindex $values end] / $input_ff}]
-    if {$bottom > $most_bottom_load} {
-        error "char: the load axis starts at [format %.3g $bottom] X1 inputs, above $most_bottom_load"
+    set bottom [expr {double([lindex $values 0]) / $input_ff}]
+    set top [expr {double([lindex $values end]) / $input_ff}]
+    set most [expr {$drive * $most_bottom_load}]
+    set least [expr {$drive * $least_top_load}]
+    if {$bottom > $most} {
+        error "char: the load axis of drive $drive starts at [format %.3g $bottom] X1 inputs, above $most"
     }
-    if {$top < $least_top_load} {
-        error "char: the load axis ends at [format %.3g $top] X1 inputs, short of $least_top_load"
+    if {$top < $least} {
+        error "char: the load axis of drive $drive ends at [format %.3g $top] X1 inputs, short of $least"
     }
     return $values
 }
 
-proc ::ectile::char::grid {axis} {
+# The slew axis, or the load axis of one drive.
+proc ::ectile::char::grid {axis {drive 1}} {
     variable slews
     variable loads
     switch -- $axis {
@@ -103,8 +108,22 @@ proc ::ectile::char::grid {axis} {
             return [check_axis slew $slews]
         }
         load {
-            return [check_axis load $loads]
+            return [check_axis load [lmap value $loads {format %.6g [expr {$drive * $value}]}]]
         }
     }
     error "char: no axis $axis"
+}
+
+# BUFFERS
+# The buffers of the family, largest first, so that make starts the
+# longest runs first.
+proc ::ectile::char::buffers {} {
+    return [lmap drive [lsort -integer -decreasing [::ectile::sizing::family drives]] {format ectile_cmlbuf_%d $drive}]
+}
+
+proc ::ectile::char::drive_of {cell} {
+    if {![regexp {^ectile_cmlbuf_(\d+)$} $cell -> drive] || $drive ni [::ectile::sizing::family drives]} {
+        error "char: $cell is no buffer of the family ([join [buffers] {, }])"
+    }
+    return $drive
 }

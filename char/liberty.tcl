@@ -62,13 +62,13 @@ proc ::ectile::char::lef_area {cell} {
 }
 
 # TABLES
-# A table of one figure of one arc over the grid, in Liberty units.
-proc ::ectile::char::table {corner arc figure scale} {
+# A table of one figure of one arc of one cell over the grid, in Liberty units.
+proc ::ectile::char::table {corner cell arc figure scale} {
     set rows {}
     for {set i 0} {$i < [llength [grid slew]]} {incr i} {
         set row {}
         for {set j 0} {$j < [llength [grid load]]} {incr j} {
-            lappend row [format %.6g [expr {[dict get [job_figures $corner [job_name $arc $i $j]] $figure] * $scale}]]
+            lappend row [format %.6g [expr {[dict get [point_figures $corner $cell $arc $i $j] $figure] * $scale}]]
         }
         lappend rows $row
     }
@@ -78,14 +78,14 @@ proc ::ectile::char::table {corner arc figure scale} {
 # Internal energy of one output edge at each grid point, in pJ: the energy
 # the supply gives beyond its standing current, less the C VDD^2 / 2 that a
 # power tool books for each of the two outputs, shared by the two outputs.
-proc ::ectile::char::energy_table {corner arc edge} {
+proc ::ectile::char::energy_table {corner cell arc edge} {
     set vdd [corner $corner vdd]
     set rows {}
     for {set i 0} {$i < [llength [grid slew]]} {incr i} {
         set row {}
         for {set j 0} {$j < [llength [grid load]]} {incr j} {
-            set charge [dict get [job_figures $corner [job_name $arc $i $j]] supply_charge_$edge]
-            set load [load_farad $j]
+            set charge [dict get [point_figures $corner $cell $arc $i $j] supply_charge_$edge]
+            set load [load_farad $cell $j]
             lappend row [format %.6g [expr {($vdd * $charge - $load * $vdd * $vdd) / 2.0 * 1e12}]]
         }
         lappend rows $row
@@ -101,9 +101,9 @@ proc ::ectile::char::values_text {rows indent} {
     return "values ( \\\n[join $lines ", \\\n"] \\\n$indent);"
 }
 
-proc ::ectile::char::table_group {kind template rows indent} {
+proc ::ectile::char::table_group {kind template rows indent {drive 1}} {
     set slews [lmap value [grid slew] {format %.6g [expr {$value * 1e-3}]}]
-    set loads [lmap value [grid load] {format %.6g [expr {$value * 1e-3}]}]
+    set loads [lmap value [grid load $drive] {format %.6g [expr {$value * 1e-3}]}]
     return [join [list \
         "$indent$kind ($template) \{" \
         "$indent  index_1 (\"[join $slews {, }]\");" \
@@ -114,12 +114,12 @@ proc ::ectile::char::table_group {kind template rows indent} {
 
 # PIN CAPACITANCE AND LEAKAGE
 # Charge over the stated swing, in pF, of each edge of an input pin.
-proc ::ectile::char::pin_capacitance {corner pin} {
+proc ::ectile::char::pin_capacitance {corner cell pin} {
     variable pin_slew_index
     variable pin_load_index
     variable outputs
     set arc [lindex [dict get $outputs [expr {$pin eq "A" ? "Y" : "Y_N"}]] 2]
-    set values [job_figures $corner [job_name $arc $pin_slew_index $pin_load_index]]
+    set values [point_figures $corner $cell $arc $pin_slew_index $pin_load_index]
     set swing [::ectile::sizing::x1 stated_swing_v]
     set found [dict create]
     foreach edge {rise fall} {
@@ -129,11 +129,11 @@ proc ::ectile::char::pin_capacitance {corner pin} {
 }
 
 # Standing power in each input state, in W, keyed by Liberty's when.
-proc ::ectile::char::leakage_states {corner} {
+proc ::ectile::char::leakage_states {corner cell} {
     variable pin_slew_index
     variable pin_load_index
     set vdd [corner $corner vdd]
-    set values [job_figures $corner [job_name A_Y $pin_slew_index $pin_load_index]]
+    set values [point_figures $corner $cell A_Y $pin_slew_index $pin_load_index]
     return [dict create \
         "A&!A_N" [expr {$vdd * [dict get $values standing_current_high]}] \
         "!A&A_N" [expr {$vdd * [dict get $values standing_current]}]]
@@ -148,12 +148,19 @@ proc ::ectile::char::liberty {corner} {
     set vdd [corner $corner vdd]
     set temp [corner $corner temp]
     set swing [::ectile::sizing::x1 stated_swing_v]
+    # pin capacitance of every buffer; the X1's A is the unit of load
     set capacitance [dict create]
-    foreach pin {A A_N} {
-        dict set capacitance $pin [pin_capacitance $corner $pin]
+    foreach cell [buffers] {
+        foreach pin {A A_N} {
+            dict set capacitance $cell $pin [pin_capacitance $corner $cell $pin]
+        }
     }
-    set input_ff [expr {[dict get $capacitance A [greatest [dict get $capacitance A]]] * 1e3}]
-    check_loads [grid load] $input_ff
+    set unit [dict get $capacitance ectile_cmlbuf_1 A]
+    set input_ff [expr {[dict get $unit [greatest $unit]] * 1e3}]
+    foreach cell [buffers] {
+        set drive [drive_of $cell]
+        check_loads [grid load $drive] $input_ff $drive
+    }
     set slews [lmap value [grid slew] {format %.6g [expr {$value * 1e-3}]}]
     set loads [lmap value [grid load] {format %.6g [expr {$value * 1e-3}]}]
     set count "[llength $slews]x[llength $loads]"
@@ -162,8 +169,8 @@ proc ::ectile::char::liberty {corner} {
     set upper [format %.4g [expr {100.0 * ($vdd - 0.2 * $swing) / $vdd}]]
     set lines [list \
         "/* $name: ectile CML cells at [corner $corner mos], [corner $corner res], $vdd V, $temp C." \
-        "   Generated by char/char.tcl (make char) from one deck.sp a grid point, each in its" \
-        "   folder build/run/char_${corner}_JOB, on the netlists of signoff extract; never edit by hand." \
+        "   Generated by char/char.tcl (make char) from one deck.sp a cell, each in its folder" \
+        "   build/run/char_${corner}_CELL, on the netlists of signoff extract; never edit by hand." \
         "   Every signal pin swings from VDD - $swing V to VDD.  The thresholds below are in %" \
         "   of that swing: 50 % is $mid % of VDD, 20 % is $lower % and 80 % is $upper %. */" \
         "library ($name) \{" \
@@ -213,7 +220,7 @@ proc ::ectile::char::liberty {corner} {
         "    index_1 (\"[join $slews {, }]\");" \
         "    index_2 (\"[join $loads {, }]\");" \
         "  \}"]
-    foreach cell {ectile_bias ectile_cmlbuf_1 ectile_tap} {
+    foreach cell [list ectile_bias {*}[lreverse [buffers]] ectile_tap] {
         lappend lines "  cell ($cell) \{" "    area : [lef_area $cell];"
         foreach {supply type} {VDD primary_power VSS primary_ground} {
             lappend lines "    pg_pin ($supply) \{" "      voltage_name : $supply;" "      pg_type : $type;" "    \}"
@@ -228,8 +235,9 @@ proc ::ectile::char::liberty {corner} {
                     "    pin (IREF) \{" "      direction : input;" "    \}" \
                     "    pin (VBN) \{" "      direction : output;" "    \}"
             }
-            ectile_cmlbuf_1 {
-                set states [leakage_states $corner]
+            default {
+                set drive [drive_of $cell]
+                set states [leakage_states $corner $cell]
                 set worst [greatest $states]
                 lappend lines "    cell_leakage_power : [format %.6g [expr {[dict get $states $worst] * 1e9}]];"
                 dict for {when watts} $states {
@@ -238,7 +246,7 @@ proc ::ectile::char::liberty {corner} {
                 }
                 lappend lines "    pin (VBN) \{" "      direction : input;" "    \}"
                 foreach pin {A A_N} {
-                    set edges [dict get $capacitance $pin]
+                    set edges [dict get $capacitance $cell $pin]
                     lappend lines "    pin ($pin) \{" "      direction : input;" \
                         "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
                         "      capacitance : [format %.6g [dict get $edges [greatest $edges]]];" \
@@ -249,16 +257,16 @@ proc ::ectile::char::liberty {corner} {
                     lassign $entry input - arc
                     lappend lines "    pin ($pin) \{" "      direction : output;" "      function : \"$input\";" \
                         "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
-                        "      max_capacitance : [lindex $loads end];" \
+                        "      max_capacitance : [format %.6g [expr {[lindex [grid load $drive] end] * 1e-3}]];" \
                         "      timing () \{" "        related_pin : \"$input\";" \
                         "        timing_sense : positive_unate;" "        timing_type : combinational;"
                     foreach {kind figure} {cell_rise delay_rise rise_transition transition_rise
                         cell_fall delay_fall fall_transition transition_fall} {
-                        lappend lines [table_group $kind delay_$count [table $corner $arc $figure 1e9] "        "]
+                        lappend lines [table_group $kind delay_$count [table $corner $cell $arc $figure 1e9] "        " $drive]
                     }
                     lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$input\";"
                     foreach {kind edge} {rise_power rise fall_power fall} {
-                        lappend lines [table_group $kind energy_$count [energy_table $corner $arc $edge] "        "]
+                        lappend lines [table_group $kind energy_$count [energy_table $corner $cell $arc $edge] "        " $drive]
                     }
                     lappend lines "      \}" "    \}"
                 }

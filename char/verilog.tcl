@@ -4,7 +4,8 @@
 # reader can hold every delay to its entry (tests/char.test).
 
 namespace eval ::ectile::char {
-    # the point every specify delay is read at: 20 ps input, one X1 load
+    # the point every specify delay is read at: 20 ps input and, for
+    # drive n, about n X1 loads
     variable specify_slew_index 2
     variable specify_load_index 1
 }
@@ -83,9 +84,10 @@ proc ::ectile::char::verilog {lib_path cell} {
             lappend lines "// bias reference: no logic; VBN is an analog bias" \
                 "module ectile_bias (IREF, VBN);" "  input IREF;" "  output VBN;" "endmodule"
         }
-        ectile_cmlbuf_1 {
-            lappend lines "// CML buffer X1: Y = A, Y_N = A_N; A and A_N switch together" \
-                "module ectile_cmlbuf_1 (A, A_N, Y, Y_N, VBN);" \
+        default {
+            set drive [drive_of $cell]
+            lappend lines "// CML buffer X$drive: Y = A, Y_N = A_N; A and A_N switch together" \
+                "module $cell (A, A_N, Y, Y_N, VBN);" \
                 "  input A;" "  input A_N;" "  output Y;" "  output Y_N;" "  input VBN;" \
                 "  buf (Y, A);" "  buf (Y_N, A_N);" "  specify"
             foreach {input output} {A Y A_N Y_N} {
@@ -94,9 +96,6 @@ proc ::ectile::char::verilog {lib_path cell} {
                 lappend lines "    ($input => $output) = ($rise, $fall); // cell_rise\[$i\]\[$j\], cell_fall\[$i\]\[$j\] of pin $output"
             }
             lappend lines "  endspecify" "endmodule"
-        }
-        default {
-            error "char: no Verilog model for $cell"
         }
     }
     return [join $lines \n]\n

@@ -11,27 +11,46 @@ supply, so the figure we optimise is energy per bit at full switching in the slo
 
 ## Cells built so far
 
-Release 2a, on a row of 18 tracks (7.56 um, doc/template.md). Sizes are the LEF's and areas the figure
+Release 2b, on a row of 18 tracks (7.56 um, doc/template.md). Sizes are the LEF's and areas the figure
 CELL.area_um2 of the signoff run of 2026-12-20 (`signoff run signoff/ectile.toml`).
 
 | cell | function | ports | size (um) | area (um2) |
 |---|---|---|---|---|
 | ectile_tap | ptap1 under VSS from edge to edge, so that taps of flipped rows one site apart merge. Rails and VBN pass through. Row end | VBN VDD VSS | 0.96 x 7.56 | 7.26 |
-| ectile_bias | bias reference, a swing replica. IREF (50 uA) feeds an nMOS diode, and a copy of IREF drops the swing across four loads to REF. A quarter-size replica of the X1, steered by the swing, drops its current across four loads to REP. An nMOS amplifier with an rppd load sets VBN so that REP meets REF, and the X1 tail carries 4 IREF. nMOS and rppd only, with VBN decoupling | IREF VBN VDD VSS | 24.48 x 7.56 | 185.07 |
+| ectile_bias | bias reference, a swing replica. IREF (50 uA) feeds an nMOS diode, and a copy of IREF drops the swing across four loads to REF. A quarter-size replica of the X1, steered by the swing, drops its current across four loads to REP. An nMOS amplifier with an rppd load sets VBN so that REP meets REF, and each X1 tail unit carries 4 IREF. nMOS and rppd only, with VBN decoupling | IREF VBN VDD VSS | 24.48 x 7.56 | 185.07 |
 | ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.42 V swing | A A_N Y Y_N VBN VDD VSS | 7.20 x 7.56 | 54.43 |
+| ectile_cmlbuf_2 | CML buffer X2, 400 uA, half the X1 load | as X1 | 14.40 x 7.56 | 108.86 |
+| ectile_cmlbuf_4 | CML buffer X4, 800 uA, a quarter of the X1 load | as X1 | 28.80 x 7.56 | 217.73 |
+| ectile_cmlbuf_8 | CML buffer X8, 1.6 mA, an eighth of the X1 load | as X1 | 44.16 x 7.56 | 333.85 |
 | ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.36 (its GDS box, half rails included) | 401.28 |
+| ectile_array_2_4_8 | abutment array: tap, X2, X4, tap, bias, tap, X8, tap (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 115.68 x 8.36 | 967.08 |
 
-The routed block (`make block`, block/) places and routes two rows of tap, bias, three X1 and tap
-(48.00 um, orientations R0 and MX, 12 instances) with OpenROAD, one chain from A, A_N to Y, Y_N. Its
-power grid has three pairs of Metal4 straps 15.84 um apart, and detailed routing ends with 0
-violations (`make block` of 2026-12-20, build/run/block/flow.log). signoff's routed check runs DRC and
-LVS on its GDS. In the signoff run of 2026-12-20 LVS matches 112 devices and KLayout DRC finds no
-violation.
+One generator draws every buffer (layout/cells/ectile_cmlbuf.tcl) and one writes its CDL
+(cdl/cmlbuf.tcl). Drive n has n times the X1's tail current with 1/n of its load, at the X1's pair
+density and stated swing, so any drive switches any other. Its pair's fingers come from the eq. 3
+finger choice within the rules, the row's height and a width budget of n X1 widths, at most the tap
+reach; `make gds` prints each choice and the bound that set it (doc/template.md, buffer family).
+
+Fan-out. Each drive is specified driving n X1 inputs (or one input of its own drive), along
+n x 7.20 um plus half its own width of Metal2/Metal3 wire, since that is the load its rows hold
+(benches/drives.tcl):
+
+| drive | fan-out in X1 inputs | wire (um) | eye at 10 Gb/s at the far end, tt / ss (row xn_rate_10g, at least 0.9) |
+|---|---|---|---|
+| X1 | 1 | none | 0.937 / 0.905 |
+| X2 | 2 | 21.6 | 0.906 / 0.877, ss missed |
+| X4 | 4 | 43.2 | 0.904 / 0.867, ss missed |
+| X8 | 8 | 79.7 | 0.903 / 0.869, ss missed |
+
+The routed block (`make block`, block/) places and routes two rows that together use every row cell
+(122.88 um, orientations R0 and MX, 18 instances): tap, bias, X1, X2, tap, X4, tap, X8, tap, and the
+same cells in the other order, with one chain of eight buffers from A, A_N to Y, Y_N. Its power grid
+has eight pairs of Metal4 straps 15.36 um apart, and detailed routing ends with 0 violations
+(`make block` of 2026-12-20, build/run/block/flow/flow.log). In the signoff run of 2026-12-20 LVS
+matches 126 devices and KLayout DRC finds no violation.
 
 For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Delay, transition, input
-capacitance and power of the X1 beside sg13g2_buf_1 and sg13g2_buf_2 are in doc/characterisation.md
-(`tclsh char/compare.tcl 20` on the Liberty in lib/). At tt, with 20 ps in and one X1 load, the X1
-takes 15.6 ps against 62.8 ps for sg13g2_buf_1, at 243 uW of static power against its leakage.
+capacitance and power of each drive beside the kit's buffers are in doc/characterisation.md.
 
 ## X1, Release 1 and Release 2a
 
@@ -81,8 +100,10 @@ signoff/pending also holds the plan's rows for Release 2 and later, so no releas
 | `make char` | characterises the cells at tt and ss into build/lib and prints the time it took |
 | `make lib verilog` | refreshes the committed Liberty in lib/ from build/lib, and verilog/ from lib/ |
 | `make lef` | refreshes the committed LEF views in lef/ from build/lef |
-| `make study` | runs the study decks in study/ and the tap reach measure |
+| `make study` | runs the study decks in study/, the eq. 3 check (build/study/eq3_check.txt) and the tap reach measure |
 | `make params` | writes sizing/x1_params.spi, the X1 sizing as .param lines for decks and benches |
+| `make cdl` | writes the buffers' CDL (cdl/ectile_cmlbuf_N.cdl) from the layout's plan |
+| `make benches` | writes the drive benches (benches/x2_dc.sp ... x8_tran.sp) from benches/drives.tcl |
 | `make check` | runs every test (`tclsh tests/all.tcl`) and `signoff run signoff/ectile.toml` whole |
 | `bash .ci/run` | installs what CI uses, runs `make check`, prints signoff/pending and the closing count |
 
@@ -99,11 +120,11 @@ signoff/pending also holds the plan's rows for Release 2 and later, so no releas
 | path | contents |
 |---|---|
 | tech/ | rules.tcl (rule reader), template.tcl (row template), invariants.tcl, tap_reach.py |
-| layout/ | the synthesiser: ectile.tcl, draw.tcl, nmos.tcl, res.tcl, lef.tcl, site.tcl, cells/, extblock.rb, array.py |
+| layout/ | the synthesiser: ectile.tcl, draw.tcl, nmos.tcl, res.tcl, lef.tcl, site.tcl, cells/ (the buffer family in ectile_cmlbuf.tcl), extblock.rb, array.py |
 | block/ | the routed block: netlist, OpenROAD Tcl (flow, tracks, taps, PDN), def2gds.py |
-| cdl/ | one hand-written CDL file per cell |
-| sizing/ | the committed X1 choice (x1.tcl), the anchor's equations (equations.tcl) and the .param export |
-| benches/ | the specification benches (x1_dc, x1_chain with chain_eye.tcl, x1_tran, bias_dc, array_dc), the PRBS7 source and its generator, figures.tcl |
+| cdl/ | hand-written CDL for the tap, the bias cell and the arrays; cmlbuf.tcl writes each buffer's CDL from the layout's plan |
+| sizing/ | the committed X1 choice (x1.tcl), the drives and the eq. 3 finger choice (drives.tcl), the anchor's equations (equations.tcl) and the .param export |
+| benches/ | the specification benches (x1_dc, x1_chain with chain_eye.tcl, x1_tran, bias_dc, array_dc, array_drives), the drive benches x2, x4, x8 with their generator drives.tcl, the PRBS7 source and its generator, figures.tcl |
 | study/ | the device study: ngspice decks and their short reports (doc/device-study.md) |
 | lef/ | committed LEF views, generated by `make lef` |
 | char/ | the characteriser (Tcl, one ngspice deck a grid point) and its Makefile part |
