@@ -358,6 +358,10 @@ load that XA1's gate puts there. T = -v(REP) / v(REPG).
 | eight X1 | unity-gain frequency | 203 MHz | 58 MHz |
 | eight X1 | phase margin | 83.4 degrees | 102.2 degrees |
 | eight X1 | closed cell, VBN impedance peak / DC | no peak | no peak |
+| X2, X4 and X8 of ectile_array_2_4_8 (14 X1 tails) | DC loop gain | 19.7 dB | 11.4 dB |
+| the same | unity-gain frequency | 126 MHz | 35 MHz |
+| the same | phase margin | 88.1 degrees | 103.5 degrees |
+| the same | closed cell, VBN impedance peak / DC | no peak | no peak |
 
 - The margin is least at the least load and at tt, 52.6 degrees. Rail capacitance makes VBN the
   dominant pole, so VBN decoupling in the tap and fill cells (F4) raises the margin, and the bench with
@@ -370,6 +374,11 @@ load that XA1's gate puts there. T = -v(REP) / v(REPG).
   corrects, beside the replica's offset above.
 - Eight X1 load VBN more than the three X1 of the densest row a bias cell serves (ectile_array_3 and the
   routed block). The margin at tt is 52.6 degrees with one X1 and 83.4 with eight; three X1 were not run.
+- The row with an X8 (Release 2b) puts the tails of 14 X1 on one bias cell's VBN, from the schematic
+  with no VBN wiring. Its margin is 88.1 degrees at tt and 103.5 at ss, so one X1 stays the least.
+  An IREF step of 10 % with an X8, its driver and its eight X1 loads on one bias cell settles without
+  overshoot, 90 % in 19 ns against 5.7 ns with an X2 (exploratory runs on extracted cells at ss,
+  2026-12-20, not kept).
 
 ## The chain (F3)
 
