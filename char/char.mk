@@ -21,13 +21,14 @@ CHAR_OUTS := $(foreach job,$(CHAR_JOBS),$(CHAR_CORNERS:%=build/char/%/$(job).out
 
 # NETLISTS THAT SIGNOFF SIMULATES
 # One extract run for every cell, since two runs would share signoff's folders.
-build/char/extracted.stamp: $(CHAR_JOBS:%=build/gds/%.gds) build/gds/ectile_bias.gds
-	@mkdir -p build/char
+# The stamp lies with the netlists, so another CHAR_EXTRACTED extracts anew.
+$(CHAR_EXTRACTED)/char.stamp: $(CHAR_JOBS:%=build/gds/%.gds) build/gds/ectile_bias.gds
+	@mkdir -p $(CHAR_EXTRACTED)
 	signoff extract signoff/ectile.toml $(CHAR_JOBS) ectile_bias --to $(CHAR_EXTRACTED)
 	@touch $@
 
 # The start of a characterisation, for the time it prints.
-build/char/start.stamp: build/char/extracted.stamp $(CHAR_SOURCES)
+build/char/start.stamp: $(CHAR_EXTRACTED)/char.stamp $(CHAR_SOURCES)
 	@mkdir -p build/char
 	@touch $@
 

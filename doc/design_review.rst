@@ -97,13 +97,18 @@ First review
        own bias cell.
      - benches/array_dc.sp on ectile_array_3 with rc parasitics, fed at the bias end only: the farthest
        X1 sees 2.1 mV and meets rows vss_drop_swing, vss_drop_switching and vss_drop_rise at tt
-       and ss. To be repeated with X8 cells when they exist.
+       and ss. benches/array_drives.sp on ectile_array_2_4_8 puts an X8 farthest from its bias cell:
+       it sees 7.76 / 8.08 mV at tt / ss and misses vss_drop_x8_rise (signoff/pending), while its
+       swing and steering rows hold.
    * - R11
      - Rails sized for one X8 instead of the row.
      - medium
      - Rail width from Metal1's DC density and a row budget of 0.04 mA/um with straps every 20 um:
        0.8 um (doc/template.md); each cell's current stated in sizing/cells.tcl.
-     - tests/template.test 1.3 and 5.* (each drawn cell against the budget, one case just past it);
+     - tests/template.test 1.3 and 5.* (each drawn cell against the budget, one case just past it),
+       and 7.* (the rail current where each cell draws it, with straps 20 um apart at every
+       position): rows with X2 and up break the rail, since each drive takes its load current at its
+       edges (template-7.3 and 7.4 are listed misses, signoff/pending design:vdd_entry);
        the routed block's PDN (Metal4 straps 15.36 um apart, block/plan.tcl).
    * - R12
      - CI time exceeded 60 minutes.
