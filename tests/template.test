@@ -193,7 +193,7 @@ test template-4.4 {a missing report fails} -body {
 # on the VSS edge, N+ boxes from y = 1 to 3 um.  A point midway between two
 # taps, 20 um from a tap edge and 2.78 um above the ptap, lies 20.192 um off.
 set far_point_script {
-import importlib.util, sys
+import importlib.util, os, sys
 import klayout.db as db
 spec = importlib.util.spec_from_file_location("tap_reach", "tech/tap_reach.py")
 tr = importlib.util.module_from_spec(spec)
@@ -221,16 +221,22 @@ cases = {
     "notap": ([], [(2, 1, 40, 3)]),
 }
 try:
-    print(f"{tr.far_point(layout(*cases[sys.argv[1]]), LAYERS):.3f}")
+    print(f"{tr.far_point(layout(*cases[os.environ['FAR_POINT_CASE']]), LAYERS):.3f}")
 except tr.Failure as error:
     print(f"failure: {error}")
 }
 
+# Run in KLayout itself, as the Makefile runs tech/tap_reach.py, since CI's
+# bare environment has no PYTHON_EXE.
 proc far_point {case} {
     global root far_point_script
+    set script [file join [::tcltest::temporaryDirectory] far_point.py]
+    set f [open $script w]
+    puts -nonewline $f $far_point_script
+    close $f
     set here [pwd]
     cd $root
-    set status [catch {exec $::env(PYTHON_EXE) -c $far_point_script $case 2>@1} output]
+    set status [catch {exec env FAR_POINT_CASE=$case klayout -zz -r $script 2>@1} output]
     cd $here
     if {$status} {
         error "far_point: $output"

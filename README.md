@@ -54,6 +54,8 @@ capacitance and power of each drive beside the kit's buffers are in doc/characte
 
 ## X1, Release 1 and Release 2a
 
+This table is kept as Release 2a left it; the Release 2b X1 is in the next section.
+
 On extracted cells, each release's `signoff run signoff/ectile.toml` with the benches of benches/.
 Release 2a is the run of 2026-12-20 (build/signoff/ectile/spec). Release 1 is the run quoted in this
 README at 9faf8a1 (SIGNOFF PASS), unless the row says otherwise. Each cell gives tt / ss.
@@ -85,10 +87,38 @@ README at 9faf8a1 (SIGNOFF PASS), unless the row says otherwise. Each cell gives
   clears its row by 0.005, short of the 0.92 that issue 12 asks as a margin. doc/device-study.md gives
   the extracted figures beside the schematic ones.
 
-Release 2a is not signed off. Its signoff run of 2026-12-20 ends SIGNOFF OPEN. Every check but spec
-passes, and the four spec rows that miss (x1_chain_eye_8 at ss, x1_switching_3sigma,
-x1_tail_high_3sigma and x1_tail_balance_3sigma) are on signoff/pending with their values.
-signoff/pending also holds the plan's rows for Release 2 and later, so no release is made.
+## Drives, Release 2b
+
+On extracted cells, the signoff run of 2026-12-20 at f6a2804 (its spec rows, values.csv). Each drive
+is driven by a cell of its own drive and loaded by n X1 inputs at the end of its wire (benches/drives.tcl,
+fan-out table above). The X1 column is Release 2b's X1, whose gates now take a pc each (doc/template.md).
+Each cell gives tt / ss.
+
+| figure (row) | X1 | X2 | X4 | X8 | limit |
+|---|---|---|---|---|---|
+| swing / stated swing (xn_swing) | 0.990 / 1.067 | 0.982 / 1.051 | 0.979 / 1.045 | 0.988 / 1.060 | 0.8 to 1.25 |
+| tail current steered (xn_switching) | 98.94 / 96.71 % | 98.85 / 96.68 % | 98.83 / 96.69 % | 98.88 / 96.66 % | at least 95 % |
+| tail / I_T, steered (xn_tail) | 1.012 / 1.045 | 1.005 / 1.029 | 1.003 / 1.023 | 1.008 / 1.036 | 0.85 to 1.15 |
+| tail / I_T at balance (xn_tail_balance) | 0.962 / 0.959 | 0.955 / 0.938 | 0.953 / 0.929 | 0.958 / 0.946 | 0.85 to 1.15 |
+| eye at 10 Gb/s PRBS7 at the loads (xn_rate_10g) | 0.937 / 0.905 | 0.906 / 0.877 | 0.904 / 0.867 | 0.903 / 0.869 | at least 0.9 |
+| energy per bit at 10 Gb/s (xn_tran, energy_fj, printed) | 24.07 / 21.83 fJ | 47.80 / 42.95 fJ | 95.35 / 85.32 fJ | 191.7 / 172.9 fJ | |
+| area (lvs, CELL.area_um2) | 54.43 um2 | 108.86 um2 | 217.73 um2 | 333.85 um2 | |
+
+- Every DC row holds on every drive at both corners, and the drives scale: energy per bit is n times
+  the X1's within 2 %, and swing, steering and tail ratio stay within 0.03 of the X1's.
+- The eye misses 0.9 at ss on every drive. The eye at the drive's own pins is no better (0.874,
+  0.867 and 0.872 at ss), so it is the wire's capacitance, about a fifth more load than the n X1
+  inputs, that the drives lack the margin for; the X1 row is met with no wire at all. With the wire
+  taken out X2 reads 0.900 and X8 0.904 at ss (exploratory runs, not kept).
+- The X1 of Release 2b keeps its one-stage eye (0.937 / 0.905) and its 8th chain cell reads
+  0.962 / 0.875, against 0.963 / 0.878 in Release 2a.
+
+Release 2b is not signed off. Its signoff run ends SIGNOFF OPEN: every failure is on signoff/pending,
+with its value. The misses are the X1 rows of Release 2a (x1_chain_eye_8 at ss and three 3-sigma
+rows), the eye of each drive at ss (x2_rate_10g, x4_rate_10g, x8_rate_10g), and the VSS rise at
+the X8 of ectile_array_2_4_8 fed at its bias cell alone (vss_drop_x8_rise, 8.08 mV at ss against
+5 mV). signoff/pending also names two design gaps that no signoff row measures (design:vdd_entry,
+design:static_input_current) and the plan's rows for Release 2c and later, so no release is made.
 
 ## Use
 
