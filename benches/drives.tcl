@@ -202,6 +202,24 @@ proc ::ectile::drives::loads {n wire} {
     return $lines
 }
 
+# Corner sections, includes and the supply parameter of drive n's decks.
+proc ::ectile::drives::setup {n more} {
+    set lines [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" \
+                   ".include ../sizing/x1_params.spi" ".include ../cdl/ectile_bias.cdl" \
+                   ".include ../cdl/ectile_cmlbuf_1.cdl" ".include ../cdl/ectile_cmlbuf_$n.cdl"]
+    foreach path $more {
+        lappend lines ".include $path"
+    }
+    lappend lines ".param vdd=1.2" ".csparam vdd_v={vdd}"
+    return $lines
+}
+
+# The cell under test on a supply of its own, and one bias cell.
+proc ::ectile::drives::supplies {n} {
+    return [list "* SUPPLIES AND BIAS" "vdd vdd 0 {vdd}" "vx$n vdd_x$n 0 {vdd}" \
+                "iref vdd iref {x1_iref}" "xbias iref vbn vdd 0 ectile_bias"]
+}
+
 # DC DECK
 proc ::ectile::drives::dc_deck {n wire} {
     variable names
@@ -216,22 +234,11 @@ proc ::ectile::drives::dc_deck {n wire} {
         "* over $n times the X1's IREF times its tail ratio.  The [dict get $names $n] X1 loads and" \
         "* their wire draw no DC current; they stand so that the one ectile_bias" \
         "* serves the cell and its loads as in the transient bench." \
-        ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerRES.lib res_typ" \
-        ".include ../sizing/x1_params.spi" \
-        ".include ../cdl/ectile_bias.cdl" \
-        ".include ../cdl/ectile_cmlbuf_1.cdl" \
-        ".include ../cdl/$cell.cdl" \
-        ".param vdd=1.2" \
-        ".csparam vdd_v={vdd}" \
+        {*}[setup $n {}] \
         ".csparam swing={x1_swing}" \
         ".csparam tail_ua={$n * x1_iref * x1_tail_ratio * 1e6}" \
         "" \
-        "* SUPPLIES AND BIAS" \
-        "vdd vdd 0 {vdd}" \
-        "vx$n vdd_x$n 0 {vdd}" \
-        "iref vdd iref {x1_iref}" \
-        "xbias iref vbn vdd 0 ectile_bias" \
+        {*}[supplies $n] \
         "" \
         "* INPUT" \
         "vfrac frac 0 0" \
@@ -303,24 +310,12 @@ proc ::ectile::drives::tran_deck {n wire} {
         "* 2 ps, not the 1 ps of x1_tran, to save a third of the CI time; in" \
         "* exploratory runs on the extracted X2 and X8 at ss (issue 13) that moved" \
         "* swing_ratio_10g by 3e-5 and 3e-4." \
-        ".lib cornerMOSlv.lib mos_tt" \
-        ".lib cornerRES.lib res_typ" \
-        ".include ../sizing/x1_params.spi" \
-        ".include ../cdl/ectile_bias.cdl" \
-        ".include ../cdl/ectile_cmlbuf_1.cdl" \
-        ".include ../cdl/$cell.cdl" \
-        ".include prbs7_10g.inc" \
-        ".param vdd=1.2" \
-        ".csparam vdd_v={vdd}" \
+        {*}[setup $n prbs7_10g.inc] \
         ".csparam period=100p" \
         ".csparam bits=127" \
         ".csparam start=13.7n" \
         "" \
-        "* SUPPLIES AND BIAS" \
-        "vdd vdd 0 {vdd}" \
-        "vx$n vdd_x$n 0 {vdd}" \
-        "iref vdd iref {x1_iref}" \
-        "xbias iref vbn vdd 0 ectile_bias" \
+        {*}[supplies $n] \
         "" \
         "* SOURCE, DRIVER, CELL" \
         "ba a 0 v = {vdd - x1_swing / 2} + {x1_swing / 2} * v(bit)" \
