@@ -6,14 +6,16 @@
 BLOCK_RUN := build/run/block/flow
 BLOCK_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_LEFS := $(BLOCK_TECH_LEF) lef/ectile_site.lef $(CELLS:%=lef/%.lef)
-BLOCK_SOURCES := $(wildcard block/*.tcl block/*.v block/*.py block/*.map) tech/rules.tcl tech/template.tcl
+BLOCK_SOURCES := $(wildcard block/*.tcl block/*.v block/*.py block/*.map) tech/rules.tcl tech/template.tcl \
+  tech/invariants.tcl $(wildcard sizing/*.tcl)
 
 .PHONY: block
 block: build/block/ectile_block.gds
 
 # A missing output or a missing final violation count of detailed_route
-# is a failure, as is any error line in either log.
-build/block/ectile_block.gds: $(BLOCK_SOURCES) $(BLOCK_LEFS) $(CELLS:%=build/gds/%.gds)
+# is a failure, as is any error line in either log.  The PDN reads each
+# cell's rail feeds from its .mag.
+build/block/ectile_block.gds: $(BLOCK_SOURCES) $(BLOCK_LEFS) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/mag/%.mag)
 	@rm -rf $(BLOCK_RUN) build/block
 	@mkdir -p $(BLOCK_RUN) build/block
 	@t0=$$(date +%s); \

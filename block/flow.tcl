@@ -6,7 +6,8 @@
 
 set root $::env(ECTILE_ROOT)
 set out $::env(ECTILE_OUT)
-foreach file {tech/rules.tcl tech/template.tcl block/plan.tcl block/tracks.tcl block/tap.tcl block/pdn.tcl} {
+foreach file {tech/rules.tcl tech/template.tcl tech/invariants.tcl sizing/cells.tcl
+              block/plan.tcl block/tracks.tcl block/tap.tcl block/pdn.tcl} {
     source [file join $root $file]
 }
 ::ectile::rules::load
@@ -46,9 +47,33 @@ initialize_floorplan -site ectile_cml_site -die_area $die -core_area $die
 ::ectile::block::place_rows $sequences
 
 # VBN AND POWER
+# Each master's rail feeds and current come from its .mag and
+# sizing/cells.tcl, as tests/template.test reads them.
 ::ectile::block::connect [llength $sequences]
 ::ectile::block::abutted_nets [llength $sequences]
-::ectile::block::pdn [llength $sequences] $width
+set placed [::ectile::block::placed_cells]
+# tests/block.test models the block by placed_rows; the database must agree.
+set masters [dict create]
+set widths [dict create]
+foreach inst [[ord::get_db_block] getInsts] {
+    dict set masters [$inst getName] [[$inst getMaster] getName]
+    dict set widths [[$inst getMaster] getName] [::ectile::block::width_um $inst]
+}
+if {[::ectile::block::placed_rows $sequences $masters $widths] ne $placed} {
+    error "block: the placed rows differ from block/plan.tcl's placed_rows"
+}
+set cells [dict create]
+foreach master [lsort -unique [lmap cell [concat {*}$placed] {lindex $cell 0}]] {
+    dict set cells $master [::ectile::invariants::rail_cell $master [file join $root build mag $master.mag]]
+}
+set entries [dict create]
+foreach master $::ectile::block::entry_masters {
+    if {[dict exists $cells $master]} {
+        dict set entries $master [dict get $cells $master]
+    }
+}
+lassign [::ectile::block::pdn $placed $entries $width] plan strap
+::ectile::block::rail_report $placed $cells $plan $strap
 
 # PINS
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96

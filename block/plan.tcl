@@ -184,15 +184,68 @@ proc ::ectile::block::netlist_cells {path} {
     return $masters
 }
 
+# ROW ORIENTATION
+# Row 0 stands upright and each row above is flipped about the rail it
+# shares with the row below.
+proc ::ectile::block::row_orient {index} {
+    return [expr {$index % 2 ? "MX" : "R0"}]
+}
+
+# PLACED ROWS
+# Each row's members as {master x orient}, abutted from x = 0 in the row's
+# orientation, as block/tap.tcl places them.
+proc ::ectile::block::placed_rows {sequences masters widths} {
+    set rows {}
+    set index 0
+    foreach sequence $sequences {
+        set x 0.0
+        set row {}
+        foreach name $sequence {
+            if {![dict exists $masters $name]} {
+                error "block: the netlist has no instance $name"
+            }
+            set master [dict get $masters $name]
+            if {![dict exists $widths $master]} {
+                error "block: no width for $master"
+            }
+            lappend row [list $master [format %.3f $x] [row_orient $index]]
+            set x [expr {$x + [positive "cell width" [dict get $widths $master]]}]
+        }
+        lappend rows $row
+        incr index
+    }
+    return $rows
+}
+
+# ENTRY MASTERS
+# Cells that take their load current on VDD at a few feeds of their own
+# (the VDD straps beside their loads), each of which gets a VDD strap over
+# it.  The X1 and the bias cell spread their current thinly enough for
+# straps 20 um apart (tests/template.test 7.1 and 7.2); the X2 and up put
+# up to 0.8 mA on one feed (7.3 and 7.4).
+namespace eval ::ectile::block {
+    variable entry_masters {ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8}
+}
+
 # STRAP PLAN
-# Pairs of straps, one VDD and one VSS, on Metal4 over a row of the given
-# width.  Each net's straps are at most budget apart and at most half the
-# budget from either end, so every rail span is fed at both ends or is
-# half a span long.  The second strap of a pair sits whole tracks from the
-# first and clear of it by gap.  Returns the pair count, the pitch, and the
-# centres of the first pair's two straps, in um from the row origin, on
-# tracks offset + k pitch.
-proc ::ectile::block::strap_plan {width budget pitch offset strap gap} {
+# Metal4 straps of VDD and VSS that run the block's height, so every row
+# shares them.  rows holds each row's cells as {master x orient}, x in um
+# from the row origin.  entries maps each entry master to its width and
+# its VDD feed centres (keys width and vdd, as rail_feeds reads them from
+# the .mag); other masters get no strap of their own.
+# - Entry straps: one VDD strap on the track nearest each entry feed.
+#   Feeds whose tracks lie closer than the separation share one strap, on
+#   the track nearest their middle.
+# - Fill: each net then takes straps in every gap, so that no two of its
+#   straps lie more than budget apart and neither row end lies more than
+#   half the budget from one.  A gap that needs n straps takes them on
+#   the free tracks nearest to even spacing, or one more where the free
+#   tracks do not allow n.
+# Every strap lies on a track offset + k pitch, inside the row, and its
+# centre keeps the separation from every other: strap plus gap in whole
+# pitches.  Returns a dict: VDD and VSS (centres, um), entry (the entry
+# straps among the VDD ones) and separation (um).
+proc ::ectile::block::strap_plan {rows entries width budget pitch offset strap gap} {
     positive "row width" $width
     positive "strap budget" $budget
     positive "track pitch" $pitch
@@ -201,28 +254,143 @@ proc ::ectile::block::strap_plan {width budget pitch offset strap gap} {
     if {![string is double -strict $offset] || $offset < 0 || $offset >= $pitch} {
         error "block: track offset must lie in \[0, $pitch), not \"$offset\""
     }
-    set separation [expr {ceil(($strap + $gap) / $pitch - 1e-9) * $pitch}]
+    set separation [expr {int(ceil(($strap + $gap) / $pitch - 1e-9))}]
     set half [expr {$budget / 2.0}]
-    set least [expr {max(1, int(ceil(double($width) / $budget - 1e-9)))}]
-    for {set count $least} {$count <= $least + 2} {incr count} {
-        set spacing [expr {floor(double($width) / $count / $pitch + 1e-9) * $pitch}]
-        if {$count > 1 && $spacing < $separation + $strap + $gap - 1e-9} break
-        set span [expr {($count - 1) * $spacing}]
-        # the first strap's centre may lie from low to high
-        set low [expr {max($width - $half - $span, $strap / 2.0)}]
-        set high [expr {min($half - $separation, $width - $strap / 2.0 - $separation - $span)}]
-        set first [expr {$offset + round((($width - $span - $separation) / 2.0 - $offset) / $pitch) * $pitch}]
-        if {$first < $low - 1e-9} {
-            set first [expr {$offset + ceil(($low - $offset) / $pitch - 1e-9) * $pitch}]
+    set first [expr {int(ceil(($strap / 2.0 - $offset) / $pitch - 1e-9))}]
+    set last [expr {int(floor(($width - $strap / 2.0 - $offset) / $pitch + 1e-9))}]
+    if {$last < $first} {
+        error "block: a row of $width um holds no strap of $strap um"
+    }
+
+    # entry feeds in block coordinates
+    set feeds {}
+    set index 0
+    foreach row $rows {
+        foreach placed $row {
+            if {[llength $placed] != 3} {
+                error "block: row $index: \"$placed\" is no {master x orient}"
+            }
+            lassign $placed master x orient
+            if {![string is double -strict $x] || $x < 0} {
+                error "block: $master in row $index placed at \"$x\""
+            }
+            if {$orient ni {R0 MX MY R180}} {
+                error "block: $master in row $index has orientation \"$orient\""
+            }
+            if {![dict exists $entries $master]} continue
+            set entry [dict get $entries $master]
+            foreach key {width vdd} {
+                if {![dict exists $entry $key]} {
+                    error "block: the entry master $master has no $key"
+                }
+            }
+            set cell [positive "width of $master" [dict get $entry width]]
+            if {[llength [dict get $entry vdd]] == 0} {
+                error "block: the entry master $master has no VDD feed"
+            }
+            foreach feed [dict get $entry vdd] {
+                if {![string is double -strict $feed] || $feed < 0 || $feed > $cell} {
+                    error "block: $master has a VDD feed at \"$feed\""
+                }
+                if {$orient in {MY R180}} {
+                    set feed [expr {$cell - $feed}]
+                }
+                if {$x + $feed > $width + 1e-9} {
+                    error "block: $master at $x um has a VDD feed past the row's $width um"
+                }
+                lappend feeds [expr {$x + $feed}]
+            }
         }
-        if {$first > $high + 1e-9} {
-            set first [expr {$offset + floor(($high - $offset) / $pitch + 1e-9) * $pitch}]
-        }
-        if {$first >= $low - 1e-9 && $first <= $high + 1e-9} {
-            return [list $count [format %.3f $spacing] [format %.3f $first] [format %.3f [expr {$first + $separation}]]]
+        incr index
+    }
+
+    # entry straps, in track indices
+    set nearest {apply {{p offset pitch first last} {
+        expr {min($last, max($first, round(($p - $offset) / $pitch)))}
+    }}}
+    set clusters {}
+    foreach p [lsort -real $feeds] {
+        set k [{*}$nearest $p $offset $pitch $first $last]
+        if {[llength $clusters] > 0 && $k - [lindex $clusters end end 1] < $separation} {
+            lset clusters end end+1 [list $p $k]
+        } else {
+            lappend clusters [list [list $p $k]]
         }
     }
-    error "block: no strap plan within $budget um for a row of $width um"
+    set entry {}
+    foreach cluster $clusters {
+        set middle [expr {([lindex $cluster 0 0] + [lindex $cluster end 0]) / 2.0}]
+        set k [{*}$nearest $middle $offset $pitch $first $last]
+        if {[llength $entry] > 0 && $k - [lindex $entry end] < $separation} {
+            error "block: entry straps on tracks [lindex $entry end] and $k lie closer than $separation tracks"
+        }
+        lappend entry $k
+    }
+
+    # fill each net's gaps
+    set taken $entry
+    set plan [dict create VDD $entry VSS {}]
+    foreach net {VDD VSS} {
+        set fixed [lmap k [dict get $plan $net] {expr {$offset + $k * $pitch}}]
+        set anchors [list [expr {-$half}] {*}$fixed [expr {$width + $half}]]
+        foreach a [lrange $anchors 0 end-1] b [lrange $anchors 1 end] {
+            if {$b - $a <= $budget + 1e-9} continue
+            set need [expr {int(ceil(($b - $a) / $budget - 1e-9)) - 1}]
+            set found ""
+            for {set n $need} {$n <= $need + 3 && $found eq ""} {incr n} {
+                set prev $a
+                set placed {}
+                for {set i 1} {$i <= $n} {incr i} {
+                    set target [expr {$prev + ($b - $prev) / ($n - $i + 2)}]
+                    set best ""
+                    set k0 [expr {max($first, int(ceil(($prev - $offset) / $pitch + 1e-9)))}]
+                    set k1 [expr {min($last, int(floor(($prev + $budget - $offset) / $pitch + 1e-9)))}]
+                    for {set k $k0} {$k <= $k1} {incr k} {
+                        set x [expr {$offset + $k * $pitch}]
+                        if {$x <= $prev + 1e-9 || $x >= $b - 1e-9} continue
+                        set clear 1
+                        foreach other [concat $taken $placed] {
+                            if {abs($k - $other) < $separation} {
+                                set clear 0
+                                break
+                            }
+                        }
+                        if {!$clear} continue
+                        if {$best eq "" || abs($x - $target) < abs($offset + $best * $pitch - $target) - 1e-9} {
+                            set best $k
+                        }
+                    }
+                    if {$best eq ""} break
+                    lappend placed $best
+                    set prev [expr {$offset + $best * $pitch}]
+                }
+                if {[llength $placed] == $n && $b - $prev <= $budget + 1e-9} {
+                    set found $placed
+                }
+            }
+            if {$found eq ""} {
+                error "block: no $net strap plan within $budget um between $a and $b um"
+            }
+            lappend taken {*}$found
+            dict set plan $net [lsort -integer [concat [dict get $plan $net] $found]]
+        }
+    }
+
+    set result [dict create]
+    foreach net {VDD VSS} {
+        set centres [lmap k [dict get $plan $net] {format %.3f [expr {$offset + $k * $pitch}]}]
+        strap_check $net $centres $width $budget
+        dict set result $net $centres
+    }
+    set all [lsort -integer $taken]
+    foreach a [lrange $all 0 end-1] b [lrange $all 1 end] {
+        if {$b - $a < $separation} {
+            error "block: straps on tracks $a and $b lie closer than $separation tracks"
+        }
+    }
+    dict set result entry [lmap k $entry {format %.3f [expr {$offset + $k * $pitch}]}]
+    dict set result separation [format %.3f [expr {$separation * $pitch}]]
+    return $result
 }
 
 # STRAP CHECK
@@ -262,4 +430,60 @@ proc ::ectile::block::strap_width {rows row_budget budget density rail_width} {
     set width [expr {$rows * $row_budget * $budget / double($density)}]
     set width [expr {ceil(max($width, $rail_width) / 0.01 - 1e-9) * 0.01}]
     return [format %.2f $width]
+}
+
+# VIA STACKS
+# The current up each strap's via stack from each rail against the cuts
+# of each level there.  currents holds {rail x current_ma} of each
+# crossing, as ::ectile::invariants::rail_straps_raw gives them (straps);
+# cuts maps "rail x" to a dict of cut layer to cut count, read back from
+# the database; per_cut maps each cut layer of the stack to the current
+# one cut may carry (mA).  Returns each crossing as {rail x current_ma
+# cuts capacity_ma}, the cuts and capacity of its weakest level.
+proc ::ectile::block::via_stacks {currents cuts per_cut} {
+    if {[dict size $per_cut] == 0} {
+        error "block: no cut layer for the via stacks"
+    }
+    dict for {layer limit} $per_cut {
+        positive "current a cut of $layer" $limit
+    }
+    set stacks {}
+    foreach crossing $currents {
+        if {[llength $crossing] != 3} {
+            error "block: \"$crossing\" is no {rail x current}"
+        }
+        lassign $crossing rail x current
+        if {![string is double -strict $current] || $current < 0} {
+            error "block: current \"$current\" up the strap at $x um"
+        }
+        set least ""
+        dict for {layer limit} $per_cut {
+            set count 0
+            if {[dict exists $cuts "$rail $x" $layer]} {
+                set count [dict get $cuts "$rail $x" $layer]
+            }
+            set capacity [expr {$count * $limit}]
+            if {$least eq "" || $capacity < [lindex $least 1]} {
+                set least [list $count $capacity]
+            }
+        }
+        lappend stacks [list $rail $x $current {*}$least]
+    }
+    return $stacks
+}
+
+# Crossings whose weakest level carries less than its current.  A strap
+# over a rail of its net with no via there fails too, whatever its
+# current, since the plan puts a stack at every crossing.
+proc ::ectile::block::via_check {currents cuts per_cut} {
+    set problems {}
+    foreach stack [via_stacks $currents $cuts $per_cut] {
+        lassign $stack rail x current count capacity
+        if {$count == 0} {
+            lappend problems "the strap at $x um has no via stack on rail $rail"
+        } elseif {$current > $capacity + 1e-9} {
+            lappend problems "the via stack at $x um on rail $rail carries [format %.3f $current] mA on $count cuts a level, over their [format %.3f $capacity] mA"
+        }
+    }
+    return $problems
 }

@@ -97,3 +97,36 @@ proc ::ectile::block::make_rows {site_name count x y width} {
     $block setCoreArea [odb::new_Rect $x0 $y0 [expr {$x0 + $sites * [$site getWidth]}] \
         [expr {$y0 + $count * [$site getHeight]}]]
 }
+
+# PLACED CELLS
+# Each row's cells as {master x orient}, left to right, read back from the
+# database with x in um from the core's left edge (block/plan.tcl,
+# strap_plan).
+proc ::ectile::block::placed_cells {} {
+    set block [ord::get_db_block]
+    set units [$block getDbUnitsPerMicron]
+    set x0 [[$block getCoreArea] xMin]
+    set rows [lsort -command {apply {{a b} {
+        expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}
+    }}} [$block getRows]]
+    set placed {}
+    foreach row $rows {
+        set box [$row getBBox]
+        set cells {}
+        foreach inst [$block getInsts] {
+            set bbox [$inst getBBox]
+            if {[$bbox yMin] != [$box yMin] || [$bbox yMax] != [$box yMax]} continue
+            lappend cells [list [[$inst getMaster] getName] [$bbox xMin] [$inst getOrient]]
+        }
+        set cells [lsort -integer -index 1 $cells]
+        lappend placed [lmap cell $cells {
+            lassign $cell master x orient
+            list $master [format %.3f [expr {double($x - $x0) / $units}]] $orient
+        }]
+    }
+    set count [llength [concat {*}$placed]]
+    if {$count != [llength [$block getInsts]]} {
+        error "block: [expr {[llength [$block getInsts]] - $count}] instances lie in no row"
+    }
+    return $placed
+}

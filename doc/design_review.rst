@@ -86,7 +86,8 @@ First review
      - high
      - Routed block in CI from Release 1c, with platform pieces of our own (site, tracks of 0.48 um in x
        and 0.42 um in y, tap script at the template's reach with the bias cell taken as three X1, PDN
-       of 0.8 um followpins and Metal4 straps 15.36 um apart). We run them as plain OpenROAD Tcl
+       of 0.8 um followpins, a Metal4 VDD strap on each drive's VDD entry and straps at most 20 um
+       apart). We run them as plain OpenROAD Tcl
        (block/flow.tcl), not through ORFS's Makefile, because every ORFS step reads Liberty, which
        comes with the characteriser.
      - signoff routed (DRC and LVS of build/block/ectile_block.gds), on every landing (make block).
@@ -109,7 +110,8 @@ First review
        and 7.* (the rail current where each cell draws it, with straps 20 um apart at every
        position): rows with X2 and up break the rail, since each drive takes its load current at its
        edges (template-7.3 and 7.4 are listed misses, signoff/pending design:vdd_entry);
-       the routed block's PDN (Metal4 straps 15.36 um apart, block/plan.tcl).
+       the routed block's PDN (a VDD strap on each drive's VDD entry, straps at most 20 um apart,
+       block/plan.tcl), held at its straps by tests/block.test 9.* (0.330 mA on the shared VDD rail).
    * - R12
      - CI time exceeded 60 minutes.
      - high

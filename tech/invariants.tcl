@@ -320,8 +320,9 @@ proc ::ectile::invariants::sheet_ohm {layer} {
     return $ohm
 }
 
-# Feeds of one cell: Metal1 that reaches a rail from inside the cell, as
-# x centres in um, touching pieces merged.  Returns a dict: width, vdd, vss.
+# Feeds of one cell: Metal1 that reaches a rail from inside the cell,
+# touching pieces merged, as x centres and as {left right} spans in um.
+# Returns a dict: width, vdd, vss (centres), vdd_spans, vss_spans.
 proc ::ectile::invariants::rail_feeds {magpath} {
     set t ::ectile::template::get
     set mag [read_mag $magpath]
@@ -343,23 +344,24 @@ proc ::ectile::invariants::rail_feeds {magpath} {
     }
     set feeds [dict create width [format %.3f [expr {($x1 - $x0) * $unit}]]]
     foreach rail {vdd vss} {
-        set centres {}
-        set last ""
+        set merged {}
         foreach span [lsort -integer -index 0 [dict get $spans $rail]] {
             lassign $span a b
-            if {$last ne "" && $a <= [lindex $last 1]} {
-                lset last 1 [expr {max($b, [lindex $last 1])}]
-                continue
+            if {[llength $merged] > 0 && $a <= [lindex $merged end 1]} {
+                lset merged end 1 [expr {max($b, [lindex $merged end 1])}]
+            } else {
+                lappend merged $span
             }
-            if {$last ne ""} {
-                lappend centres [format %.3f [expr {(([lindex $last 0] + [lindex $last 1]) / 2.0 - $x0) * $unit}]]
-            }
-            set last $span
         }
-        if {$last ne ""} {
-            lappend centres [format %.3f [expr {(([lindex $last 0] + [lindex $last 1]) / 2.0 - $x0) * $unit}]]
+        set centres {}
+        set um {}
+        foreach span $merged {
+            lassign $span a b
+            lappend centres [format %.3f [expr {(($a + $b) / 2.0 - $x0) * $unit}]]
+            lappend um [list [format %.3f [expr {($a - $x0) * $unit}]] [format %.3f [expr {($b - $x0) * $unit}]]]
         }
         dict set feeds $rail $centres
+        dict set feeds ${rail}_spans $um
     }
     return $feeds
 }
@@ -515,6 +517,283 @@ proc ::ectile::invariants::rail_check {cells {pitch ""}} {
     set rise [dict get $figures vss_rise_mv]
     if {$rise > [$t vss_drop_budget_mv] + 1e-9} {
         lappend problems "VSS rises [format %.3f $rise] mV between straps, over the [$t vss_drop_budget_mv] mV budget"
+    }
+    return $problems
+}
+
+# RAIL CURRENT AT GIVEN STRAPS (issue 13, item 6)
+# The model above at the straps that a block places rather than at every
+# position.  rows lists the rows from the bottom, each a list of placed
+# cells {cell x orient}: cell as rail_cell gives it, x its left edge in um
+# from the block's origin.  R0 and MY cells have VSS at the bottom, MX and
+# R180 at the top; MY and R180 mirror the feeds.  Rail k lies under row k
+# and over row k-1 and takes the feeds of both, so no figure is doubled.
+# straps maps VDD and VSS to strap centres in um; a strap covers its width
+# of the rail, and a feed under it goes straight up its via stack.  A
+# feed's current spreads evenly over its span (a point where a cell gives
+# only centres); the part between two straps reaches each in proportion to
+# its distance from the other, and the part beyond the last strap reaches
+# that strap whole.
+
+# Feeds of placed rows: a dict of rail index to {net feeds}, each feed
+# {left right current_ma} in um from the block's origin.
+proc ::ectile::invariants::placed_feeds {rows} {
+    if {[llength $rows] == 0} {
+        error "rail: no rows"
+    }
+    set rails [dict create]
+    set r 0
+    foreach row $rows {
+        if {[llength $row] == 0} {
+            error "rail: row $r has no cells"
+        }
+        set bottom ""
+        foreach placed $row {
+            if {[llength $placed] != 3} {
+                error "rail: row $r: \"$placed\" is no {cell x orient}"
+            }
+            lassign $placed cell x orient
+            foreach key {name width current_ua vdd vss} {
+                if {![dict exists $cell $key]} {
+                    error "rail: row $r: a cell has no $key"
+                }
+            }
+            set name [dict get $cell name]
+            set width [dict get $cell width]
+            set current [dict get $cell current_ua]
+            if {![string is double -strict $width] || $width <= 0} {
+                error "rail: $name has width \"$width\""
+            }
+            if {![string is double -strict $current] || $current < 0} {
+                error "rail: $name has current \"$current\""
+            }
+            if {![string is double -strict $x] || $x < 0} {
+                error "rail: $name in row $r placed at \"$x\""
+            }
+            switch -- $orient {
+                R0 { set low VSS; set mirror 0 }
+                MY { set low VSS; set mirror 1 }
+                MX { set low VDD; set mirror 0 }
+                R180 { set low VDD; set mirror 1 }
+                default { error "rail: $name in row $r has orientation \"$orient\"" }
+            }
+            if {$bottom eq ""} {
+                set bottom $low
+            } elseif {$bottom ne $low} {
+                error "rail: row $r has $bottom at the bottom of one cell and $low of another"
+            }
+            foreach rail {vdd vss} {
+                if {[dict exists $cell ${rail}_spans]} {
+                    set spans [dict get $cell ${rail}_spans]
+                } else {
+                    set spans [lmap centre [dict get $cell $rail] {list $centre $centre}]
+                }
+                if {$current > 0 && [llength $spans] == 0} {
+                    error "rail: $name draws $current uA and has no feed on [string toupper $rail]"
+                }
+                set net [string toupper $rail]
+                set k [expr {$net eq $low ? $r : $r + 1}]
+                foreach span $spans {
+                    lassign $span a b
+                    if {[llength $span] != 2 || ![string is double -strict $a] || ![string is double -strict $b]
+                        || $a < 0 || $b > $width || $a > $b} {
+                        error "rail: $name has a $net feed at \"$span\""
+                    }
+                    if {$mirror} {
+                        lassign [list [expr {$width - $b}] [expr {$width - $a}]] a b
+                    }
+                    dict lappend feeds_$k $net [list [expr {$x + $a}] [expr {$x + $b}] \
+                        [expr {$current / 1000.0 / [llength $spans]}]]
+                }
+            }
+        }
+        set high [expr {$bottom eq "VSS" ? "VDD" : "VSS"}]
+        foreach k [list $r [expr {$r + 1}]] net [list $bottom $high] {
+            if {[dict exists $rails $k] && [lindex [dict get $rails $k] 0] ne $net} {
+                error "rail: rail $k is [lindex [dict get $rails $k] 0] over row [expr {$k - 1}] and $net under row $k"
+            }
+            set feeds [expr {[dict exists $rails $k] ? [lindex [dict get $rails $k] 1] : {}}]
+            if {[info exists feeds_$k] && [dict exists [set feeds_$k] $net]} {
+                lappend feeds {*}[dict get [set feeds_$k] $net]
+                dict unset feeds_$k $net
+            }
+            dict set rails $k [list $net $feeds]
+        }
+        incr r
+    }
+    return $rails
+}
+
+# Figures of each rail at the straps, unrounded: a list of dicts with
+# rail, net, current_ma (the greatest current along the rail into a strap)
+# and at (that strap), strap_ma and strap_at (the greatest current up one
+# strap from this rail), rise_mv (the greatest rise between straps) and
+# straps (each strap's centre and current up it).
+proc ::ectile::invariants::rail_straps_raw {rows straps strap} {
+    set t ::ectile::template::get
+    if {![string is double -strict $strap] || $strap <= 0} {
+        error "rail: strap width \"$strap\" is not a width"
+    }
+    set ohm_per_um [expr {[sheet_ohm Metal1] / [$t rail_width]}]
+    set half [expr {$strap / 2.0}]
+    set result {}
+    set rails [placed_feeds $rows]
+    foreach k [lsort -integer [dict keys $rails]] {
+        lassign [dict get $rails $k] net feeds
+        if {![dict exists $straps $net] || [llength [dict get $straps $net]] == 0} {
+            error "rail: $net has no strap"
+        }
+        set centres [dict get $straps $net]
+        foreach x $centres {
+            if {![string is double -strict $x]} {
+                error "rail: $net strap at \"$x\""
+            }
+        }
+        set centres [lsort -real $centres]
+        # covers of the straps, left to right
+        set covers {}
+        foreach x $centres {
+            if {[llength $covers] > 0 && $x - $half < [lindex $covers end 1] - 1e-9} {
+                error "rail: $net straps at [lindex $centres [expr {[llength $covers] - 1}]] and $x um overlap"
+            }
+            lappend covers [list [expr {$x - $half}] [expr {$x + $half}]]
+        }
+        set n [llength $covers]
+        set direct [lrepeat $n 0.0]
+        set left [lrepeat $n 0.0]
+        set right [lrepeat $n 0.0]
+        # points off the covers, by gap: gap i lies left of cover i
+        set gaps [dict create]
+        foreach feed $feeds {
+            lassign $feed a b current
+            set pieces {}
+            if {$b - $a < 1e-9} {
+                set pieces [list [list $a $a $current]]
+            } else {
+                # cut the span at the covers' edges
+                set cuts [list $a $b]
+                foreach cover $covers {
+                    foreach edge $cover {
+                        if {$edge > $a && $edge < $b} {
+                            lappend cuts $edge
+                        }
+                    }
+                }
+                set cuts [lsort -real $cuts]
+                foreach p [lrange $cuts 0 end-1] q [lrange $cuts 1 end] {
+                    if {$q - $p < 1e-12} continue
+                    lappend pieces [list $p $q [expr {$current * ($q - $p) / ($b - $a)}]]
+                }
+            }
+            foreach piece $pieces {
+                lassign $piece p q i
+                set x [expr {($p + $q) / 2.0}]
+                set gap 0
+                set under -1
+                foreach cover $covers {
+                    lassign $cover c0 c1
+                    if {$x >= $c0 - 1e-9 && $x <= $c1 + 1e-9} {
+                        set under $gap
+                        break
+                    }
+                    if {$c0 > $x} break
+                    incr gap
+                }
+                if {$under >= 0} {
+                    lset direct $under [expr {[lindex $direct $under] + $i}]
+                } else {
+                    dict lappend gaps $gap [list $x $i]
+                }
+            }
+        }
+        set rise 0.0
+        dict for {gap points} $gaps {
+            if {$gap == 0 || $gap == $n} {
+                # beyond the last strap: fed from one side
+                set s [expr {$gap == 0 ? 0 : $n - 1}]
+                set edge [lindex $covers $s [expr {$gap == 0 ? 0 : 1}]]
+                set v 0.0
+                set total 0.0
+                foreach point $points {
+                    lassign $point x i
+                    set total [expr {$total + $i}]
+                    set v [expr {$v + $i * abs($x - $edge)}]
+                }
+                if {$gap == 0} {
+                    lset left $s [expr {[lindex $left $s] + $total}]
+                } else {
+                    lset right $s [expr {[lindex $right $s] + $total}]
+                }
+                set rise [expr {max($rise, $v * $ohm_per_um)}]
+                continue
+            }
+            set a [lindex $covers [expr {$gap - 1}] 1]
+            set b [lindex $covers $gap 0]
+            set span [expr {$b - $a}]
+            foreach point $points {
+                lassign $point x i
+                lset right [expr {$gap - 1}] [expr {[lindex $right [expr {$gap - 1}]] + $i * ($b - $x) / $span}]
+                lset left $gap [expr {[lindex $left $gap] + $i * ($x - $a) / $span}]
+            }
+            foreach probe $points {
+                set p [lindex $probe 0]
+                set v 0.0
+                foreach point $points {
+                    lassign $point x i
+                    set v [expr {$v + $i * (min($p, $x) - $a) * ($b - max($p, $x)) / $span}]
+                }
+                set rise [expr {max($rise, $v * $ohm_per_um)}]
+            }
+        }
+        set figures [dict create rail $k net $net current_ma 0.0 at [lindex $centres 0] \
+            strap_ma 0.0 strap_at [lindex $centres 0] rise_mv $rise straps {}]
+        foreach x $centres l $left r $right d $direct {
+            set along [expr {max($l, $r)}]
+            set up [expr {$l + $r + $d}]
+            if {$along > [dict get $figures current_ma]} {
+                dict set figures current_ma $along
+                dict set figures at $x
+            }
+            if {$up > [dict get $figures strap_ma]} {
+                dict set figures strap_ma $up
+                dict set figures strap_at $x
+            }
+            dict lappend figures straps $x $up
+        }
+        lappend result $figures
+    }
+    return $result
+}
+
+# The same, rounded for reading.
+proc ::ectile::invariants::rail_straps_figures {rows straps strap} {
+    set result {}
+    foreach figures [rail_straps_raw $rows $straps $strap] {
+        foreach key {current_ma at strap_ma strap_at rise_mv} {
+            dict set figures $key [format %.3f [dict get $figures $key]]
+        }
+        dict set figures straps [lmap value [dict get $figures straps] {format %.3f $value}]
+        lappend result $figures
+    }
+    return $result
+}
+
+# Each rail's current into a strap against the rail's DC limit, and the
+# rise of each VSS rail against the drop budget.
+proc ::ectile::invariants::rail_straps_check {rows straps strap} {
+    set t ::ectile::template::get
+    set limit [expr {[$t rail_width] * [$t m1_dc_ma_per_um]}]
+    set problems {}
+    foreach figures [rail_straps_raw $rows $straps $strap] {
+        set name "rail [dict get $figures rail] ([dict get $figures net])"
+        set current [dict get $figures current_ma]
+        if {$current > $limit + 1e-9} {
+            lappend problems "$name carries [format %.4f $current] mA into the strap at [format %.3f [dict get $figures at]] um, over its [format %.3f $limit] mA"
+        }
+        set rise [dict get $figures rise_mv]
+        if {[dict get $figures net] eq "VSS" && $rise > [$t vss_drop_budget_mv] + 1e-9} {
+            lappend problems "$name rises [format %.3f $rise] mV between straps, over the [$t vss_drop_budget_mv] mV budget"
+        }
     }
     return $problems
 }

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech rules.tcl]
 source [file join $root tech template.tcl]
 source [file join $root tech invariants.tcl]
+source [file join $root sizing cells.tcl]
 source [file join $root block plan.tcl]
 ::ectile::rules::load
 ::ectile::template::build
@@ -155,32 +156,85 @@ test block-2.13 {the bias with an X4 takes a tap between them, in both orders} {
 } {{0 1 2} {0 1 2}}
 
 # STRAP PLAN
-# The last test width that one pair can serve is 18.40 um: the first strap
-# at 8.40 um and the second at 9.84 um, both within 10 um of their ends.
-proc plan {width} {
-    global t
-    ::ectile::block::strap_plan $width [$t strap_pitch] [$t pitch] [$t m2_offset] 0.80 0.24
+# Cells of our own: a master of width 10 um with its VDD feeds at the
+# given x.  Tracks lie at 0.24 + k 0.48 um; straps of 0.80 um with a gap
+# of 0.24 um keep three tracks (1.44 um) between centres.
+proc entry_master {args} {
+    return [dict create width 10 vdd $args]
 }
 
-test block-3.1 {the block's row takes eight pairs 15.36 um apart, on Metal4 tracks} {
-    plan 122.88
-} {8 15.360 6.960 8.400}
+proc plan {rows entries width} {
+    global t
+    ::ectile::block::strap_plan $rows $entries $width [$t strap_pitch] [$t pitch] [$t m2_offset] 0.80 0.24
+}
 
-test block-3.2 {one pair serves a row of 18.40 um} {
-    lindex [plan 18.40] 0
-} 1
+test block-3.1 {an entry feed on a track takes a VDD strap on it, the VSS straps keep clear} {
+    plan {{{a 0 R0}}} [dict create a [entry_master 2.16]] 24.0
+} {VDD {2.160 18.000} VSS {4.560 19.440} entry 2.160 separation 1.440}
 
-test block-3.3 {a row of 18.41 um takes a second pair} {
-    lindex [plan 18.41] 0
-} 2
+test block-3.2 {a feed between two tracks takes the nearer, on either side} {
+    list [dict get [plan {{{a 0 R0}}} [dict create a [entry_master 2.37]] 24.0] entry] \
+        [dict get [plan {{{a 0 R0}}} [dict create a [entry_master 2.43]] 24.0] entry]
+} {2.160 2.640}
 
-test block-3.4 {a missing budget fails} -body {
-    ::ectile::block::strap_plan 32.64 "" 0.48 0.24 0.80 0.24
+test block-3.3 {two feeds two tracks apart share one strap at their middle, in both row orders} {
+    set entries [dict create a [entry_master 2.16] b [entry_master 3.12]]
+    list [dict get [plan {{{a 0 R0}} {{b 0 MX}}} $entries 24.0] entry] \
+        [dict get [plan {{{b 0 R0}} {{a 0 MX}}} $entries 24.0] entry]
+} {2.640 2.640}
+
+test block-3.4 {two feeds the separation apart keep a strap each} {
+    dict get [plan {{{a 0 R0}} {{b 0 MX}}} [dict create a [entry_master 2.16] b [entry_master 3.60]] 24.0] entry
+} {2.160 3.600}
+
+test block-3.5 {a mirrored cell's feed is taken from its other edge} {
+    dict get [plan {{{a 0 MY}}} [dict create a [entry_master 2.16]] 24.0] entry
+} 7.920
+
+test block-3.6 {a master with no entry takes no strap of its own} {
+    dict get [plan {{{a 0 R0}}} [dict create b [entry_master 2.16]] 24.0] entry
+} {}
+
+# Cells sit on whole pitches, so entry straps lie 19.68 or 20.16 um apart,
+# not 20: the first needs no VDD strap between them, the second does.
+test block-3.7 {VDD straps 19.68 um apart pass; one track more takes a strap between} {
+    list [dict get [plan {{{a 0 R0}} {{a 19.68 R0}}} [dict create a [entry_master 2.16]] 24.0] VDD] \
+        [dict get [plan {{{a 0 R0}} {{a 20.16 R0}}} [dict create a [entry_master 2.16]] 24.0] VDD]
+} {{2.160 21.840} {2.160 12.240 22.320}}
+
+test block-3.8 {a row with no entry takes each net's straps at most 20 um apart} {
+    set result [plan {{{a 0 R0}}} {} 48.0]
+    list [::ectile::block::strap_check VDD [dict get $result VDD] 48.0 20] \
+        [::ectile::block::strap_check VSS [dict get $result VSS] 48.0 20]
+} {3 3}
+
+test block-3.9 {a missing budget fails} -body {
+    ::ectile::block::strap_plan {{{a 0 R0}}} {} 32.64 "" 0.48 0.24 0.80 0.24
 } -returnCodes error -match glob -result {*strap budget*}
 
-test block-3.5 {a row of tap, bias, three X1 and tap takes three pairs 15.84 um apart} {
-    plan 48.00
-} {3 15.840 7.440 8.880}
+test block-3.10 {a garbled orientation fails} -body {
+    plan {{{a 0 R90}}} [dict create a [entry_master 2.16]] 24.0
+} -returnCodes error -match glob -result {*orientation "R90"*}
+
+test block-3.11 {a garbled placement fails} -body {
+    plan {{{a 0.0.0 R0}}} [dict create a [entry_master 2.16]] 24.0
+} -returnCodes error -match glob -result {*placed at "0.0.0"*}
+
+test block-3.12 {an entry master with no VDD feed fails} -body {
+    plan {{{a 0 R0}}} [dict create a [entry_master]] 24.0
+} -returnCodes error -match glob -result {*no VDD feed*}
+
+test block-3.13 {a garbled feed fails} -body {
+    plan {{{a 0 R0}}} [dict create a [entry_master 2.16x]] 24.0
+} -returnCodes error -match glob -result {*VDD feed at "2.16x"*}
+
+test block-3.14 {a feed past the row fails} -body {
+    plan {{{a 20 R0}}} [dict create a [entry_master 5.0]] 24.0
+} -returnCodes error -match glob -result {*past the row*}
+
+test block-3.15 {a row too narrow for a strap fails} -body {
+    plan {{{a 0 R0}}} {} 0.5
+} -returnCodes error -match glob -result {*holds no strap*}
 
 # STRAP CHECK
 test block-4.1 {straps 20 um apart pass, in either order} {
@@ -298,5 +352,146 @@ test block-7.4 {an instance named twice fails} -body {
 test block-7.5 {a netlist with no instance fails} -body {
     ::ectile::block::netlist_cells [file join $root tests cases block empty.v]
 } -returnCodes error -match glob -result {*no module with instances*}
+
+# VIA STACKS
+# Four cuts a level at 0.4 mA a cut carry 1.6 mA.
+set per_cut {Via1 0.4 Via2 0.4 Via3 0.4}
+set four {Via1 4 Via2 4 Via3 4}
+
+test block-8.1 {a stack at its cuts' current passes} {
+    ::ectile::block::via_check {{1 2.160 1.6}} [dict create "1 2.160" $four] $per_cut
+} {}
+
+test block-8.2 {a stack just past its cuts' current fails} {
+    ::ectile::block::via_check {{1 2.160 1.601}} [dict create "1 2.160" $four] $per_cut
+} {{the via stack at 2.160 um on rail 1 carries 1.601 mA on 4 cuts a level, over their 1.600 mA}}
+
+test block-8.3 {the stack's weakest level counts, whichever level it is} {
+    lmap cuts {{Via1 3 Via2 4 Via3 4} {Via1 4 Via2 4 Via3 3}} {
+        lassign [lindex [::ectile::block::via_stacks {{1 2.160 1.0}} [dict create "1 2.160" $cuts] $per_cut] 0] \
+            rail x current count capacity
+        list $count [format %.3f $capacity]
+    }
+} {{3 1.200} {3 1.200}}
+
+test block-8.4 {a crossing with no via fails, even with no current} {
+    ::ectile::block::via_check {{2 6.000 0.0}} [dict create "1 2.160" $four] $per_cut
+} {{the strap at 6.000 um has no via stack on rail 2}}
+
+test block-8.5 {a garbled current fails} -body {
+    ::ectile::block::via_check {{1 2.160 0.9x}} [dict create "1 2.160" $four] $per_cut
+} -returnCodes error -match glob -result {*current "0.9x"*}
+
+test block-8.6 {a missing cut current fails} -body {
+    ::ectile::block::via_check {{1 2.160 0.9}} [dict create "1 2.160" $four] {Via1 0.4 Via2 ""}
+} -returnCodes error -match glob -result {*a cut of Via2*}
+
+# THE BLOCK'S RAILS AT ITS STRAPS
+# The block's rows as block/flow.tcl places them, each cell's feeds from
+# its .mag and its current from sizing/cells.tcl; straps 0.80 um wide.
+set cells [dict create]
+foreach master [dict keys $widths] {
+    dict set cells $master [::ectile::invariants::rail_cell $master [file join $root build mag $master.mag]]
+}
+set placed [::ectile::block::placed_rows [row_plan $::ectile::block::rows $netlist] $netlist $widths]
+set entries [dict create]
+foreach master $::ectile::block::entry_masters {
+    dict set entries $master [dict get $cells $master]
+}
+set block_plan [::ectile::block::strap_plan $placed $entries 122.88 [$t strap_pitch] [$t pitch] \
+    [$t m2_offset] 0.80 [::ectile::rules::get M4.e]]
+
+proc rail_rows {placed} {
+    global cells
+    return [lmap row $placed {
+        lmap cell $row {
+            lassign $cell master x orient
+            list [dict get $cells $master] $x $orient
+        }
+    }]
+}
+
+# The plan with one VDD strap moved, or removed where to is empty.
+proc moved {from to} {
+    global block_plan
+    set straps [dict get $block_plan VDD]
+    set index [lsearch -exact $straps $from]
+    if {$index < 0} {
+        error "no VDD strap at $from"
+    }
+    set straps [lreplace $straps $index $index {*}$to]
+    return [dict replace $block_plan VDD $straps]
+}
+
+proc rail_problems {plan} {
+    global placed
+    ::ectile::invariants::rail_straps_check [rail_rows $placed] $plan 0.80
+}
+
+test block-9.1 {the block's straps: a VDD strap on each X2, X4 and X8 entry, two feeds sharing one} {
+    list [dict get $block_plan entry] [llength [dict get $block_plan VDD]] [llength [dict get $block_plan VSS]]
+} {{1.680 32.880 44.400 46.800 48.240 74.640 76.560 78.480 100.560 114.480 121.200} 14 8}
+
+test block-9.2 {every entry feed of the block lies in part under its strap} {
+    set missed {}
+    foreach row $placed {
+        foreach cell $row {
+            lassign $cell master x orient
+            if {$master ni $::ectile::block::entry_masters} continue
+            foreach span [dict get $cells $master vdd_spans] {
+                lassign $span a b
+                set covered 0
+                foreach strap [dict get $block_plan entry] {
+                    if {$x + $a < $strap + 0.4 && $x + $b > $strap - 0.4} {
+                        set covered 1
+                    }
+                }
+                if {!$covered} {
+                    lappend missed "$master at $x: $span"
+                }
+            }
+        }
+    }
+    set missed
+} {}
+
+test block-9.3 {the block's two rows keep every rail within 0.8 mA at its own straps} {
+    rail_problems $block_plan
+} {}
+
+test block-9.4 {the block's rail figures: current along each rail, up one strap, and rise} {
+    lmap figures [::ectile::invariants::rail_straps_figures [rail_rows $placed] $block_plan 0.80] {
+        dict with figures {list $net $current_ma $strap_ma $strap_at $rise_mv}
+    }
+} {{VSS 0.295 0.574 102.000 0.193} {VDD 0.330 0.900 121.200 0.068} {VSS 0.281 0.565 21.840 0.171}}
+
+# A third row over the block, upright as row 0, shares row 1's VSS rail:
+# the straps hold for a block stacked on itself.
+test block-9.5 {the block's rows stacked with row 0 again keep the shared VSS rail} {
+    ::ectile::invariants::rail_straps_check [rail_rows [list {*}$placed [lindex $placed 0]]] $block_plan 0.80
+} {}
+
+# r0_buf3's right VDD entry, 121.03 to 121.83 um, is centred midway
+# between tracks: its strap at 121.20 um covers 0.57 um of it, and at
+# 120.72 um 0.09 um.
+test block-9.6 {the strap on an X8's VDD entry moved one track off it fails} {
+    rail_problems [moved 121.200 120.720]
+} {{rail 1 (VDD) carries 0.8100 mA into the strap at 120.720 um, over its 0.800 mA}}
+
+test block-9.7 {the strap on an X8's VDD entry removed fails} {
+    list [rail_problems [moved 1.680 {}]] [rail_problems [moved 44.400 {}]] [rail_problems [moved 121.200 {}]]
+} {{{rail 1 (VDD) carries 0.9680 mA into the strap at 17.040 um, over its 0.800 mA}} {{rail 1 (VDD) carries 0.9201 mA into the strap at 46.800 um, over its 0.800 mA}} {{rail 1 (VDD) carries 0.9562 mA into the strap at 114.480 um, over its 0.800 mA}}}
+
+# The fourth X8 entry, r0_buf3's left, lies 1.69 um from the strap on
+# r0_buf2's right entry, which then takes its 0.8 mA.
+test block-9.8 {without the strap on r0_buf3's left entry the X4's strap beside it takes it} {
+    dict get [lindex [::ectile::invariants::rail_straps_figures [rail_rows $placed] [moved 78.480 {}] 0.80] 1] current_ma
+} 0.770
+
+test block-9.9 {without its entry straps the block breaks the VDD rail} {
+    set plan [::ectile::block::strap_plan $placed {} 122.88 [$t strap_pitch] [$t pitch] \
+        [$t m2_offset] 0.80 [::ectile::rules::get M4.e]]
+    rail_problems $plan
+} {{rail 1 (VDD) carries 1.5626 mA into the strap at 43.440 um, over its 0.800 mA}}
 
 cleanupTests

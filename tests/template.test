@@ -229,8 +229,8 @@ except tr.Failure as error:
 # Run in KLayout itself, as the Makefile runs tech/tap_reach.py, since CI's
 # bare environment has no PYTHON_EXE.
 proc far_point {case} {
-    global root far_point_script
-    set script [file join [::tcltest::temporaryDirectory] far_point.py]
+    global root far_point_script scratch
+    set script [file join $scratch far_point.py]
     set f [open $script w]
     puts -nonewline $f $far_point_script
     close $f
@@ -401,5 +401,148 @@ test template-7.4 {X2 and X4 between taps, twice over, keep the rails} {
     set x4 [drawn ectile_cmlbuf_4]
     ::ectile::invariants::rail_check [list $tap $x2 $x4 $tap $x2 $x4 $tap]
 } {}
+
+# RAIL CURRENT AT GIVEN STRAPS
+# No figure is doubled here: each rail takes the rows on either side of
+# it.  A strap covers 0.80 um of its rail.  A point feed beyond a row's
+# one strap reaches it whole; between two straps it is shared by distance
+# from the covers' edges.
+proc straps {vdd vss} {
+    return [dict create VDD $vdd VSS $vss]
+}
+
+proc at_straps {rows vdd vss} {
+    ::ectile::invariants::rail_straps_check $rows [straps $vdd $vss] 0.80
+}
+
+proc figures_at {rows vdd vss} {
+    ::ectile::invariants::rail_straps_figures $rows [straps $vdd $vss] 0.80
+}
+
+# Some keys of one rail's figures.
+proc pick {figures args} {
+    lmap key $args {dict get $figures $key}
+}
+
+test template-8.1 {feeds are read as spans too} {
+    set map {"<< metal2 >>" "rect 20 60 40 200\nrect 40 70 60 200\nrect 150 1300 170 1440\n<< metal2 >>"}
+    lassign [variant spans $map {}] mag
+    set feeds [::ectile::invariants::rail_feeds $mag]
+    list [dict get $feeds vdd_spans] [dict get $feeds vss_spans]
+} {{{0.750 0.850}} {{0.100 0.300}}}
+
+test template-8.2 {a row's rails each take its feeds, VSS under and VDD over} {
+    lmap figures [figures_at [list [list [list [point_cell a 20 300 10] 0 R0]]] 0 0] {
+        pick $figures rail net current_ma at
+    }
+} {{0 VSS 0.300 0.000} {1 VDD 0.300 0.000}}
+
+test template-8.3 {a feed just inside the rail's limit passes} {
+    at_straps [list [list [list [point_cell a 20 799.9 10] 0 R0]]] 0 0
+} {}
+
+test template-8.4 {a feed just past the rail's limit fails on both rails} {
+    at_straps [list [list [list [point_cell a 20 800.1 10] 0 R0]]] 0 0
+} {{rail 0 (VSS) carries 0.8001 mA into the strap at 0.000 um, over its 0.800 mA} {rail 1 (VDD) carries 0.8001 mA into the strap at 0.000 um, over its 0.800 mA}}
+
+test template-8.5 {a feed under a strap goes up it; one track off, along the rail} {
+    set row [list [list [list [point_cell a 20 1600 10] 0 R0]]]
+    lmap vdd {10 10.48} {
+        pick [lindex [figures_at $row $vdd 0] 1] current_ma strap_ma
+    }
+} {{0.000 1.600} {1.600 1.600}}
+
+# A span of 0.80 um from 9.6 um, with the strap's cover from 9.84 um:
+# 0.24 um of it, 30 %, reaches the strap along the rail.
+test template-8.6 {a feed partly under a strap sends the rest along the rail} {
+    set cell [dict create name a width 20 current_ua 800 vdd {10} vss {10} vdd_spans {{9.6 10.4}} vss_spans {{9.6 10.4}}]
+    pick [lindex [figures_at [list [list [list $cell 0 R0]]] 10.24 0] 1] current_ma strap_ma
+} {0.240 0.800}
+
+# Straps at 0 and 20 um cover to 0.4 and from 19.6 um: a feed at 5 um
+# sends 14.6 / 19.2 of its current to the strap at 0, one at 15 um 4.6 / 19.2.
+test template-8.7 {the greater current of two unequal feeds, in both orders} {
+    set big [point_cell big 10 300 5]
+    set small [point_cell small 10 100 5]
+    lmap row [list [list [list $big 0 R0] [list $small 10 R0]] [list [list $small 0 R0] [list $big 10 R0]]] {
+        pick [lindex [figures_at [list $row] {0 20} {0 20}] 1] current_ma at
+    }
+} {{0.252 0.000} {0.252 20.000}}
+
+test template-8.8 {the greater current up one of two straps, in both orders} {
+    set big [point_cell big 20 300 0]
+    set small [point_cell small 20 100 0]
+    lmap row [list [list [list $big 0 R0] [list $small 20 R0]] [list [list $small 0 R0] [list $big 20 R0]]] {
+        pick [lindex [figures_at [list $row] {0 20} {0 20}] 1] strap_ma strap_at
+    }
+} {{0.300 0.000} {0.300 20.000}}
+
+test template-8.9 {two rows share the rail between them} {
+    set cell [point_cell a 20 300 10]
+    lmap figures [figures_at [list [list [list $cell 0 R0]] [list [list $cell 0 MX]]] 0 0] {
+        pick $figures net current_ma
+    }
+} {{VSS 0.300} {VDD 0.600} {VSS 0.300}}
+
+test template-8.10 {a mirrored cell's feed is taken from its other edge} {
+    dict get [lindex [figures_at [list [list [list [point_cell a 10 300 2] 0 MY]]] 8 8] 1] current_ma
+} 0.000
+
+# One strap at 0 covers to 0.4 um; a feed at 40.4 um rises
+# I x 0.16875 x 40 mV, 5 mV at I = 740.74 uA.
+test template-8.11 {a VSS rise just inside the budget passes} {
+    at_straps [list [list [list [point_cell a 50 740.7 40.4] 0 R0]]] 0 0
+} {}
+
+test template-8.12 {a VSS rise just past the budget fails} {
+    at_straps [list [list [list [point_cell a 50 740.8 40.4] 0 R0]]] 0 0
+} {{rail 0 (VSS) rises 5.000 mV between straps, over the 5.0 mV budget}}
+
+test template-8.13 {a net with no strap fails} -body {
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] {} 0
+} -returnCodes error -result {rail: VDD has no strap}
+
+test template-8.14 {a garbled strap fails} -body {
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] 0 0x
+} -returnCodes error -result {rail: VSS strap at "0x"}
+
+test template-8.15 {overlapping straps fail} -body {
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] {0 0.7} 0
+} -returnCodes error -result {rail: VDD straps at 0 and 0.7 um overlap}
+
+test template-8.16 {a garbled placement fails} -body {
+    at_straps [list [list [list [point_cell a 20 300 10] x R0]]] 0 0
+} -returnCodes error -result {rail: a in row 0 placed at "x"}
+
+test template-8.17 {a garbled orientation fails} -body {
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R90]]] 0 0
+} -returnCodes error -result {rail: a in row 0 has orientation "R90"}
+
+test template-8.18 {two upright rows that would share a rail of two nets fail} -body {
+    set cell [point_cell a 20 300 10]
+    at_straps [list [list [list $cell 0 R0]] [list [list $cell 0 R0]]] 0 0
+} -returnCodes error -result {rail: rail 1 is VDD over row 0 and VSS under row 1}
+
+test template-8.19 {a row with cells of two orientations fails} -body {
+    set cell [point_cell a 20 300 10]
+    at_straps [list [list [list $cell 0 R0] [list $cell 20 MX]]] 0 0
+} -returnCodes error -result {rail: row 0 has VSS at the bottom of one cell and VDD of another}
+
+test template-8.20 {a feed span outside its cell fails} -body {
+    set cell [dict create name a width 20 current_ua 800 vdd {10} vss {10} vdd_spans {{19.6 20.4}} vss_spans {{9.6 10.4}}]
+    at_straps [list [list [list $cell 0 R0]]] 0 0
+} -returnCodes error -result {rail: a has a VDD feed at "19.6 20.4"}
+
+test template-8.21 {a cell with no current key fails} -body {
+    at_straps [list [list [list [dict create name bare width 1 vdd {} vss {}] 0 R0]]] 0 0
+} -returnCodes error -result {rail: row 0: a cell has no current_ua}
+
+test template-8.22 {no rows fail} -body {
+    at_straps {} 0 0
+} -returnCodes error -result {rail: no rows}
+
+test template-8.23 {a garbled strap width fails} -body {
+    ::ectile::invariants::rail_straps_check [list [list [list [point_cell a 20 300 10] 0 R0]]] [straps 0 0] 0.8x
+} -returnCodes error -result {rail: strap width "0.8x" is not a width}
 
 cleanupTests

@@ -126,8 +126,29 @@ row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and nee
   The rows with X2 and up break the 0.8 mA of the rail (template-7.3 and 7.4 are listed misses, and
   signoff/pending holds design:vdd_entry). No strap pitch mends it while the loads sit at the cell's
   ends; a wider VDD rail for rows with X2 and up, or straps over the taps beside each drive, would.
-- A block with straps further apart than 20 um breaks the budget. The routed block places its straps
-  from this figure: eight pairs 15.36 um apart over its 122.88 um rows (Release 2b).
+- A block with straps further apart than 20 um breaks the budget, and so does a block with X2 and up
+  whose straps are 20 um apart but placed anywhere. The routed block's PDN (block/plan.tcl) puts a VDD
+  strap on the Metal4 track nearest each VDD feed of an X2, X4 and X8, reading the feeds from the
+  cell's .mag. Two feeds closer than the strap separation of 1.44 um share one strap. Each net then
+  takes straps at most 20 um apart, with no row end more than 10 um from one. tech/invariants.tcl
+  `rail_straps_check` takes the rows as placed and the strap list, and each rail takes the rows on
+  both sides of it (tests/block.test 9.*, tests/template.test 8.*). `make block` of 2026-12-20, 22
+  straps (14 VDD, 11 of them on entries, and 8 VSS):
+
+  | rail | along the rail into a strap (mA) | up one strap (mA) | rise (mV) |
+  |---|---|---|---|
+  | VSS under row 0 | 0.295 | 0.574 | 0.193 |
+  | VDD, shared | 0.330 | 0.900 | 0.068 |
+  | VSS over row 1 | 0.281 | 0.565 | 0.171 |
+
+- The X8's VDD feeds are centred midway between Metal4 tracks, so an entry strap covers 0.57 um of
+  the 0.80 um feed. One track further off, the right entry of row 0's X8 puts 0.810 mA on the rail.
+  Straps at an even pitch (eight pairs 15.36 um apart) would put 0.989 mA on it.
+- Each via stack under a 0.80 um strap has 2 x 2 cuts a level. At the technology LEF's 0.4 for Via1
+  to Via3, read as mA per cut, a level carries 1.600 mA; the most loaded stack carries 0.900 mA. The
+  flow reads the cuts back and stops on any excess. The LEF format can also be read as mA per um2 of
+  cut, which would leave 14 uA a cut and fail every via of the kit's own cells; we did not find the
+  kit's figure in the files on this machine.
 
 VBN choice for the routed block (block/pdn.tcl). VBN is a `joined` port that connects by abutment
 inside a row. In the routed block each row has its own bias cell and its own VBN net (VBN0, VBN1),
