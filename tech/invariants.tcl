@@ -374,6 +374,26 @@ proc ::ectile::invariants::rail_cell {cell magpath} {
     return $feeds
 }
 
+# Name, width and current of one cell as rail_feeds gives it, each checked;
+# where opens the messages.
+proc ::ectile::invariants::cell_figures {cell where} {
+    foreach key {name width current_ua vdd vss} {
+        if {![dict exists $cell $key]} {
+            error "rail: ${where}a cell has no $key"
+        }
+    }
+    set name [dict get $cell name]
+    set width [dict get $cell width]
+    set current [dict get $cell current_ua]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "rail: $name has width \"$width\""
+    }
+    if {![string is double -strict $current] || $current < 0} {
+        error "rail: $name has current \"$current\""
+    }
+    return [list $name $width $current]
+}
+
 # Feeds of a row of cells abutted from x = 0, as {x current_ma} pairs a rail.
 proc ::ectile::invariants::row_feeds {cells} {
     if {[llength $cells] == 0} {
@@ -382,20 +402,7 @@ proc ::ectile::invariants::row_feeds {cells} {
     set x 0.0
     set points [dict create vdd {} vss {}]
     foreach cell $cells {
-        foreach key {name width current_ua vdd vss} {
-            if {![dict exists $cell $key]} {
-                error "rail: a cell has no $key"
-            }
-        }
-        set name [dict get $cell name]
-        set width [dict get $cell width]
-        set current [dict get $cell current_ua]
-        if {![string is double -strict $width] || $width <= 0} {
-            error "rail: $name has width \"$width\""
-        }
-        if {![string is double -strict $current] || $current < 0} {
-            error "rail: $name has current \"$current\""
-        }
+        lassign [cell_figures $cell ""] name width current
         foreach rail {vdd vss} {
             set feeds [dict get $cell $rail]
             if {$current > 0 && [llength $feeds] == 0} {
@@ -553,20 +560,7 @@ proc ::ectile::invariants::placed_feeds {rows} {
                 error "rail: row $r: \"$placed\" is no {cell x orient}"
             }
             lassign $placed cell x orient
-            foreach key {name width current_ua vdd vss} {
-                if {![dict exists $cell $key]} {
-                    error "rail: row $r: a cell has no $key"
-                }
-            }
-            set name [dict get $cell name]
-            set width [dict get $cell width]
-            set current [dict get $cell current_ua]
-            if {![string is double -strict $width] || $width <= 0} {
-                error "rail: $name has width \"$width\""
-            }
-            if {![string is double -strict $current] || $current < 0} {
-                error "rail: $name has current \"$current\""
-            }
+            lassign [cell_figures $cell "row $r: "] name width current
             if {![string is double -strict $x] || $x < 0} {
                 error "rail: $name in row $r placed at \"$x\""
             }
