@@ -48,8 +48,8 @@ same cells in the other order, with one chain of eight buffers from A, A_N to Y,
 has 22 Metal4 straps of 0.80 um: a VDD strap over each VDD entry of the X2, X4 and X8 (11 straps), and
 VDD and VSS straps at most 20 um apart elsewhere (14 VDD, 8 VSS in all). At these straps the shared
 VDD rail carries at most 0.330 mA and each VSS rail at most 0.295 mA, against 0.800 mA. Detailed
-routing ends with 0 violations (`make block` of 2026-12-20, build/run/block/flow/flow.log). In the signoff run of 2026-12-20 LVS
-matches 126 devices and KLayout DRC finds no violation.
+routing ends with 0 violations (`make block` of 2026-12-20, build/run/block/flow/flow.log). In the
+signoff run of 2026-12-20 LVS matches 126 devices and KLayout DRC finds no violation.
 
 For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Delay, transition, input
 capacitance and power of each drive beside the kit's buffers are in doc/characterisation.md.
