@@ -165,6 +165,24 @@ test family-3.5 {each drive's finger choice reports a bound} -body {
     lmap n [family drives] {dict get [::ectile::buffer::plan $n] finger_bound}
 } -result {width width width width}
 
+# METAL1 FOR A CURRENT
+# 1 mA/um in the technology LEF: 800 uA takes 0.80 um; 160 uA is M1.a.
+test family-5.1 {a current takes its width at the LEF's density} -body {
+    list [::ectile::buffer::m1_width 800] [::ectile::buffer::m1_width 160] [::ectile::buffer::m1_width 100]
+} -result {0.8 0.16 0.16}
+
+test family-5.2 {just past M1.a the width rounds up to the next 10 nm} -body {
+    ::ectile::buffer::m1_width 160.5
+} -result 0.17
+
+test family-5.3 {a word for the current fails} -body {
+    ::ectile::buffer::m1_width lots
+} -returnCodes error -result {m1_width: current "lots" is not a number}
+
+test family-5.4 {a zero current fails} -body {
+    ::ectile::buffer::m1_width 0
+} -returnCodes error -result {m1_width: current 0 must be above zero}
+
 # COMMITTED CDL
 proc ReadText {path} {
     set f [open $path]

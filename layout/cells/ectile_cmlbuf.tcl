@@ -25,6 +25,7 @@ namespace eval ::ectile::cells {}
 # Width that carries current_ua at the kit's Metal1 DC density, at least M1.a,
 # on the 10 nm grid.
 proc ::ectile::buffer::m1_width {current_ua} {
+    ::ectile::sizing::positive m1_width current $current_ua
     set density [::ectile::template::get m1_dc_ma_per_um]
     set w [expr {$current_ua / 1000.0 / $density}]
     return [expr {max([::ectile::rules::get M1.a], ceil($w * 100.0 - 1e-6) / 100.0)}]
