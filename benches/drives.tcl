@@ -220,6 +220,12 @@ proc ::ectile::drives::supplies {n} {
                 "iref vdd iref {x1_iref}" "xbias iref vbn vdd 0 ectile_bias"]
 }
 
+# The input pair about the output common mode, steered by node in -1 to 1.
+proc ::ectile::drives::inputs {node} {
+    return [list "ba a 0 v = {vdd - x1_swing / 2} + {x1_swing / 2} * v($node)" \
+                "ban a_n 0 v = {vdd - x1_swing / 2} - {x1_swing / 2} * v($node)"]
+}
+
 # DC DECK
 proc ::ectile::drives::dc_deck {n wire} {
     variable names
@@ -242,8 +248,7 @@ proc ::ectile::drives::dc_deck {n wire} {
         "" \
         "* INPUT" \
         "vfrac frac 0 0" \
-        "ba a 0 v = {vdd - x1_swing / 2} + {x1_swing / 2} * v(frac)" \
-        "ban a_n 0 v = {vdd - x1_swing / 2} - {x1_swing / 2} * v(frac)" \
+        {*}[inputs frac] \
         "" \
         "xdut a a_n y y_n vbn vdd_x$n 0 $cell" \
         "" \
@@ -318,8 +323,7 @@ proc ::ectile::drives::tran_deck {n wire} {
         {*}[supplies $n] \
         "" \
         "* SOURCE, DRIVER, CELL" \
-        "ba a 0 v = {vdd - x1_swing / 2} + {x1_swing / 2} * v(bit)" \
-        "ban a_n 0 v = {vdd - x1_swing / 2} - {x1_swing / 2} * v(bit)" \
+        {*}[inputs bit] \
         "xdriver a a_n b b_n vbn vdd 0 $cell" \
         "xdut b b_n y y_n vbn vdd_x$n 0 $cell" \
         "" \
