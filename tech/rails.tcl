@@ -83,6 +83,11 @@ proc ::ectile::rails::layer_index {net layer} {
     error "rails: unknown layer \"$layer\""
 }
 
+# Greater by more than rounding, so that of equal figures the first stays.
+proc ::ectile::rails::greater {a b} {
+    return [expr {$a > $b + 1e-9 * abs($b) + 1e-15}]
+}
+
 proc ::ectile::rails::node {net x} {
     set i [expr {round($x / [dict get $net step])}]
     return [expr {max(0, min([dict get $net nodes] - 1, $i))}]
@@ -341,7 +346,7 @@ proc ::ectile::rails::figures {net stacks v} {
         set at 0
         for {set i 0; set u $l} {$i < $nodes - 1} {incr i; incr u $L} {
             set current [expr {abs([lindex $v $u] - [lindex $v [expr {$u + $L}]]) * $g}]
-            if {$current > $best} {
+            if {[greater $current $best]} {
                 set best $current
                 set at $i
             }
@@ -350,7 +355,7 @@ proc ::ectile::rails::figures {net stacks v} {
         set ratio [expr {$best / [lindex [dict get $net limit] $l]}]
         dict set segments [lindex $names $l] [dict create current_ma $best x_um $x \
             limit_ma [lindex [dict get $net limit] $l] ratio $ratio]
-        if {$ratio > [dict get $worst ratio]} {
+        if {[greater $ratio [dict get $worst ratio]]} {
             set worst [dict create ratio $ratio what [lindex $names $l] x_um $x]
         }
     }
@@ -365,7 +370,7 @@ proc ::ectile::rails::figures {net stacks v} {
             foreach i [lindex [dict get $net cell_nodes] $k] {
                 set u [expr {$i * $L + $k}]
                 set current [expr {abs([lindex $v $u] - [lindex $v [expr {$u + 1}]]) / $r}]
-                if {$x eq "" || $current > $best} {
+                if {$x eq "" || [greater $current $best]} {
                     set best $current
                     set x [expr {$i * $step}]
                 }
@@ -373,7 +378,7 @@ proc ::ectile::rails::figures {net stacks v} {
         }
         set ratio [expr {$best / [lindex $via_ma $k]}]
         dict set vias $k cell [dict create current_ma $best x_um $x limit_ma [lindex $via_ma $k] ratio $ratio]
-        if {$x ne "" && $ratio > [dict get $worst ratio]} {
+        if {$x ne "" && [greater $ratio [dict get $worst ratio]]} {
             set worst [dict create ratio $ratio what "level $k cell vias" x_um $x]
         }
         set best 0.0
@@ -384,7 +389,7 @@ proc ::ectile::rails::figures {net stacks v} {
                 set u [expr {$i * $L + $k}]
                 set above [expr {$k < $L - 1 ? [lindex $v [expr {$u + 1}]] : 0.0}]
                 set current [expr {abs([lindex $v $u] - $above) / $r}]
-                if {$x eq "" || $current > $best} {
+                if {$x eq "" || [greater $current $best]} {
                     set best $current
                     set x $sx
                 }
@@ -392,7 +397,7 @@ proc ::ectile::rails::figures {net stacks v} {
         }
         set ratio [expr {$best / [lindex $via_ma $k]}]
         dict set vias $k strap [dict create current_ma $best x_um $x limit_ma [lindex $via_ma $k] ratio $ratio]
-        if {$ratio > [dict get $worst ratio]} {
+        if {[greater $ratio [dict get $worst ratio]]} {
             set worst [dict create ratio $ratio what "level $k strap stacks" x_um $x]
         }
     }
@@ -402,7 +407,7 @@ proc ::ectile::rails::figures {net stacks v} {
     set at 0
     for {set i 0; set u 0} {$i < $nodes} {incr i; incr u $L} {
         set value [expr {abs([lindex $v $u])}]
-        if {$value > $rise} {
+        if {[greater $value $rise]} {
             set rise $value
             set at $i
         }
@@ -426,6 +431,17 @@ proc ::ectile::rails::figures {net stacks v} {
 }
 
 # SOLVE AT GIVEN STRAPS
+# Returns a dict, currents in mA and unrounded:
+#   segments  layer name -> current_ma x_um limit_ma ratio, the greatest
+#             |current| of one segment, at the segment's middle
+#   vias      level -> cell and strap, each current_ma x_um limit_ma
+#             ratio, the greatest current a cut; x_um is empty for a level
+#             with no cell via.  A strap stack is read node by node, so a
+#             stack's figure is that of its most loaded share
+#   rise_mv   mv x_um, the greatest |voltage| of the lowest layer
+#   straps    x_um current_ma of each strap, the current up its stack
+#   worst     ratio what x_um, the greatest ratio of all
+# Of equal figures the first along the line is kept.
 proc ::ectile::rails::solve {line} {
     set net [network $line]
     set rhs [feed_vector $net [key $line feeds line]]
@@ -485,19 +501,22 @@ proc ::ectile::rails::positions {length pitch offset end_reach} {
     if {$length - [tcl::mathfunc::max {*}$xs] > $end_reach + 1e-9} {
         lappend xs [expr {max(0.0, $length - $end_reach)}]
     }
-    return [lsort -real $xs]
+    return [lsort -real [lmap x $xs {expr {round($x * 1e6) / 1e6}}]]
 }
 
 # Keeps the greater of two figures; each gets the offset and state.
 proc ::ectile::rails::keep {old new key offset state} {
     dict set new offset_um $offset
     dict set new state $state
-    if {$old eq "" || [dict get $new $key] > [dict get $old $key]} {
+    if {$old eq "" || [greater [dict get $new $key] [dict get $old $key]]} {
         return $new
     }
     return $old
 }
 
+# The figures of solve at straps pitch apart at every offset_step, each
+# the worst over offsets and states with offset_um and state (an index of
+# states, 0 for feeds); straps holds the one strap that carries most.
 proc ::ectile::rails::any_position {line pitch offset_step {end_reach ""}} {
     set pitch [positive $pitch pitch_um]
     set offset_step [positive $offset_step offset_step_um]
@@ -527,7 +546,7 @@ proc ::ectile::rails::any_position {line pitch offset_step {end_reach ""}} {
 
     set worst [dict create segments {} vias {} rise_mv {} straps {} worst {}]
     for {set o 0} {$o * $offset_step < $pitch - 1e-9} {incr o} {
-        set offset [expr {$o * $offset_step}]
+        set offset [expr {round($o * $offset_step * 1e6) / 1e6}]
         set straps [lmap x [positions $length $pitch $offset $end_reach] {list $x $width}]
         lassign [stamp $net $straps] A stacks
         set U [factor $net $A]
