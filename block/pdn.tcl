@@ -59,7 +59,7 @@ proc ::ectile::block::pdn {placed entries row_width} {
                 -pitch $row_width -offset $x -extend_to_boundary
         }
     }
-    add_pdn_connect -grid core -layers {Metal1 Metal4}
+    add_pdn_connect -grid core -layers {Metal1 Metal4} -cut_pitch {0.48 0.41}
     pdngen
 
     set block [ord::get_db_block]

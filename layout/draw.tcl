@@ -157,11 +157,34 @@ proc ::ectile::draw::frame {name width} {
     cellname rename $name $name
     set half [$t rail_half]
     set height [$t height]
-    rect m1 0 [expr {-$half}] $width $half
-    rect m1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    foreach layer [$t rail_layers] {
+        rect $layer 0 [expr {-$half}] $width $half
+        rect $layer 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    }
+    rail_vias $width
     set vbn [$t vbn_y]
     set w [expr {[$t vbn_width] / 2.0}]
     rect m3 0 [expr {$vbn - $w}] $width [expr {$vbn + $w}]
+}
+
+# RAIL VIAS
+# One via1 and one via2 a pitch along each rail, inside the cell's edge,
+# none on the side edges, so abutted cells keep the cut spacing.
+proc ::ectile::draw::rail_vias {width} {
+    set t ::ectile::template::get
+    set a [::ectile::rules::get {V1.a + 2 * M2.c}]
+    set h [expr {$a / 2.0}]
+    set pitch [$t rail_via_pitch]
+    set inset [$t rail_via_inset]
+    set count [expr {int(round($width / $pitch))}]
+    for {set k 1} {$k < $count} {incr k} {
+        set x [expr {$k * $pitch}]
+        foreach y [list $inset [expr {[$t height] - $inset}]] {
+            foreach layer {v1 v2} {
+                rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+            }
+        }
+    }
 }
 
 # Label the rails and VBN as ports; call after the cell is drawn.
@@ -172,8 +195,10 @@ proc ::ectile::draw::frame_pins {width first_index {vbn_direction input}} {
     set vbn [$t vbn_y]
     set w [expr {[$t vbn_width] / 2.0}]
     pin VBN m3 0 [expr {$vbn - $w}] $width [expr {$vbn + $w}] $first_index signal $vbn_direction
-    pin VDD m1 0 [expr {$height - $half}] $width [expr {$height + $half}] [expr {$first_index + 1}] power inout
-    pin VSS m1 0 [expr {-$half}] $width $half [expr {$first_index + 2}] ground inout
+    foreach layer [$t rail_layers] {
+        pin VDD $layer 0 [expr {$height - $half}] $width [expr {$height + $half}] [expr {$first_index + 1}] power inout
+        pin VSS $layer 0 [expr {-$half}] $width $half [expr {$first_index + 2}] ground inout
+    }
 }
 
 # Set the abutment box (prBoundary) and write the views.

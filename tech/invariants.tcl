@@ -120,6 +120,50 @@ proc ::ectile::invariants::read_lef {path} {
     return [dict create size [list $w $h] site $site pins $pins]
 }
 
+# Whether spans {a b} of x cover x0 to x1.
+proc ::ectile::invariants::covered {spans x0 x1} {
+    set reach $x0
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b
+        if {$a > $reach + 1e-6} {
+            return 0
+        }
+        set reach [expr {max($reach, $b)}]
+    }
+    return [expr {$reach >= $x1 - 1e-6}]
+}
+
+# Spans of x where the layers cover every y from y0 to y1: each x where
+# the tiles that reach it stack without a gap.  Magic cuts a layer into
+# horizontal strips, so a rail with via holes comes as several tiles.
+proc ::ectile::invariants::strip_cover {mag layers y0 y1} {
+    set tiles {}
+    set cuts {}
+    foreach {l box} [dict get $mag rects] {
+        lassign $box bx0 by0 bx1 by1
+        if {$l in $layers && $by1 > $y0 && $by0 < $y1} {
+            lappend tiles $box
+            lappend cuts $bx0 $bx1
+        }
+    }
+    set cuts [lsort -integer -unique $cuts]
+    set spans {}
+    foreach a [lrange $cuts 0 end-1] b [lrange $cuts 1 end] {
+        set x [expr {($a + $b) / 2.0}]
+        set ys {}
+        foreach box $tiles {
+            lassign $box bx0 by0 bx1 by1
+            if {$bx0 <= $x && $bx1 >= $x} {
+                lappend ys [list $by0 $by1]
+            }
+        }
+        if {[covered $ys $y0 $y1]} {
+            lappend spans [list $a $b]
+        }
+    }
+    return $spans
+}
+
 proc ::ectile::invariants::whole {value step} {
     set n [expr {$value / $step}]
     return [expr {abs($n - round($n)) < 1e-6}]
@@ -135,6 +179,7 @@ proc ::ectile::invariants::check {magpath lefpath} {
 
     # size in pitches and tracks
     lassign [dict get $mag bbox] x0 y0 x1 y1
+    set half_units [expr {round([$t rail_half] / $unit)}]
     set width [expr {($x1 - $x0) * $unit}]
     set height [expr {($y1 - $y0) * $unit}]
     if {$x0 != 0 || $y0 != 0} {
@@ -210,7 +255,10 @@ proc ::ectile::invariants::check {magpath lefpath} {
             # a track on the stripe's end is not crossed
             set first [expr {int(floor($by0 / [$t track] + 1e-9)) + 1}]
             for {set k $first} {$k * [$t track] < $by1 - 1e-9} {incr k} {
-                if {$k != [$t vbn_track]} {
+                # a wire on a track beside a Metal3 rail keeps M3.b from it
+                set y [expr {$k * [$t track]}]
+                set clear [expr {[$t rail_half] + [::ectile::rules::get M3.b] + [::ectile::rules::get M3.a] / 2.0}]
+                if {$k != [$t vbn_track] && min($y, [$t height] - $y) >= $clear - 1e-9} {
                     incr free
                 }
             }
@@ -220,8 +268,32 @@ proc ::ectile::invariants::check {magpath lefpath} {
         }
     }
 
-    # Metal2 and Metal3 clear of the rail bands (review 3, S3)
-    set height_um [expr {($y1 - $y0) * $unit}]
+    # rails on every layer of the stack, edge to edge (issue 18); a via
+    # stands for the metal on both of its sides
+    set implied {metal1 {metal1 via1 ndiffc pdiffc polycont ptapdiffcont ntapdiffcont}
+                 metal2 {metal2 via1 via2} metal3 {metal3 via2 via3}}
+    foreach layer [lmap name [$t rail_layers] {string map {m metal} $name}] {
+        foreach {rail ry0 ry1} [list VSS [expr {$y0 - $half_units}] [expr {$y0 + $half_units}] \
+                                    VDD [expr {$y1 - $half_units}] [expr {$y1 + $half_units}]] {
+            set spans {}
+            foreach {l box} [dict get $mag rects] {
+                lassign $box bx0 by0 bx1 by1
+                if {$l in [dict get $implied $layer] && $by0 <= $ry0 + 1e-6 && $by1 >= $ry1 - 1e-6} {
+                    lappend spans [list $bx0 $bx1]
+                }
+            }
+            # the rail's full height is cut into strips by the vias, so
+            # read its cover at the rail's inner and outer edges too
+            if {![covered $spans $x0 $x1] && ![covered [strip_cover $mag [dict get $implied $layer] $ry0 $ry1] $x0 $x1]} {
+                lappend problems "the $rail rail has no [string totitle $layer] from edge to edge"
+            }
+        }
+    }
+
+    # Metal2 and Metal3 clear of the rail bands (review 3, S3), but for the
+    # rails' own Metal2 and Metal3 and their vias, and metal that meets a
+    # rail from inside the cell, which is the rail's net.
+    set half $half_units
     foreach {layer box} [dict get $mag rects] {
         set bands {}
         if {$layer in {metal2 via1 via2}} {
@@ -231,6 +303,10 @@ proc ::ectile::invariants::check {magpath lefpath} {
             lappend bands metal3 [$t m3_rail_band]
         }
         lassign $box bx0 by0 bx1 by1
+        set in_rail [expr {($by1 <= $y0 + $half + 1e-6) || ($by0 >= $y1 - $half - 1e-6)}]
+        set meets_rail [expr {$layer in {metal2 metal3}
+                              && (abs($by0 - ($y0 + $half)) < 1e-6 || abs($by1 - ($y1 - $half)) < 1e-6)}]
+        if {$in_rail || $meets_rail} continue
         set bottom [expr {($by0 - $y0) * $unit}]
         set top [expr {($y1 - $by1) * $unit}]
         foreach {what band} $bands {

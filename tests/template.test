@@ -72,16 +72,19 @@ test template-2.1 {the good case is clean} {
 } {}
 
 test template-2.2 {width one grid step past whole pitches} {
-    problems width {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 193 1512" "0 148 192 188" "0 148 193 188"} \
+    problems width {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 193 1512" "0 148 192 188" "0 148 193 188"
+                    "0 -80 192 80" "0 -80 193 80" "0 1432 192 1592" "0 1432 193 1592"} \
         {"SIZE 0.960" "SIZE 0.965" "RECT 0.000 0.740 0.960 0.940" "RECT 0.000 0.740 0.965 0.940"}
 } {{width 0.965 um is not whole pitches of 0.48 um}}
 
 test template-2.3 {height one grid step past whole tracks} {
-    problems height {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1513"} {"BY 7.560" "BY 7.565"}
+    problems height {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1513" "0 1432 192 1592" "0 1433 192 1593"} \
+        {"BY 7.560" "BY 7.565"}
 } {{height 7.565 um is not whole tracks of 0.42 um}}
 
 test template-2.4 {height one track more than the row} {
-    problems tall {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1596"} {"BY 7.560" "BY 7.980"}
+    problems tall {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1596" "0 1432 192 1592" "0 1516 192 1676"} \
+        {"BY 7.560" "BY 7.980"}
 } {{height 7.980 um is not the row height 7.560 um}}
 
 test template-2.5 {VBN one grid step off its track in the layout} {
@@ -133,6 +136,28 @@ test template-2.16 {Metal2 one grid step inside the VDD rail band} {
 test template-2.17 {Metal3 one grid step inside the VDD rail band} {
     problems m3vdd {"<< labels >>" "rect 20 1000 60 1391\n<< labels >>"} {}
 } {{metal3 lies 0.605 um from a rail centre, inside the metal3 band of 0.610 um}}
+
+# Stacked rails (issue 18): metal of the rail's net may meet a rail from
+# inside the cell; 0.40 um of half rail is 80 internal units.
+test template-2.18 {Metal2 that meets the VDD rail from inside passes} {
+    problems m2meets {"rect 28 600 68 1200" "rect 28 600 68 1432"} {}
+} {}
+
+test template-2.19 {Metal2 one grid step short of the VDD rail fails} {
+    problems m2short {"rect 28 600 68 1200" "rect 28 600 68 1431"} {}
+} {{metal2 lies 0.405 um from a rail centre, inside the metal2 band of 0.610 um}}
+
+test template-2.20 {a VDD rail with no Metal3 fails} {
+    problems nom3 {"rect 0 1432 192 1592\nrect 0 148 192 188" "rect 0 148 192 188"} {}
+} {{the VDD rail has no Metal3 from edge to edge}}
+
+test template-2.21 {a Metal2 VSS rail one grid step short of an edge fails} {
+    problems m2gap {"<< metal2 >>\nrect 0 -80 192 80" "<< metal2 >>\nrect 1 -80 192 80"} {}
+} {{the VSS rail has no Metal2 from edge to edge}}
+
+test template-2.22 {a Metal2 rail cut into strips by vias is whole} {
+    problems strips {"<< metal2 >>\nrect 0 -80 192 80" "<< metal2 >>\nrect 0 -80 192 21\nrect 0 21 76 61\nrect 116 21 192 61\nrect 0 61 192 80\n<< via1 >>\nrect 76 21 116 61"} {}
+} {}
 
 test template-2.11 {a garbled rect fails} -body {
     problems garbled {"rect 0 148 192 188\n<< labels" "rect 0 148 192 x\n<< labels"} {}
