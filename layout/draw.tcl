@@ -92,8 +92,9 @@ proc ::ectile::draw::poly_contact {x y {along x} {grow 1}} {
     return [contact pc $x $y $along $grow]
 }
 
-# Via1 centred at x y; Metal1 and Metal2 ends along the given axes.
-proc ::ectile::draw::via1 {x y {m1_along x} {m2_along y}} {
+# Via1 centred at x y; Metal1 and Metal2 ends along the given axes.  With
+# grow 0 the Metal1 pad keeps its size, for a via on a longer wire.
+proc ::ectile::draw::via1 {x y {m1_along x} {m2_along y} {grow 1}} {
     set a [::ectile::rules::get {V1.a + 2 * M2.c}]
     set m1_side [::ectile::rules::get {V1.c - M2.c}]
     set m1_end [::ectile::rules::get {V1.c1 - M2.c}]
@@ -101,9 +102,14 @@ proc ::ectile::draw::via1 {x y {m1_along x} {m2_along y}} {
     set h [expr {$a / 2.0}]
     rect v1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     if {$m1_along eq "x"} {
-        m1_pad [expr {$x - $h - $m1_end}] [expr {$y - $h - $m1_side}] [expr {$x + $h + $m1_end}] [expr {$y + $h + $m1_side}] x
+        set box [list [expr {$x - $h - $m1_end}] [expr {$y - $h - $m1_side}] [expr {$x + $h + $m1_end}] [expr {$y + $h + $m1_side}]]
     } else {
-        m1_pad [expr {$x - $h - $m1_side}] [expr {$y - $h - $m1_end}] [expr {$x + $h + $m1_side}] [expr {$y + $h + $m1_end}] y
+        set box [list [expr {$x - $h - $m1_side}] [expr {$y - $h - $m1_end}] [expr {$x + $h + $m1_side}] [expr {$y + $h + $m1_end}]]
+    }
+    if {$grow} {
+        m1_pad {*}$box $m1_along
+    } else {
+        rect m1 {*}$box
     }
     if {$m2_along eq "y"} {
         rect m2 [expr {$x - $h}] [expr {$y - $h - $m2_end}] [expr {$x + $h}] [expr {$y + $h + $m2_end}]
@@ -157,9 +163,9 @@ proc ::ectile::draw::frame {name width} {
     cellname rename $name $name
     set half [$t rail_half]
     set height [$t height]
-    foreach layer [$t rail_layers] {
-        rect $layer 0 [expr {-$half}] $width $half
-        rect $layer 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    foreach layer [$t rail_layers] vdd [dict get [$t rail_widths] vdd] vss [dict get [$t rail_widths] vss] {
+        rect $layer 0 [expr {-$vss / 2.0}] $width [expr {$vss / 2.0}]
+        rect $layer 0 [expr {$height - $vdd / 2.0}] $width [expr {$height + $vdd / 2.0}]
     }
     rail_vias $width
     set vbn [$t vbn_y]
@@ -195,9 +201,9 @@ proc ::ectile::draw::frame_pins {width first_index {vbn_direction input}} {
     set vbn [$t vbn_y]
     set w [expr {[$t vbn_width] / 2.0}]
     pin VBN m3 0 [expr {$vbn - $w}] $width [expr {$vbn + $w}] $first_index signal $vbn_direction
-    foreach layer [$t rail_layers] {
-        pin VDD $layer 0 [expr {$height - $half}] $width [expr {$height + $half}] [expr {$first_index + 1}] power inout
-        pin VSS $layer 0 [expr {-$half}] $width $half [expr {$first_index + 2}] ground inout
+    foreach layer [$t rail_layers] vdd [dict get [$t rail_widths] vdd] vss [dict get [$t rail_widths] vss] {
+        pin VDD $layer 0 [expr {$height - $vdd / 2.0}] $width [expr {$height + $vdd / 2.0}] [expr {$first_index + 1}] power inout
+        pin VSS $layer 0 [expr {-$vss / 2.0}] $width [expr {$vss / 2.0}] [expr {$first_index + 2}] ground inout
     }
 }
 

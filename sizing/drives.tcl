@@ -11,6 +11,10 @@
 #                          rsh_rsil at res_typ (study/gate_res.txt)
 #   gate_contact_ohm       one pc contact (ihp-sg13g2-extract.tech)
 #   finger_step_um         the kit's finger width step
+#   strap_via2_per_ma      via2 a mA of drive current in the field joining
+#                          a drive's Metal2 and Metal3 VDD straps, so that
+#                          the Metal3 rail takes its share where the strap
+#                          meets the rails (doc/template.md, rails)
 
 source [file join [file dirname [file normalize [info script]]] x1.tcl]
 
@@ -21,7 +25,8 @@ namespace eval ::ectile::sizing {
         reach_pitches 90 \
         gate_sheet_ohm 7.0 \
         gate_contact_ohm 15.0 \
-        finger_step_um 0.01]
+        finger_step_um 0.01 \
+        strap_via2_per_ma 12]
 }
 
 proc ::ectile::sizing::family {key} {

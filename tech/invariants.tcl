@@ -3,6 +3,7 @@
 # view that can't be read is an error, never a clean cell.
 
 namespace eval ::ectile::invariants {}
+source [file join [file dirname [file normalize [info script]]] rails.tcl]
 
 # MAG READER
 # Returns a dict: unit (um per internal unit), bbox, rects {layer {x0 y0 x1 y1} ...},
@@ -257,8 +258,10 @@ proc ::ectile::invariants::check {magpath lefpath} {
             for {set k $first} {$k * [$t track] < $by1 - 1e-9} {incr k} {
                 # a wire on a track beside a Metal3 rail keeps M3.b from it
                 set y [expr {$k * [$t track]}]
-                set clear [expr {[$t rail_half] + [::ectile::rules::get M3.b] + [::ectile::rules::get M3.a] / 2.0}]
-                if {$k != [$t vbn_track] && min($y, [$t height] - $y) >= $clear - 1e-9} {
+                set half_m3 [::ectile::rules::get M3.a]
+                set clear_vss [expr {[lindex [dict get [$t rail_widths] vss] 2] / 2.0 + [::ectile::rules::get M3.b] + $half_m3 / 2.0}]
+                set clear_vdd [expr {[lindex [dict get [$t rail_widths] vdd] 2] / 2.0 + [::ectile::rules::get M3.b] + $half_m3 / 2.0}]
+                if {$k != [$t vbn_track] && $y >= $clear_vss - 1e-9 && [$t height] - $y >= $clear_vdd - 1e-9} {
                     incr free
                 }
             }
@@ -272,9 +275,12 @@ proc ::ectile::invariants::check {magpath lefpath} {
     # stands for the metal on both of its sides
     set implied {metal1 {metal1 via1 ndiffc pdiffc polycont ptapdiffcont ntapdiffcont}
                  metal2 {metal2 via1 via2} metal3 {metal3 via2 via3}}
-    foreach layer [lmap name [$t rail_layers] {string map {m metal} $name}] {
-        foreach {rail ry0 ry1} [list VSS [expr {$y0 - $half_units}] [expr {$y0 + $half_units}] \
-                                    VDD [expr {$y1 - $half_units}] [expr {$y1 + $half_units}]] {
+    foreach layer [lmap name [$t rail_layers] {string map {m metal} $name}] \
+            vdd [dict get [$t rail_widths] vdd] vss [dict get [$t rail_widths] vss] {
+        set vdd_half [expr {round($vdd / 2.0 / $unit)}]
+        set vss_half [expr {round($vss / 2.0 / $unit)}]
+        foreach {rail ry0 ry1} [list VSS [expr {$y0 - $vss_half}] [expr {$y0 + $vss_half}] \
+                                    VDD [expr {$y1 - $vdd_half}] [expr {$y1 + $vdd_half}]] {
             set spans {}
             foreach {l box} [dict get $mag rects] {
                 lassign $box bx0 by0 bx1 by1
@@ -300,18 +306,31 @@ proc ::ectile::invariants::check {magpath lefpath} {
             lappend bands metal2 [$t m2_rail_band]
         }
         if {$layer in {metal3 via2}} {
-            lappend bands metal3 [$t m3_rail_band]
+            lappend bands metal3 [list [$t m3_rail_band] [$t m3_vdd_band]]
         }
         lassign $box bx0 by0 bx1 by1
-        set in_rail [expr {($by1 <= $y0 + $half + 1e-6) || ($by0 >= $y1 - $half - 1e-6)}]
+        # the rail's own half width on this layer, VSS and VDD
+        set index [lsearch [list metal1 metal2 metal3] $layer]
+        if {$index < 0} {
+            set index [expr {$layer eq "via1" ? 1 : 2}]
+        }
+        set vss_half [expr {[lindex [dict get [$t rail_widths] vss] $index] / 2.0 / $unit}]
+        set vdd_half [expr {[lindex [dict get [$t rail_widths] vdd] $index] / 2.0 / $unit}]
+        set in_rail [expr {($by1 <= $y0 + $vss_half + 1e-6) || ($by0 >= $y1 - $vdd_half - 1e-6)}]
         set meets_rail [expr {$layer in {metal2 metal3}
-                              && (abs($by0 - ($y0 + $half)) < 1e-6 || abs($by1 - ($y1 - $half)) < 1e-6)}]
+                              && (abs($by0 - ($y0 + $vss_half)) < 1e-6 || abs($by1 - ($y1 - $vdd_half)) < 1e-6)}]
         if {$in_rail || $meets_rail} continue
         set bottom [expr {($by0 - $y0) * $unit}]
         set top [expr {($y1 - $by1) * $unit}]
         foreach {what band} $bands {
-            if {min($bottom, $top) < $band - 1e-6} {
-                lappend problems "$layer lies [format %.3f [expr {min($bottom, $top)}]] um from a rail centre, inside the $what band of $band um"
+            lassign $band vss_band vdd_band
+            if {$vdd_band eq ""} {
+                set vdd_band $vss_band
+            }
+            foreach {distance limit} [list $bottom $vss_band $top $vdd_band] {
+                if {$distance < $limit - 1e-6} {
+                    lappend problems "$layer lies [format %.3f $distance] um from a rail centre, inside the $what band of $limit um"
+                }
             }
         }
     }
@@ -368,16 +387,18 @@ proc ::ectile::invariants::cell_current {cell magpath} {
     return [row_current $width [::ectile::sizing::cell_current_ua $cell]]
 }
 
-# RAIL CURRENT AND DROP BETWEEN STRAPS (finding R11, issue 13)
-# The row budget above spreads a cell's current over its width.  The rails
-# take it only where the cell's Metal1 meets them: the loads' feeds on VDD,
-# the tail's source straps on VSS.  We read those feeds from each cell's
-# .mag and share the cell's current equally among its feeds on each rail,
-# the long-term average of a cell that switches.  A rail between two straps
-# P apart is a uniform line fed at both ends; a current entering at
-# distance d from one strap reaches it as I (P - d) / P.
+# SUPPLY RAILS (findings R10, R11 and G2, issue 18)
+# Each rail is a stack of Metal1, Metal2 and Metal3 (tech/template.tcl),
+# joined by the via rows of the cells and by the PDN's stacks under the
+# Metal4 straps; tech/rails.tcl solves it as a resistor network.  A cell
+# feeds a rail where its metal of a rail layer meets that layer's rail from
+# inside the cell.  An input can stand still, and a buffer then runs its
+# whole tail current through one load: a feed whose piece of metal reaches
+# the output Y or Y_N through a load carries the cell's current when that
+# output's load conducts, and none in the other state.  Every other feed
+# takes an equal share of the cell's current in every state.
 
-# Metal1 sheet resistance, RESISTANCE RPERSQ of the technology LEF.
+# Sheet resistance, RESISTANCE RPERSQ of the technology LEF.
 proc ::ectile::invariants::sheet_ohm {layer} {
     set path [::ectile::template::techlef]
     if {![file readable $path]} {
@@ -396,53 +417,227 @@ proc ::ectile::invariants::sheet_ohm {layer} {
     return $ohm
 }
 
-# Feeds of one cell: Metal1 that reaches a rail from inside the cell,
-# touching pieces merged, as x centres and as {left right} spans in um.
-# Returns a dict: width, vdd, vss (centres), vdd_spans, vss_spans.
+# CELL NETS
+# Magic's tiles of the conducting layers, joined where they touch or
+# overlap, through contacts and vias, and through an rppd body to both of
+# its heads, so that a supply feed reaches the output its load drives.
+# The rails are left out, so each feed keeps its own piece.  Returns a
+# dict: tiles (layer box, in Magic's units) and piece (a piece number a
+# tile, or -1 for a tile left out).
+namespace eval ::ectile::invariants {
+    variable joins {
+        via1 {metal1 metal2 via1} via2 {metal2 metal3 via2}
+        polycont {poly metal1 polycont} ndiffc {ndiff metal1 ndiffc}
+        ptapdiffcont {ptapdiff metal1 ptapdiffcont} ppolyres {poly}
+        metal1 {metal1} metal2 {metal2} metal3 {metal3} poly {poly}
+        ndiff {ndiff} ptapdiff {ptapdiff}
+    }
+}
+
+proc ::ectile::invariants::touch {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+    set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+    return [expr {$dx >= 0 && $dy >= 0 && ($dx > 0 || $dy > 0)}]
+}
+
+# Half widths of the rails in Magic's units, a dict of layer to {vss vdd};
+# a via takes the narrower of its two layers.
+proc ::ectile::invariants::rail_halves {unit} {
+    set t ::ectile::template::get
+    set halves [dict create]
+    foreach layer {metal1 metal2 metal3} vss [dict get [$t rail_widths] vss] vdd [dict get [$t rail_widths] vdd] {
+        dict set halves $layer [list [expr {$vss / 2.0 / $unit}] [expr {$vdd / 2.0 / $unit}]]
+    }
+    foreach {via below above} {via1 metal1 metal2 via2 metal2 metal3} {
+        dict set halves $via [lmap a [dict get $halves $below] b [dict get $halves $above] {expr {min($a, $b)}}]
+    }
+    return $halves
+}
+
+proc ::ectile::invariants::pieces {mag} {
+    variable joins
+    set unit [dict get $mag unit]
+    lassign [dict get $mag bbox] x0 y0 x1 y1
+    set halves [rail_halves $unit]
+    set tiles {}
+    foreach {layer box} [dict get $mag rects] {
+        if {![dict exists $joins $layer]} continue
+        lassign $box bx0 by0 bx1 by1
+        set rail 0
+        if {[dict exists $halves $layer]} {
+            lassign [dict get $halves $layer] vss vdd
+            set rail [expr {$by1 <= $y0 + $vss + 1e-6 || $by0 >= $y1 - $vdd - 1e-6}]
+        }
+        lappend tiles [list $layer $box $rail]
+    }
+    # union-find, tiles binned by x so that each meets only its neighbours
+    set n [llength $tiles]
+    set parent {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend parent $i
+    }
+    set bin 400
+    set bins [dict create]
+    set i 0
+    foreach tile $tiles {
+        lassign $tile layer box rail
+        lassign $box bx0 by0 bx1 by1
+        for {set b [expr {$bx0 / $bin}]} {$b <= $bx1 / $bin} {incr b} {
+            dict lappend bins $b $i
+        }
+        incr i
+    }
+    dict for {b members} $bins {
+        foreach i $members {
+            lassign [lindex $tiles $i] li bi ri
+            if {$ri} continue
+            foreach j $members {
+                if {$j <= $i} continue
+                lassign [lindex $tiles $j] lj bj rj
+                if {$rj} continue
+                if {$lj ni [dict get $joins $li] && $li ni [dict get $joins $lj]} continue
+                if {![touch $bi $bj]} continue
+                set a [find $parent $i]
+                set c [find $parent $j]
+                if {$a != $c} {
+                    lset parent $a $c
+                }
+            }
+        }
+    }
+    set piece {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend piece [expr {[lindex $tiles $i 2] ? -1 : [find $parent $i]}]
+    }
+    return [dict create tiles [lmap tile $tiles {lrange $tile 0 1}] piece $piece]
+}
+
+proc ::ectile::invariants::find {parent i} {
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
+# The piece under a label, by its centre, on the label's layer.
+proc ::ectile::invariants::labelled_piece {nets label} {
+    lassign $label layer lx0 ly0 lx1 ly1
+    set cx [expr {($lx0 + $lx1) / 2.0}]
+    set cy [expr {($ly0 + $ly1) / 2.0}]
+    foreach tile [dict get $nets tiles] piece [dict get $nets piece] {
+        lassign $tile l box
+        lassign $box bx0 by0 bx1 by1
+        if {$l eq $layer && $piece >= 0 && $bx0 <= $cx && $cx <= $bx1 && $by0 <= $cy && $cy <= $by1} {
+            return $piece
+        }
+    }
+    return -1
+}
+
+# FEEDS OF ONE CELL
+# Returns a dict: width (um), and for vdd and vss, feeds {x0 x1 layer
+# group} (um from the cell's left edge, layer Metal1 to Metal3, group the
+# output Y or Y_N whose load the feed's piece drives, or "") and vias
+# {x level cuts}: the cell's own rail vias (level 0 via1, 1 via2), and the
+# vias of a piece that meets more than one rail layer, which join those
+# layers where it meets them.  Such a piece feeds its current into the
+# lowest layer it meets, as a buffer's VDD strap takes its load current up
+# Metal2 and passes part of it to its Metal3 through its own via2.
 proc ::ectile::invariants::rail_feeds {magpath} {
     set t ::ectile::template::get
     set mag [read_mag $magpath]
     set unit [dict get $mag unit]
     lassign [dict get $mag bbox] x0 y0 x1 y1
     set half [expr {round([$t rail_half] / $unit)}]
-    set vss_top [expr {$y0 + $half}]
-    set vdd_bottom [expr {$y1 - $half}]
-    set spans [dict create vdd {} vss {}]
-    foreach {layer box} [dict get $mag rects] {
-        if {$layer ne "metal1"} continue
-        lassign $box bx0 by0 bx1 by1
-        if {$by0 < $vdd_bottom && $by1 >= $vdd_bottom} {
-            dict lappend spans vdd [list $bx0 $bx1]
-        }
-        if {$by1 > $vss_top && $by0 <= $vss_top} {
-            dict lappend spans vss [list $bx0 $bx1]
+    set halves [rail_halves $unit]
+    set nets [pieces $mag]
+    set outputs [dict create]
+    foreach {name label} [dict get $mag labels] {
+        if {$name in {Y Y_N}} {
+            set piece [labelled_piece $nets $label]
+            if {$piece < 0} {
+                error "$magpath: no metal under the label $name"
+            }
+            dict set outputs $piece $name
         }
     }
+    set square [expr {round([::ectile::rules::get {V1.a + 2 * M2.c}] / $unit)}]
+    set order {metal1 Metal1 metal2 Metal2 metal3 Metal3}
     set feeds [dict create width [format %.3f [expr {($x1 - $x0) * $unit}]]]
-    foreach rail {vdd vss} {
+    foreach rail {vdd vss} side {1 0} {
+        set spans {}
+        set vias {}
+        set met [dict create]
+        foreach tile [dict get $nets tiles] piece [dict get $nets piece] {
+            lassign $tile layer box
+            lassign $box bx0 by0 bx1 by1
+            if {$layer in {via1 via2} && $piece < 0 && abs(($by0 + $by1) / 2.0 - ($rail eq "vdd" ? $y1 : $y0)) < $half} {
+                # a drawn via square is one cut
+                set cuts [expr {max(1, (($bx1 - $bx0) / $square) * (($by1 - $by0) / $square))}]
+                lappend vias [list [format %.3f [expr {(($bx0 + $bx1) / 2.0 - $x0) * $unit}]] \
+                    [expr {$layer eq "via1" ? 0 : 1}] $cuts]
+                continue
+            }
+            if {![dict exists $order $layer] || $piece < 0} continue
+            set reach [lindex [dict get $halves $layer] $side]
+            set inner [expr {$rail eq "vdd" ? $y1 - $reach : $y0 + $reach}]
+            set meets [expr {$rail eq "vdd" ? ($by0 < $inner - 1e-6 && $by1 >= $inner - 1e-6)
+                                            : ($by1 > $inner + 1e-6 && $by0 <= $inner + 1e-6)}]
+            if {!$meets} continue
+            lappend spans [list [dict get $order $layer] $bx0 $bx1 $piece]
+            dict lappend met $piece [dict get $order $layer]
+        }
+        # A piece that meets several layers: its lowest carries the current,
+        # and its own vias join the layers where it meets them, at the middle
+        # of its span there, since current crosses them inside the piece.
+        set lowest [dict create]
+        dict for {piece layers} $met {
+            set layers [lsort -unique $layers]
+            dict set lowest $piece [lindex $layers 0]
+            if {[llength $layers] < 2} continue
+            set xs {}
+            foreach span $spans {
+                lassign $span layer a b other
+                if {$other == $piece && $layer eq [lindex $layers 0]} {
+                    lappend xs $a $b
+                }
+            }
+            set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            foreach tile [dict get $nets tiles] other [dict get $nets piece] {
+                lassign $tile layer box
+                if {$other != $piece || $layer ni {via1 via2}} continue
+                lassign $box bx0 by0 bx1 by1
+                set cuts [expr {max(1, (($bx1 - $bx0) / $square) * (($by1 - $by0) / $square))}]
+                lappend vias [list [format %.3f [expr {($middle - $x0) * $unit}]] \
+                    [expr {$layer eq "via1" ? 0 : 1}] $cuts]
+            }
+        }
+        # touching spans of one layer and piece merged
         set merged {}
-        foreach span [lsort -integer -index 0 [dict get $spans $rail]] {
-            lassign $span a b
-            if {[llength $merged] > 0 && $a <= [lindex $merged end 1]} {
-                lset merged end 1 [expr {max($b, [lindex $merged end 1])}]
+        foreach span [lsort -index 1 -integer [lsort -index 0 $spans]] {
+            lassign $span layer a b piece
+            if {$layer ne [dict get $lowest $piece]} continue
+            set last [lindex $merged end]
+            if {[llength $merged] > 0 && [lindex $last 0] eq $layer && [lindex $last 3] == $piece
+                && $a <= [lindex $last 2]} {
+                lset merged end 2 [expr {max($b, [lindex $last 2])}]
             } else {
                 lappend merged $span
             }
         }
-        set centres {}
-        set um {}
-        foreach span $merged {
-            lassign $span a b
-            lappend centres [format %.3f [expr {(($a + $b) / 2.0 - $x0) * $unit}]]
-            lappend um [list [format %.3f [expr {($a - $x0) * $unit}]] [format %.3f [expr {($b - $x0) * $unit}]]]
-        }
-        dict set feeds $rail $centres
-        dict set feeds ${rail}_spans $um
+        dict set feeds $rail feeds [lmap span $merged {
+            lassign $span layer a b piece
+            list [format %.3f [expr {($a - $x0) * $unit}]] [format %.3f [expr {($b - $x0) * $unit}]] $layer \
+                [expr {[dict exists $outputs $piece] ? [dict get $outputs $piece] : ""}]
+        }]
+        dict set feeds $rail vias [lsort -real -index 0 $vias]
     }
     return $feeds
 }
 
-# One cell of a row for rail_figures: its feeds and its stated current.
+# One cell of a row: its feeds and its stated current.
 proc ::ectile::invariants::rail_cell {cell magpath} {
     set feeds [rail_feeds $magpath]
     dict set feeds name $cell
@@ -450,7 +645,7 @@ proc ::ectile::invariants::rail_cell {cell magpath} {
     return $feeds
 }
 
-# Name, width and current of one cell as rail_feeds gives it, each checked;
+# Name, width and current of one cell as rail_cell gives it, each checked;
 # where opens the messages.
 proc ::ectile::invariants::cell_figures {cell where} {
     foreach key {name width current_ua vdd vss} {
@@ -470,95 +665,149 @@ proc ::ectile::invariants::cell_figures {cell where} {
     return [list $name $width $current]
 }
 
-# Feeds of a row of cells abutted from x = 0, as {x current_ma} pairs a rail.
-proc ::ectile::invariants::row_feeds {cells} {
-    if {[llength $cells] == 0} {
-        error "rail: a row with no cells"
-    }
-    set x 0.0
-    set points [dict create vdd {} vss {}]
-    foreach cell $cells {
-        lassign [cell_figures $cell ""] name width current
-        foreach rail {vdd vss} {
-            set feeds [dict get $cell $rail]
-            if {$current > 0 && [llength $feeds] == 0} {
-                error "rail: $name draws $current uA and has no feed on [string toupper $rail]"
-            }
-            foreach feed $feeds {
-                if {![string is double -strict $feed] || $feed < 0 || $feed > $width} {
-                    error "rail: $name has a [string toupper $rail] feed at \"$feed\""
-                }
-                dict lappend points $rail [list [expr {$x + $feed}] \
-                    [expr {$current / 1000.0 / [llength $feeds]}]]
-            }
+# LOADS OF ONE PLACED CELL ON ONE RAIL
+# Feeds in mA for rails.tcl, shifted to x and mirrored if asked: fixed
+# {feed ...} and switched {feeds_a feeds_b} (Y_N's load in a, Y's in b),
+# or "" for a cell with no held state on this rail.
+proc ::ectile::invariants::cell_loads {cell rail x mirror where} {
+    lassign [cell_figures $cell $where] name width current
+    foreach key {feeds vias} {
+        if {![dict exists $cell $rail $key]} {
+            error "rail: $name has no [string toupper $rail] $key"
         }
-        set x [expr {$x + $width}]
     }
-    return [list $x $points]
+    set feeds [dict get $cell $rail feeds]
+    if {$current > 0 && [llength $feeds] == 0} {
+        error "rail: $name draws $current uA and has no feed on [string toupper $rail]"
+    }
+    set placed {}
+    foreach feed $feeds {
+        if {[llength $feed] != 4} {
+            error "rail: $name has a [string toupper $rail] feed \"$feed\""
+        }
+        lassign $feed a b layer group
+        if {![string is double -strict $a] || ![string is double -strict $b] || $a < -1e-9 || $b > $width + 1e-9 || $a > $b} {
+            error "rail: $name has a [string toupper $rail] feed at \"$a $b\""
+        }
+        if {$layer ni {Metal1 Metal2 Metal3}} {
+            error "rail: $name has a [string toupper $rail] feed on \"$layer\""
+        }
+        if {$group ni {"" Y Y_N}} {
+            error "rail: $name has a [string toupper $rail] feed of output \"$group\""
+        }
+        if {$mirror} {
+            lassign [list [expr {$width - $b}] [expr {$width - $a}]] a b
+        }
+        lappend placed [list [expr {$x + $a}] [expr {$x + $b}] $layer $group]
+    }
+    set groups [lsort -unique [lmap feed $placed {lindex $feed 3}]]
+    set ma [expr {$current / 1000.0}]
+    if {$groups eq {Y Y_N}} {
+        set states {}
+        foreach group {Y_N Y} {
+            set own [lsearch -all -inline -index 3 $placed $group]
+            lappend states [lmap feed $own {
+                lassign $feed a b layer
+                list $a $b $layer [expr {$ma / [llength $own]}]
+            }]
+        }
+        return [list {} $states]
+    }
+    if {[llength $groups] > 0 && $groups ne [list {}]} {
+        error "rail: $name feeds [string toupper $rail] from the load of [join $groups { and }] alone"
+    }
+    set fixed [lmap feed $placed {
+        lassign $feed a b layer
+        list $a $b $layer [expr {$ma / [llength $placed]}]
+    }]
+    return [list $fixed ""]
 }
 
-# Greatest current into a strap (mA) and greatest rise between straps (mV)
-# of one rail of one row, straps pitch apart placed anywhere along the row.
-# A strap's current peaks with a feed just inside its span, so the spans
-# tried start or end at every feed; the rise is read at the feeds of those
-# spans and of spans on a grid of step.  A row end is fed from one side,
-# by a strap at most half a pitch in (block/plan.tcl).
-proc ::ectile::invariants::rail_span {width points pitch ohm_per_um step} {
-    set starts {}
-    foreach point $points {
-        lassign $point x current
-        lappend starts $x [expr {$x - $pitch}]
-    }
-    for {set a [expr {-$pitch}]} {$a < $width} {set a [expr {$a + $step}]} {
-        lappend starts $a
-    }
-    set current_ma 0.0
-    set rise_mv 0.0
-    foreach a $starts {
-        set b [expr {$a + $pitch}]
-        set inside {}
-        set left 0.0
-        set right 0.0
-        foreach point $points {
-            lassign $point x current
-            if {$x < $a - 1e-9 || $x > $b + 1e-9} continue
-            lappend inside $point
-            set left [expr {$left + $current * ($b - $x) / $pitch}]
-            set right [expr {$right + $current * ($x - $a) / $pitch}]
+# The cell's rail vias, shifted and mirrored.
+proc ::ectile::invariants::cell_vias {cell rail x mirror} {
+    set width [dict get $cell width]
+    return [lmap via [dict get $cell $rail vias] {
+        lassign $via vx level cuts
+        if {![string is double -strict $vx] || $vx < -1e-9 || $vx > $width + 1e-9} {
+            error "rail: [dict get $cell name] has a [string toupper $rail] via at \"$vx\""
         }
-        set current_ma [expr {max($current_ma, $left, $right)}]
-        foreach probe $inside {
-            set v 0.0
-            set p [lindex $probe 0]
-            foreach point $inside {
-                lassign $point x current
-                set v [expr {$v + $current * (min($p, $x) - $a) * ($b - max($p, $x)) / $pitch}]
-            }
-            set rise_mv [expr {max($rise_mv, $v * $ohm_per_um)}]
-        }
-    }
-    # row ends, each fed by one strap half a pitch in
-    set half [expr {$pitch / 2.0}]
-    foreach {lo hi strap} [list 0.0 $half $half [expr {$width - $half}] $width [expr {$width - $half}]] {
-        set total 0.0
-        set v 0.0
-        foreach point $points {
-            lassign $point x current
-            if {$x < $lo - 1e-9 || $x > $hi + 1e-9} continue
-            set total [expr {$total + $current}]
-            set v [expr {$v + $current * abs($x - $strap)}]
-        }
-        set current_ma [expr {max($current_ma, $total)}]
-        set rise_mv [expr {max($rise_mv, $v * $ohm_per_um)}]
-    }
-    return [list $current_ma $rise_mv]
+        # a via of the cell's own off the half-pitch grid goes to its node
+        set step [expr {[::ectile::template::get pitch] / 2.0}]
+        set at [expr {$x + ($mirror ? $width - $vx : $vx)}]
+        list [expr {round($at / $step) * $step}] $level $cuts
+    }]
 }
 
-# Figures of a row whose rails it shares with its flipped twin, so every
-# figure is twice the row's own: rail current per rail (mA) against the
-# rail's DC limit, and the VSS rise between straps (mV) against the drop
-# budget.  rail_figures rounds them for reading; rail_check judges them
-# unrounded.
+# LINE OF ONE RAIL
+# The template's rail stack as rails.tcl takes it: layer widths, sheets and
+# densities from the technology LEF, one node a half pitch, via ohm and
+# current a cut from the LEF's Via1 to Via3, and a strap's stack of the
+# cuts a strap_width strap holds on the rail.
+proc ::ectile::invariants::rail_line {rail length strap_width} {
+    set t ::ectile::template::get
+    if {$rail ni {vdd vss}} {
+        error "rail: no rail \"$rail\""
+    }
+    set layers {}
+    foreach name [$t rail_layers] lef {Metal1 Metal2 Metal3} width [dict get [$t rail_widths] $rail] {
+        lappend layers [dict create name $lef width_um $width ohm_sq [sheet_ohm $lef] \
+            ma_per_um [::ectile::template::lef_layer_value $lef DCCURRENTDENSITY]]
+    }
+    set ohm {}
+    set ma {}
+    foreach via {Via1 Via2 Via3} {
+        lappend ohm [::ectile::template::lef_layer_value $via RESISTANCE]
+        lappend ma [::ectile::template::lef_layer_value $via DCCURRENTDENSITY]
+    }
+    # cuts a level: a row of cuts at the cut pitch across the strap and
+    # across the rail
+    set cut [::ectile::rules::get {V1.a + 2 * M2.c}]
+    set space [::ectile::rules::get {V1.b - 2 * M2.c}]
+    set enclosure [::ectile::rules::get {V1.c1 - M2.c}]
+    set across [expr {int(floor(($strap_width - 2 * $enclosure + $space) / ($cut + $space) + 1e-9))}]
+    set along [expr {int(floor(([$t rail_width] - 2 * $enclosure + $space) / ($cut + $space) + 1e-9))}]
+    if {$across < 1} {
+        error "rail: a strap of $strap_width um holds no via"
+    }
+    set cuts [expr {$across * $along}]
+    # The PDN's stacks put their columns a Metal2 pitch apart, on the
+    # cells' own cut grid (block/pdn.tcl).
+    set columns {}
+    for {set k 0} {$k < $across} {incr k} {
+        lappend columns [expr {($k - ($across - 1) / 2.0) * [$t rail_via_pitch]}]
+    }
+    return [dict create length_um $length step_um [expr {[$t pitch] / 2.0}] layers $layers vias {} \
+        via_ohm_cut $ohm via_ma_cut $ma strap_width_um $strap_width strap_cuts [list $cuts $cuts $cuts] \
+        strap_columns_um $columns feeds {} switched {}]
+}
+
+# Adds one placed cell's feeds and vias on rail to a line; twins counts
+# the cells in flipped rows at the same x that share the rail (1 or 2).
+proc ::ectile::invariants::add_cell {line cell rail x mirror twins where} {
+    lassign [cell_loads $cell $rail $x $mirror $where] fixed states
+    foreach feed $fixed {
+        lassign $feed a b layer current
+        dict lappend line feeds [list $a $b $layer [expr {$twins * $current}]]
+    }
+    if {$states ne ""} {
+        # twins that may each hold either state add up, one a twin
+        lassign $states a b
+        for {set k 0} {$k < $twins} {incr k} {
+            dict lappend line switched [list $a $b]
+        }
+    }
+    foreach via [cell_vias $cell $rail $x $mirror] {
+        lassign $via vx level cuts
+        dict lappend line vias [list $vx $level [expr {$twins * $cuts}]]
+    }
+    return $line
+}
+
+# ROW AT ANY STRAP POSITION
+# A row of cells abutted from x = 0 and its flipped twin share both rails;
+# straps pitch apart at every Metal4 track, and a row end fed half a pitch
+# in (block/plan.tcl).  Returns a dict: vdd and vss, each the figures of
+# rails::any_position_switched.
 proc ::ectile::invariants::rail_raw {cells pitch} {
     set t ::ectile::template::get
     if {$pitch eq ""} {
@@ -567,63 +816,102 @@ proc ::ectile::invariants::rail_raw {cells pitch} {
     if {![string is double -strict $pitch] || $pitch <= 0} {
         error "rail: strap pitch \"$pitch\" is not a length"
     }
-    lassign [row_feeds $cells] width points
-    set ohm_per_um [expr {[sheet_ohm Metal1] / [$t rail_width]}]
-    set figures [dict create width_um $width limit_ma [expr {[$t rail_width] * [$t m1_dc_ma_per_um]}]]
-    foreach rail {vdd vss} {
-        lassign [rail_span $width [dict get $points $rail] $pitch $ohm_per_um 0.48] current rise
-        dict set figures ${rail}_ma [expr {2 * $current}]
-        dict set figures ${rail}_rise_mv [expr {2 * $rise}]
+    # Straps sit on Metal4 tracks, so at most pitch apart is whole tracks.
+    set pitch [expr {floor($pitch / [$t pitch] + 1e-9) * [$t pitch]}]
+    if {[llength $cells] == 0} {
+        error "rail: a row with no cells"
     }
-    return $figures
+    set length 0.0
+    foreach cell $cells {
+        lassign [cell_figures $cell ""] name width current
+        set length [expr {$length + $width}]
+    }
+    set result [dict create]
+    foreach rail {vdd vss} {
+        set line [rail_line $rail $length [$t strap_width]]
+        set x 0.0
+        foreach cell $cells {
+            set line [add_cell $line $cell $rail $x 0 2 ""]
+            set x [expr {$x + [dict get $cell width]}]
+        }
+        dict set result $rail [::ectile::rails::any_position_switched $line $pitch [$t pitch] \
+            [expr {$pitch / 2.0}] [$t m2_offset]]
+    }
+    return $result
+}
+
+# Rounded figures for reading: the greatest current of each layer (mA),
+# the greatest via current a cut of cells and of strap stacks, and the
+# VSS rise (mV).
+proc ::ectile::invariants::rail_summary {figures} {
+    set summary [dict create]
+    dict for {name figure} [dict get $figures segments] {
+        dict set summary $name [format %.3f [dict get $figure current_ma]]
+    }
+    dict for {k both} [dict get $figures vias] {
+        dict set summary via[expr {$k + 1}]_cell [format %.3f [dict get $both cell current_ma]]
+        dict set summary via[expr {$k + 1}]_strap [format %.3f [dict get $both strap current_ma]]
+    }
+    dict set summary rise_mv [format %.3f [dict get $figures rise_mv mv]]
+    dict set summary spread_mv [format %.3f [dict get $figures spread_mv mv]]
+    return $summary
 }
 
 proc ::ectile::invariants::rail_figures {cells {pitch ""}} {
-    set figures [rail_raw $cells $pitch]
-    foreach key [dict keys $figures] {
-        dict set figures $key [format %.3f [dict get $figures $key]]
-    }
-    return $figures
+    set raw [rail_raw $cells $pitch]
+    return [dict create vdd [rail_summary [dict get $raw vdd]] vss [rail_summary [dict get $raw vss]]]
 }
 
+# Each layer and via level against its DC limit, and the VSS rise against
+# the drop budget.
 proc ::ectile::invariants::rail_check {cells {pitch ""}} {
     set t ::ectile::template::get
-    set figures [rail_raw $cells $pitch]
-    set limit [dict get $figures limit_ma]
+    set raw [rail_raw $cells $pitch]
     set problems {}
     foreach rail {vdd vss} {
-        set current [dict get $figures ${rail}_ma]
-        if {$current > $limit + 1e-9} {
-            lappend problems "[string toupper $rail] rail carries [format %.4f $current] mA into a strap, over its [format %.3f $limit] mA"
+        foreach problem [::ectile::rails::problems [dict get $raw $rail]] {
+            lappend problems "[string toupper $rail] $problem"
         }
     }
-    set rise [dict get $figures vss_rise_mv]
+    set rise [dict get $raw vss spread_mv mv]
     if {$rise > [$t vss_drop_budget_mv] + 1e-9} {
-        lappend problems "VSS rises [format %.3f $rise] mV between straps, over the [$t vss_drop_budget_mv] mV budget"
+        lappend problems "VSS rises [format %.3f $rise] mV from one point of the rail to another, over the [$t vss_drop_budget_mv] mV budget"
     }
     return $problems
 }
 
 # RAIL CURRENT AT GIVEN STRAPS (issue 13, item 6)
-# The model above at the straps that a block places rather than at every
-# position.  rows lists the rows from the bottom, each a list of placed
-# cells {cell x orient}: cell as rail_cell gives it, x its left edge in um
-# from the block's origin.  R0 and MY cells have VSS at the bottom, MX and
-# R180 at the top; MY and R180 mirror the feeds.  Rail k lies under row k
-# and over row k-1 and takes the feeds of both, so no figure is doubled.
-# straps maps VDD and VSS to strap centres in um; a strap covers its width
-# of the rail, and a feed under it goes straight up its via stack.  A
-# feed's current spreads evenly over its span (a point where a cell gives
-# only centres); the part between two straps reaches each in proportion to
-# its distance from the other, and the part beyond the last strap reaches
-# that strap whole.
+# The same network at the straps that a block places.  rows lists the
+# rows from the bottom, each a list of placed cells {cell x orient}: cell
+# as rail_cell gives it, x its left edge in um from the block's origin.
+# R0 and MY cells have VSS at the bottom, MX and R180 at the top; MY and
+# R180 mirror the feeds.  Rail k lies under row k and over row k-1 and
+# takes the feeds and vias of both.  straps maps VDD and VSS to strap
+# centres in um.
 
-# Feeds of placed rows: a dict of rail index to {net feeds}, each feed
-# {left right current_ma} in um from the block's origin.
-proc ::ectile::invariants::placed_feeds {rows} {
+# Lines of placed rows: a dict of rail index to {net line}.
+proc ::ectile::invariants::placed_lines {rows strap} {
     if {[llength $rows] == 0} {
         error "rail: no rows"
     }
+    if {![string is double -strict $strap] || $strap <= 0} {
+        error "rail: strap width \"$strap\" is not a width"
+    }
+    set length 0.0
+    foreach row $rows {
+        foreach placed $row {
+            if {[llength $placed] != 3} {
+                error "rail: \"$placed\" is no {cell x orient}"
+            }
+            lassign $placed cell x orient
+            lassign [cell_figures $cell ""] name width current
+            if {[string is double -strict $x]} {
+                set length [expr {max($length, $x + $width)}]
+            }
+        }
+    }
+    set step [expr {[::ectile::template::get pitch] / 2.0}]
+    set length [expr {ceil($length / $step - 1e-9) * $step}]
     set rails [dict create]
     set r 0
     foreach row $rows {
@@ -632,9 +920,6 @@ proc ::ectile::invariants::placed_feeds {rows} {
         }
         set bottom ""
         foreach placed $row {
-            if {[llength $placed] != 3} {
-                error "rail: row $r: \"$placed\" is no {cell x orient}"
-            }
             lassign $placed cell x orient
             lassign [cell_figures $cell "row $r: "] name width current
             if {![string is double -strict $x] || $x < 0} {
@@ -653,41 +938,17 @@ proc ::ectile::invariants::placed_feeds {rows} {
                 error "rail: row $r has $bottom at the bottom of one cell and $low of another"
             }
             foreach rail {vdd vss} {
-                if {[dict exists $cell ${rail}_spans]} {
-                    set spans [dict get $cell ${rail}_spans]
-                } else {
-                    set spans [lmap centre [dict get $cell $rail] {list $centre $centre}]
-                }
-                if {$current > 0 && [llength $spans] == 0} {
-                    error "rail: $name draws $current uA and has no feed on [string toupper $rail]"
-                }
                 set net [string toupper $rail]
                 set k [expr {$net eq $low ? $r : $r + 1}]
-                foreach span $spans {
-                    lassign $span a b
-                    if {[llength $span] != 2 || ![string is double -strict $a] || ![string is double -strict $b]
-                        || $a < 0 || $b > $width || $a > $b} {
-                        error "rail: $name has a $net feed at \"$span\""
-                    }
-                    if {$mirror} {
-                        lassign [list [expr {$width - $b}] [expr {$width - $a}]] a b
-                    }
-                    dict lappend feeds_$k $net [list [expr {$x + $a}] [expr {$x + $b}] \
-                        [expr {$current / 1000.0 / [llength $spans]}]]
+                if {![dict exists $rails $k]} {
+                    dict set rails $k [list $net [rail_line $rail $length $strap]]
                 }
+                lassign [dict get $rails $k] had line
+                if {$had ne $net} {
+                    error "rail: rail $k is $had over row [expr {$k - 1}] and $net under row $k"
+                }
+                dict set rails $k [list $net [add_cell $line $cell $rail $x $mirror 1 "row $r: "]]
             }
-        }
-        set high [expr {$bottom eq "VSS" ? "VDD" : "VSS"}]
-        foreach k [list $r [expr {$r + 1}]] net [list $bottom $high] {
-            if {[dict exists $rails $k] && [lindex [dict get $rails $k] 0] ne $net} {
-                error "rail: rail $k is [lindex [dict get $rails $k] 0] over row [expr {$k - 1}] and $net under row $k"
-            }
-            set feeds [expr {[dict exists $rails $k] ? [lindex [dict get $rails $k] 1] : {}}]
-            if {[info exists feeds_$k] && [dict exists [set feeds_$k] $net]} {
-                lappend feeds {*}[dict get [set feeds_$k] $net]
-                dict unset feeds_$k $net
-            }
-            dict set rails $k [list $net $feeds]
         }
         incr r
     }
@@ -695,174 +956,59 @@ proc ::ectile::invariants::placed_feeds {rows} {
 }
 
 # Figures of each rail at the straps, unrounded: a list of dicts with
-# rail, net, current_ma (the greatest current along the rail into a strap)
-# and at (that strap), strap_ma and strap_at (the greatest current up one
-# strap from this rail), rise_mv (the greatest rise between straps) and
-# straps (each strap's centre and current up it).
+# rail, net and the figures of rails::solve_switched.
 proc ::ectile::invariants::rail_straps_raw {rows straps strap} {
-    set t ::ectile::template::get
-    if {![string is double -strict $strap] || $strap <= 0} {
-        error "rail: strap width \"$strap\" is not a width"
-    }
-    set ohm_per_um [expr {[sheet_ohm Metal1] / [$t rail_width]}]
-    set half [expr {$strap / 2.0}]
     set result {}
-    set rails [placed_feeds $rows]
+    set rails [placed_lines $rows $strap]
     foreach k [lsort -integer [dict keys $rails]] {
-        lassign [dict get $rails $k] net feeds
+        lassign [dict get $rails $k] net line
         if {![dict exists $straps $net] || [llength [dict get $straps $net]] == 0} {
             error "rail: $net has no strap"
         }
-        set centres [dict get $straps $net]
-        foreach x $centres {
+        set centres {}
+        foreach x [dict get $straps $net] {
             if {![string is double -strict $x]} {
                 error "rail: $net strap at \"$x\""
             }
+            lappend centres $x
         }
         set centres [lsort -real $centres]
-        # covers of the straps, left to right
-        set covers {}
-        foreach x $centres {
-            if {[llength $covers] > 0 && $x - $half < [lindex $covers end 1] - 1e-9} {
-                error "rail: $net straps at [lindex $centres [expr {[llength $covers] - 1}]] and $x um overlap"
-            }
-            lappend covers [list [expr {$x - $half}] [expr {$x + $half}]]
-        }
-        set n [llength $covers]
-        set direct [lrepeat $n 0.0]
-        set left [lrepeat $n 0.0]
-        set right [lrepeat $n 0.0]
-        # points off the covers, by gap: gap i lies left of cover i
-        set gaps [dict create]
-        foreach feed $feeds {
-            lassign $feed a b current
-            set pieces {}
-            if {$b - $a < 1e-9} {
-                set pieces [list [list $a $a $current]]
-            } else {
-                # cut the span at the covers' edges
-                set cuts [list $a $b]
-                foreach cover $covers {
-                    foreach edge $cover {
-                        if {$edge > $a && $edge < $b} {
-                            lappend cuts $edge
-                        }
-                    }
-                }
-                set cuts [lsort -real $cuts]
-                foreach p [lrange $cuts 0 end-1] q [lrange $cuts 1 end] {
-                    if {$q - $p < 1e-12} continue
-                    lappend pieces [list $p $q [expr {$current * ($q - $p) / ($b - $a)}]]
-                }
-            }
-            foreach piece $pieces {
-                lassign $piece p q i
-                set x [expr {($p + $q) / 2.0}]
-                set gap 0
-                set under -1
-                foreach cover $covers {
-                    lassign $cover c0 c1
-                    if {$x >= $c0 - 1e-9 && $x <= $c1 + 1e-9} {
-                        set under $gap
-                        break
-                    }
-                    if {$c0 > $x} break
-                    incr gap
-                }
-                if {$under >= 0} {
-                    lset direct $under [expr {[lindex $direct $under] + $i}]
-                } else {
-                    dict lappend gaps $gap [list $x $i]
-                }
+        foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+            if {$b - $a < $strap - 1e-9} {
+                error "rail: $net straps at $a and $b um overlap"
             }
         }
-        set rise 0.0
-        dict for {gap points} $gaps {
-            if {$gap == 0 || $gap == $n} {
-                # beyond the last strap: fed from one side
-                set s [expr {$gap == 0 ? 0 : $n - 1}]
-                set edge [lindex $covers $s [expr {$gap == 0 ? 0 : 1}]]
-                set v 0.0
-                set total 0.0
-                foreach point $points {
-                    lassign $point x i
-                    set total [expr {$total + $i}]
-                    set v [expr {$v + $i * abs($x - $edge)}]
-                }
-                if {$gap == 0} {
-                    lset left $s [expr {[lindex $left $s] + $total}]
-                } else {
-                    lset right $s [expr {[lindex $right $s] + $total}]
-                }
-                set rise [expr {max($rise, $v * $ohm_per_um)}]
-                continue
-            }
-            set a [lindex $covers [expr {$gap - 1}] 1]
-            set b [lindex $covers $gap 0]
-            set span [expr {$b - $a}]
-            foreach point $points {
-                lassign $point x i
-                lset right [expr {$gap - 1}] [expr {[lindex $right [expr {$gap - 1}]] + $i * ($b - $x) / $span}]
-                lset left $gap [expr {[lindex $left $gap] + $i * ($x - $a) / $span}]
-            }
-            foreach probe $points {
-                set p [lindex $probe 0]
-                set v 0.0
-                foreach point $points {
-                    lassign $point x i
-                    set v [expr {$v + $i * (min($p, $x) - $a) * ($b - max($p, $x)) / $span}]
-                }
-                set rise [expr {max($rise, $v * $ohm_per_um)}]
-            }
-        }
-        set figures [dict create rail $k net $net current_ma 0.0 at [lindex $centres 0] \
-            strap_ma 0.0 strap_at [lindex $centres 0] rise_mv $rise straps {}]
-        foreach x $centres l $left r $right d $direct {
-            set along [expr {max($l, $r)}]
-            set up [expr {$l + $r + $d}]
-            if {$along > [dict get $figures current_ma]} {
-                dict set figures current_ma $along
-                dict set figures at $x
-            }
-            if {$up > [dict get $figures strap_ma]} {
-                dict set figures strap_ma $up
-                dict set figures strap_at $x
-            }
-            dict lappend figures straps $x $up
-        }
-        lappend result $figures
+        dict set line straps [lmap x $centres {list $x $strap}]
+        lappend result [dict create rail $k net $net figures [::ectile::rails::solve_switched $line]]
     }
     return $result
 }
 
-# The same, rounded for reading.
 proc ::ectile::invariants::rail_straps_figures {rows straps strap} {
     set result {}
-    foreach figures [rail_straps_raw $rows $straps $strap] {
-        foreach key {current_ma at strap_ma strap_at rise_mv} {
-            dict set figures $key [format %.3f [dict get $figures $key]]
-        }
-        dict set figures straps [lmap value [dict get $figures straps] {format %.3f $value}]
-        lappend result $figures
+    foreach rail [rail_straps_raw $rows $straps $strap] {
+        dict set rail summary [rail_summary [dict get $rail figures]]
+        dict set rail straps [lmap figure [dict get $rail figures straps] {
+            list [format %.3f [dict get $figure x_um]] [format %.3f [dict get $figure current_ma]]
+        }]
+        lappend result [dict remove $rail figures]
     }
     return $result
 }
 
-# Each rail's current into a strap against the rail's DC limit, and the
-# rise of each VSS rail against the drop budget.
+# Each rail's layers and vias against their DC limits, and the rise of each
+# VSS rail against the drop budget.
 proc ::ectile::invariants::rail_straps_check {rows straps strap} {
     set t ::ectile::template::get
-    set limit [expr {[$t rail_width] * [$t m1_dc_ma_per_um]}]
     set problems {}
-    foreach figures [rail_straps_raw $rows $straps $strap] {
-        set name "rail [dict get $figures rail] ([dict get $figures net])"
-        set current [dict get $figures current_ma]
-        if {$current > $limit + 1e-9} {
-            lappend problems "$name carries [format %.4f $current] mA into the strap at [format %.3f [dict get $figures at]] um, over its [format %.3f $limit] mA"
+    foreach rail [rail_straps_raw $rows $straps $strap] {
+        set name "rail [dict get $rail rail] ([dict get $rail net])"
+        foreach problem [::ectile::rails::problems [dict get $rail figures]] {
+            lappend problems "$name $problem"
         }
-        set rise [dict get $figures rise_mv]
-        if {[dict get $figures net] eq "VSS" && $rise > [$t vss_drop_budget_mv] + 1e-9} {
-            lappend problems "$name rises [format %.3f $rise] mV between straps, over the [$t vss_drop_budget_mv] mV budget"
+        set rise [dict get $rail figures spread_mv mv]
+        if {[dict get $rail net] eq "VSS" && $rise > [$t vss_drop_budget_mv] + 1e-9} {
+            lappend problems "$name rises [format %.3f $rise] mV from one point of the rail to another, over the [$t vss_drop_budget_mv] mV budget"
         }
     }
     return $problems

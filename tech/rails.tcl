@@ -177,6 +177,13 @@ proc ::ectile::rails::network {line} {
     set strap_cuts [per_level $line strap_cuts $L cuts]
     set net [dict create step $step length $length nodes $nodes layers $L names $names \
         seg_g $seg_g limit $limit via_r $via_r via_ma $via_ma strap_cuts $strap_cuts]
+    if {[dict exists $line strap_columns_um]} {
+        set columns [lmap dx [dict get $line strap_columns_um] {number $dx "strap_columns_um"}]
+        if {[llength $columns] == 0} {
+            error "rails: strap_columns_um is empty"
+        }
+        dict set net columns $columns
+    }
 
     set w [expr {$L + 1}]
     set A [lrepeat [expr {$nodes * $L * $w}] 0.0]
@@ -256,7 +263,32 @@ proc ::ectile::rails::stamp {net straps} {
             error "rails: strap \"$strap\" covers no node of the line"
         }
         set share [expr {1.0 / ($last - $first + 1)}]
-        for {set i $first} {$i <= $last} {incr i} {
+        # A stack whose cut columns are known takes them at their nodes,
+        # each an equal share; columns past a line end stay off the line.
+        set at {}
+        if {[dict exists $net columns]} {
+            set columns [dict get $net columns]
+            set share [expr {1.0 / [llength $columns]}]
+            foreach dx $columns {
+                set i [expr {round(($x + $dx) / $step)}]
+                if {abs($x + $dx - $i * $step) > 1e-6} {
+                    error "rails: strap \"$strap\" has a cut column off the $step um node grid"
+                }
+                if {$i >= 0 && $i < [dict get $net nodes]} {
+                    lappend at $i
+                }
+            }
+            if {[llength $at] == 0} {
+                error "rails: strap \"$strap\" has no cut column on the line"
+            }
+            set first [tcl::mathfunc::min {*}$at]
+            set last [tcl::mathfunc::max {*}$at]
+        } else {
+            for {set i $first} {$i <= $last} {incr i} {
+                lappend at $i
+            }
+        }
+        foreach i $at {
             for {set k 0} {$k < $L} {incr k} {
                 set g [expr {$share * [lindex $g_stack $k]}]
                 set u [expr {$i * $L + $k}]
@@ -267,7 +299,7 @@ proc ::ectile::rails::stamp {net straps} {
                 }
             }
         }
-        lappend stacks [list $x $first $last $share]
+        lappend stacks [list $x $first $last $share $at]
     }
     return [list $A $stacks]
 }
@@ -384,8 +416,8 @@ proc ::ectile::rails::figures {net stacks v} {
         set best 0.0
         set x {}
         foreach stack $stacks {
-            lassign $stack sx first last share
-            for {set i $first} {$i <= $last} {incr i} {
+            lassign $stack sx first last share cols
+            foreach i $cols {
                 set u [expr {$i * $L + $k}]
                 set above [expr {$k < $L - 1 ? [lindex $v [expr {$u + 1}]] : 0.0}]
                 set current [expr {abs([lindex $v $u] - $above) / $r}]
@@ -402,14 +434,23 @@ proc ::ectile::rails::figures {net stacks v} {
         }
     }
 
-    # rise of the lowest layer
+    # rise of the lowest layer, and its spread: the most that one point
+    # of the rail lies above another
     set rise 0.0
     set at 0
+    set high ""
+    set low ""
     for {set i 0; set u 0} {$i < $nodes} {incr i; incr u $L} {
         set value [expr {abs([lindex $v $u])}]
         if {[greater $value $rise]} {
             set rise $value
             set at $i
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
         }
     }
 
@@ -418,16 +459,17 @@ proc ::ectile::rails::figures {net stacks v} {
     set g_top [expr {[lindex [dict get $net strap_cuts] $top] / [lindex $via_r $top]}]
     set straps {}
     foreach stack $stacks {
-        lassign $stack sx first last share
+        lassign $stack sx first last share cols
         set total 0.0
-        for {set i $first} {$i <= $last} {incr i} {
+        foreach i $cols {
             set total [expr {$total + [lindex $v [expr {$i * $L + $top}]] * $share * $g_top}]
         }
         lappend straps [dict create x_um $sx current_ma [expr {abs($total)}]]
     }
 
     return [dict create segments $segments vias $vias \
-        rise_mv [dict create mv $rise x_um [expr {$at * $step}]] straps $straps worst $worst]
+        rise_mv [dict create mv $rise x_um [expr {$at * $step}]] spread_mv [dict create mv [expr {$high - $low}]] \
+        straps $straps worst $worst]
 }
 
 # SOLVE AT GIVEN STRAPS
@@ -564,6 +606,8 @@ proc ::ectile::rails::any_position {line pitch offset_step {end_reach ""}} {
                 }
             }
             dict set worst rise_mv [keep [dict get $worst rise_mv] [dict get $figures rise_mv] mv $offset $s]
+            dict set worst spread_mv [keep [expr {[dict exists $worst spread_mv] ? [dict get $worst spread_mv] : ""}] \
+                [dict get $figures spread_mv] mv $offset $s]
             foreach strap [dict get $figures straps] {
                 dict set worst straps [keep [dict get $worst straps] $strap current_ma $offset $s]
             }
@@ -605,4 +649,269 @@ proc ::ectile::rails::where {figure} {
         return ""
     }
     return " (straps at offset [format %.3f [dict get $figure offset_um]] um, state [dict get $figure state])"
+}
+
+# HELD INPUTS
+# A cell with an input held sends its current through one load or the
+# other.  A switched line has feeds (fixed, in every state) and switched,
+# a list of {feeds_a feeds_b}, one a cell: the network is linear, so each
+# figure's worst over every choice of a or b in every cell is its value
+# with all cells at a plus, for each cell, the change to b where it adds
+# to the figure's size.  That takes one solve a cell, not one a choice.
+
+# Signed quantities of one solution, each a flat list in a fixed order:
+# segment currents layer by layer, cell via currents a cut level by
+# level, strap stack currents a cut, layer-0 node voltages, strap currents.
+proc ::ectile::rails::quantities {net stacks v} {
+    set L [dict get $net layers]
+    set nodes [dict get $net nodes]
+    set via_r [dict get $net via_r]
+    set q {}
+    for {set l 0} {$l < $L} {incr l} {
+        set g [lindex [dict get $net seg_g] $l]
+        for {set i 0; set u $l} {$i < $nodes - 1} {incr i; incr u $L} {
+            lappend q [expr {([lindex $v $u] - [lindex $v [expr {$u + $L}]]) * $g}]
+        }
+    }
+    for {set k 0} {$k < $L - 1} {incr k} {
+        set r [lindex $via_r $k]
+        foreach i [lindex [dict get $net cell_nodes] $k] {
+            set u [expr {$i * $L + $k}]
+            lappend q [expr {([lindex $v $u] - [lindex $v [expr {$u + 1}]]) / $r}]
+        }
+    }
+    for {set k 0} {$k < $L} {incr k} {
+        set r [lindex $via_r $k]
+        foreach stack $stacks {
+            lassign $stack sx first last share cols
+            foreach i $cols {
+                set u [expr {$i * $L + $k}]
+                set above [expr {$k < $L - 1 ? [lindex $v [expr {$u + 1}]] : 0.0}]
+                lappend q [expr {([lindex $v $u] - $above) / $r}]
+            }
+        }
+    }
+    for {set i 0; set u 0} {$i < $nodes} {incr i; incr u $L} {
+        lappend q [lindex $v $u]
+    }
+    set top [expr {$L - 1}]
+    set g_top [expr {[lindex [dict get $net strap_cuts] $top] / [lindex $via_r $top]}]
+    foreach stack $stacks {
+        lassign $stack sx first last share cols
+        set total 0.0
+        foreach i $cols {
+            set total [expr {$total + [lindex $v [expr {$i * $L + $top}]] * $share * $g_top}]
+        }
+        lappend q $total
+    }
+    return $q
+}
+
+# The figures of solve, each the worst size over the cells' choices.
+proc ::ectile::rails::switched_figures {net stacks base deltas} {
+    set high [quantities $net $stacks $base]
+    set low $high
+    foreach delta $deltas {
+        set j 0
+        foreach d [quantities $net $stacks $delta] {
+            if {$d > 0} {
+                lset high $j [expr {[lindex $high $j] + $d}]
+            } else {
+                lset low $j [expr {[lindex $low $j] + $d}]
+            }
+            incr j
+        }
+    }
+    # the worst size of each quantity, as a vector figures can read: a
+    # quantity's size is kept by a voltage pattern that gives it back
+    set size [lmap h $high l $low {expr {max(abs($h), abs($l))}}]
+    set figures [sized_figures $net $stacks $size]
+    # The spread's worst is bounded by the highest node of any choice less
+    # the lowest of any choice, as the two may come from different choices.
+    set nodes [dict get $net nodes]
+    set first [expr {[llength $high] - [llength $stacks] - $nodes}]
+    set top ""
+    set bottom ""
+    for {set i 0} {$i < $nodes} {incr i} {
+        set h [lindex $high [expr {$first + $i}]]
+        set l [lindex $low [expr {$first + $i}]]
+        foreach value [list [expr {abs($h)}] [expr {abs($l)}]] {
+            if {$top eq "" || $value > $top} { set top $value }
+        }
+        # the least size a node can take over the choices
+        set least [expr {$h * $l <= 0 ? 0.0 : min(abs($h), abs($l))}]
+        if {$bottom eq "" || $least < $bottom} { set bottom $least }
+    }
+    dict set figures spread_mv [dict create mv [expr {$top - $bottom}]]
+    return $figures
+}
+
+# figures from the sizes of the quantities, in quantities' order.
+proc ::ectile::rails::sized_figures {net stacks size} {
+    set L [dict get $net layers]
+    set nodes [dict get $net nodes]
+    set step [dict get $net step]
+    set names [dict get $net names]
+    set via_ma [dict get $net via_ma]
+    set worst [dict create ratio -1.0 what {} x_um {}]
+    set j 0
+    set segments [dict create]
+    for {set l 0} {$l < $L} {incr l} {
+        set best 0.0
+        set at 0
+        for {set i 0} {$i < $nodes - 1} {incr i} {
+            set current [lindex $size $j]
+            incr j
+            if {[greater $current $best]} {
+                set best $current
+                set at $i
+            }
+        }
+        set x [expr {($at + 0.5) * $step}]
+        set limit [lindex [dict get $net limit] $l]
+        set ratio [expr {$best / $limit}]
+        dict set segments [lindex $names $l] [dict create current_ma $best x_um $x limit_ma $limit ratio $ratio]
+        if {[greater $ratio [dict get $worst ratio]]} {
+            set worst [dict create ratio $ratio what [lindex $names $l] x_um $x]
+        }
+    }
+    set vias [dict create]
+    for {set k 0} {$k < $L - 1} {incr k} {
+        set best 0.0
+        set x {}
+        foreach i [lindex [dict get $net cell_nodes] $k] {
+            set current [lindex $size $j]
+            incr j
+            if {$x eq "" || [greater $current $best]} {
+                set best $current
+                set x [expr {$i * $step}]
+            }
+        }
+        set ratio [expr {$best / [lindex $via_ma $k]}]
+        dict set vias $k cell [dict create current_ma $best x_um $x limit_ma [lindex $via_ma $k] ratio $ratio]
+        if {$x ne "" && [greater $ratio [dict get $worst ratio]]} {
+            set worst [dict create ratio $ratio what "level $k cell vias" x_um $x]
+        }
+    }
+    dict set vias [expr {$L - 1}] cell [dict create current_ma 0.0 x_um {} limit_ma [lindex $via_ma end] ratio 0.0]
+    for {set k 0} {$k < $L} {incr k} {
+        set best 0.0
+        set x {}
+        foreach stack $stacks {
+            lassign $stack sx first last share cols
+            foreach i $cols {
+                set current [lindex $size $j]
+                incr j
+                if {$x eq "" || [greater $current $best]} {
+                    set best $current
+                    set x $sx
+                }
+            }
+        }
+        set ratio [expr {$best / [lindex $via_ma $k]}]
+        dict set vias $k strap [dict create current_ma $best x_um $x limit_ma [lindex $via_ma $k] ratio $ratio]
+        if {[greater $ratio [dict get $worst ratio]]} {
+            set worst [dict create ratio $ratio what "level $k strap stacks" x_um $x]
+        }
+    }
+    set rise 0.0
+    set at 0
+    for {set i 0} {$i < $nodes} {incr i} {
+        set value [lindex $size $j]
+        incr j
+        if {[greater $value $rise]} {
+            set rise $value
+            set at $i
+        }
+    }
+    set straps {}
+    foreach stack $stacks {
+        lappend straps [dict create x_um [lindex $stack 0] current_ma [lindex $size $j]]
+        incr j
+    }
+    return [dict create segments $segments vias $vias \
+        rise_mv [dict create mv $rise x_um [expr {$at * $step}]] straps $straps worst $worst]
+}
+
+# Vectors of a switched line: the base (fixed feeds and every cell at a)
+# and each cell's change from a to b.
+proc ::ectile::rails::switched_vectors {net line} {
+    set fixed [expr {[dict exists $line feeds] ? [dict get $line feeds] : {}}]
+    set cells [expr {[dict exists $line switched] ? [dict get $line switched] : {}}]
+    set all $fixed
+    foreach cell $cells {
+        if {[llength $cell] != 2} {
+            error "rails: switched cell \"$cell\" is no {feeds_a feeds_b}"
+        }
+        lappend all {*}[lindex $cell 0]
+    }
+    if {[llength $all] == 0} {
+        error "rails: a line with no feeds"
+    }
+    set base [feed_vector $net $all]
+    set deltas {}
+    foreach cell $cells {
+        lassign $cell a b
+        set va [expr {[llength $a] ? [feed_vector $net $a] : [lrepeat [llength $base] 0.0]}]
+        set vb [expr {[llength $b] ? [feed_vector $net $b] : [lrepeat [llength $base] 0.0]}]
+        lappend deltas [lmap x $vb y $va {expr {$x - $y}}]
+    }
+    return [list $base $deltas]
+}
+
+# SOLVE A SWITCHED LINE
+# At the line's straps, or at any position as any_position tries them.
+proc ::ectile::rails::solve_switched {line} {
+    set net [network $line]
+    lassign [switched_vectors $net $line] base deltas
+    lassign [stamp $net [key $line straps line]] A stacks
+    set L [dict get $net layers]
+    set U [factor $net $A]
+    return [switched_figures $net $stacks [substitute $L $U $base] \
+        [lmap d $deltas {substitute $L $U $d}]]
+}
+
+proc ::ectile::rails::any_position_switched {line pitch offset_step {end_reach ""} {first 0.0}} {
+    set first [number $first first_offset_um]
+    set pitch [positive $pitch pitch_um]
+    set offset_step [positive $offset_step offset_step_um]
+    if {$end_reach eq ""} {
+        set end_reach [expr {$pitch / 2.0}]
+    }
+    set end_reach [number $end_reach end_reach_um]
+    if {$end_reach < 0} {
+        error "rails: end_reach_um \"$end_reach\" is below zero"
+    }
+    set width [positive [key $line strap_width_um line] strap_width_um]
+    set net [network $line]
+    lassign [switched_vectors $net $line] base deltas
+    set L [dict get $net layers]
+    set length [dict get $net length]
+    set worst [dict create segments {} vias {} rise_mv {} straps {} worst {}]
+    for {set o 0} {$o * $offset_step < $pitch - 1e-9} {incr o} {
+        set offset [expr {round(($first + $o * $offset_step) * 1e6) / 1e6}]
+        set straps [lmap x [positions $length $pitch $offset $end_reach] {list $x $width}]
+        lassign [stamp $net $straps] A stacks
+        set U [factor $net $A]
+        set figures [switched_figures $net $stacks [substitute $L $U $base] \
+            [lmap d $deltas {substitute $L $U $d}]]
+        dict for {name figure} [dict get $figures segments] {
+            set old [expr {[dict exists $worst segments $name] ? [dict get $worst segments $name] : ""}]
+            dict set worst segments $name [keep $old $figure current_ma $offset worst]
+        }
+        dict for {k both} [dict get $figures vias] {
+            foreach kind {cell strap} {
+                set old [expr {[dict exists $worst vias $k $kind] ? [dict get $worst vias $k $kind] : ""}]
+                dict set worst vias $k $kind [keep $old [dict get $both $kind] current_ma $offset worst]
+            }
+        }
+        dict set worst rise_mv [keep [dict get $worst rise_mv] [dict get $figures rise_mv] mv $offset worst]
+        dict set worst spread_mv [keep [expr {[dict exists $worst spread_mv] ? [dict get $worst spread_mv] : ""}] \
+            [dict get $figures spread_mv] mv $offset worst]
+        foreach strap [dict get $figures straps] {
+            dict set worst straps [keep [dict get $worst straps] $strap current_ma $offset worst]
+        }
+        dict set worst worst [keep [dict get $worst worst] [dict get $figures worst] ratio $offset worst]
+    }
+    return $worst
 }

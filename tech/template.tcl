@@ -140,8 +140,13 @@ proc ::ectile::template::build {} {
     # supply rails (finding R11)
     set density [lef_layer_value Metal1 DCCURRENTDENSITY]
     dict set value m1_dc_ma_per_um $density
+    dict set value m2_dc_ma_per_um [lef_layer_value Metal2 DCCURRENTDENSITY]
+    # The LEF gives Via1 0.4; we read it as mA a cut, since as mA/um2 a
+    # 0.19 um cut would carry 14 uA (doc/template.md).
+    dict set value via1_ma_per_cut [lef_layer_value Via1 DCCURRENTDENSITY]
     dict set value row_budget_ma_per_um 0.04
     dict set value strap_pitch 20.0
+    dict set value strap_width 1.76
     # Two flipped rows share a rail, and a rail fed by straps at both ends
     # of a span carries half the span of each row.
     set current [expr {2 * [dict get $value row_budget_ma_per_um] * [dict get $value strap_pitch] / 2.0}]
@@ -156,6 +161,12 @@ proc ::ectile::template::build {} {
     # cut pitch inside the cell's edge, where the PDN's own 2 x 2 stacks put
     # theirs (block/pdn.tcl), so that a stack's cuts fall on the cell's.
     dict set value rail_layers {m1 m2 m3}
+    # Widths a layer: Metal1 and Metal2 at the rail width, Metal3 of VDD
+    # wider, as a held X8 with its flipped twin puts 3.2 mA into it at one
+    # place (doc/template.md, rails).  Metal2 stays in the band that the
+    # cells keep clear, and VSS's Metal3 keeps clear of VBN's track.
+    set w [dict get $value rail_width]
+    dict set value rail_widths [dict create vdd [list $w $w 1.60] vss [list $w $w $w]]
     dict set value rail_via_pitch [dict get $value pitch]
     set cut_pitch [expr {[$r {V1.a + 2 * M2.c}] + [$r {V1.b - 2 * M2.c}]}]
     dict set value rail_via_inset [snap [expr {$cut_pitch / 2.0}]]
@@ -176,6 +187,7 @@ proc ::ectile::template::build {} {
     # via stacks from the straps land on the Metal1 rails (review 3, S3).
     dict set value m2_rail_band [snap [expr {[dict get $value rail_half] + [$r M2.b]}]]
     dict set value m3_rail_band [snap [expr {[dict get $value rail_half] + [$r M3.b]}]]
+    dict set value m3_vdd_band [snap [expr {[lindex [dict get $value rail_widths vdd] 2] / 2.0 + [$r M3.b]}]]
     if {[dict get $value vbn_y] - [dict get $value vbn_width] / 2.0 < [dict get $value m3_rail_band] - 1e-9} {
         error "template: VBN track [dict get $value vbn_track] lies in the VSS rail's Metal3 band"
     }
@@ -188,6 +200,11 @@ proc ::ectile::template::build {} {
     dict set value rppd_edge [snap [expr {$resistor + $bridge / 2.0}]]
     dict set value ptap_edge [snap [expr {$tap + $bridge / 2.0}]]
     dict set value psd_area [deck_rule pSD.k]
+    # The SalBlock over an rppd body reaches Sal.c past its sides; at a side
+    # edge it keeps half of Sal.b, and the EXTBlock half of EXTB.b.
+    set sal_over [deck_rule Sal.c]
+    dict set value rppd_side_edge [snap [expr {max([dict get $value rppd_edge], $sal_over + [$r Sal.b] / 2.0,
+                                                    $sal_over + [deck_rule EXTB.b] / 2.0)}]]
 
     # other layers keep half their spacing from the side edges
     dict set value diff_edge [snap [expr {[$r Act.b] / 2.0}]]

@@ -73,17 +73,19 @@ test template-2.1 {the good case is clean} {
 
 test template-2.2 {width one grid step past whole pitches} {
     problems width {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 193 1512" "0 148 192 188" "0 148 193 188"
-                    "0 -80 192 80" "0 -80 193 80" "0 1432 192 1592" "0 1432 193 1592"} \
+                    "0 -80 192 80" "0 -80 193 80" "0 1432 192 1592" "0 1432 193 1592" "0 1352 192 1672" "0 1352 193 1672"} \
         {"SIZE 0.960" "SIZE 0.965" "RECT 0.000 0.740 0.960 0.940" "RECT 0.000 0.740 0.965 0.940"}
 } {{width 0.965 um is not whole pitches of 0.48 um}}
 
 test template-2.3 {height one grid step past whole tracks} {
-    problems height {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1513" "0 1432 192 1592" "0 1433 192 1593"} \
+    problems height {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1513" "0 1432 192 1592" "0 1433 192 1593"
+                     "0 1352 192 1672" "0 1353 192 1673"} \
         {"BY 7.560" "BY 7.565"}
 } {{height 7.565 um is not whole tracks of 0.42 um}}
 
 test template-2.4 {height one track more than the row} {
-    problems tall {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1596" "0 1432 192 1592" "0 1516 192 1676"} \
+    problems tall {"FIXED_BBOX 0 0 192 1512" "FIXED_BBOX 0 0 192 1596" "0 1432 192 1592" "0 1516 192 1676"
+                   "0 1352 192 1672" "0 1436 192 1756"} \
         {"BY 7.560" "BY 7.980"}
 } {{height 7.980 um is not the row height 7.560 um}}
 
@@ -133,9 +135,15 @@ test template-2.16 {Metal2 one grid step inside the VDD rail band} {
     problems m2vdd {"rect 28 600 68 1200" "rect 28 600 68 1391"} {}
 } {{metal2 lies 0.605 um from a rail centre, inside the metal2 band of 0.610 um}}
 
+# VDD's Metal3 rail is 1.60 um wide, so its band is 0.80 + 0.21 um, 202
+# internal units.
 test template-2.17 {Metal3 one grid step inside the VDD rail band} {
-    problems m3vdd {"<< labels >>" "rect 20 1000 60 1391\n<< labels >>"} {}
-} {{metal3 lies 0.605 um from a rail centre, inside the metal3 band of 0.610 um}}
+    problems m3vdd {"<< labels >>" "rect 20 1000 60 1311\n<< labels >>"} {}
+} {{metal3 lies 1.005 um from a rail centre, inside the metal3 band of 1.010 um}}
+
+test template-2.23 {Metal3 at the VDD rail band passes} {
+    problems m3edge {"<< labels >>" "rect 20 1000 60 1310\n<< labels >>"} {}
+} {}
 
 # Stacked rails (issue 18): metal of the rail's net may meet a rail from
 # inside the cell; 0.40 um of half rail is 80 internal units.
@@ -148,7 +156,7 @@ test template-2.19 {Metal2 one grid step short of the VDD rail fails} {
 } {{metal2 lies 0.405 um from a rail centre, inside the metal2 band of 0.610 um}}
 
 test template-2.20 {a VDD rail with no Metal3 fails} {
-    problems nom3 {"rect 0 1432 192 1592\nrect 0 148 192 188" "rect 0 148 192 188"} {}
+    problems nom3 {"rect 0 1352 192 1672\nrect 0 148 192 188" "rect 0 148 192 188"} {}
 } {{the VDD rail has no Metal3 from edge to edge}}
 
 test template-2.21 {a Metal2 VSS rail one grid step short of an edge fails} {

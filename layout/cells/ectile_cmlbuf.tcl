@@ -1,19 +1,24 @@
 # ectile_cmlbuf_N: the buffer family, one generator for every drive.
 # Drive n is an nMOS pair with folded rppd loads and a tail fed from VBN.
 #
-#   VDD rail
-#   load Y_N (two segments)   gate straps, A and A_N pins   load Y (two segments)
-#   VDD strap, joint at top   Y_N and Y bars over the pair   joint at top, VDD strap
-#                             pair  A fingers | A_N fingers
+#   VDD rails, Metal1 to Metal3
+#   VDD strap   joint plate   gate straps, A and A_N pins   joint plate   VDD strap
+#   (Metal2)    load Y_N      pair  A fingers | A_N fingers  load Y        (Metal2)
+#   VDD plate   output plate  Y_N bar (Metal2) | Y bar      output plate  VDD plate
 #   tail node bar (Metal1), full width
 #   tail  S D S D ... S, gates joined by a poly bar on the VBN track
-#   VSS rail
+#   VSS rails
 #
+# An input can stand still, and one side then carries the whole tail
+# current (issue 18).  So the load current runs in Metal2, which carries
+# twice Metal1's density: from the Metal2 rail down a strap along the side
+# edge, across a plate over the outer load's bottom head, through the load
+# and a plate joining the top heads, and from a plate over the inner bottom
+# head along a bar over the pair's drains, with a via1 on every drain.
 # Each load's two ends lie at its bottom heads, level with the pair, so the
-# output nets stay short; the segments join at their top heads and VDD comes
-# down a strap along the side edge.  The pair's two sides share the middle
-# source; a side with an odd finger count ends in a drain.  Every pair
-# finger has its own pc, strapped in Metal1, as eq. 3 takes it.
+# output nets stay short.  The pair's two sides share the middle source; a
+# side with an odd finger count ends in a drain.  Every pair finger has its
+# own pc, strapped in Metal1, as eq. 3 takes it.
 #
 # plan runs without Magic (tclsh with the rules and the row loaded), so the
 # CDL generator takes the same finger choice as the layout.
@@ -21,9 +26,9 @@
 namespace eval ::ectile::buffer {}
 namespace eval ::ectile::cells {}
 
-# METAL1 WIDTH FOR A CURRENT
-# Width that carries current_ua at the kit's Metal1 DC density, at least M1.a,
-# on the 10 nm grid.
+# METAL WIDTH FOR A CURRENT
+# Width that carries current_ua at the kit's DC density of Metal1 or
+# Metal2, at least the layer's least width, on the 10 nm grid.
 proc ::ectile::buffer::m1_width {current_ua} {
     ::ectile::sizing::positive m1_width current $current_ua
     set density [::ectile::template::get m1_dc_ma_per_um]
@@ -31,11 +36,26 @@ proc ::ectile::buffer::m1_width {current_ua} {
     return [expr {max([::ectile::rules::get M1.a], ceil($w * 100.0 - 1e-6) / 100.0)}]
 }
 
+proc ::ectile::buffer::m2_width {current_ua} {
+    ::ectile::sizing::positive m2_width current $current_ua
+    set density [::ectile::template::get m2_dc_ma_per_um]
+    set w [expr {$current_ua / 1000.0 / $density}]
+    return [expr {max([::ectile::rules::get M2.a], ceil($w * 100.0 - 1e-6) / 100.0)}]
+}
+
+# Via1 cuts that carry current_ua.
+proc ::ectile::buffer::cuts {current_ua} {
+    ::ectile::sizing::positive cuts current $current_ua
+    set per_cut [::ectile::template::get via1_ma_per_cut]
+    return [expr {int(ceil($current_ua / 1000.0 / $per_cut - 1e-9))}]
+}
+
 # VERTICAL STACK
-# From the tail up, for a pair finger of finger_width: the pair's
-# diffusion, the output bars and the gate straps, and the pin stripes
-# that cross two free Metal3 tracks.  Returns a dict of y values and fits,
-# 1 when the stack stays clear of the VDD rail and its Metal2 band.
+# From the tail up, for a pair finger of finger_width: the node bar, the
+# pair's diffusion, the Metal2 output bar over the drains' vias, the gate
+# straps, and the pin stripes that cross two free Metal3 tracks.  Returns
+# a dict of y values and fits, 1 when the stack stays clear of the VDD
+# rail and its Metal2 band.
 proc ::ectile::buffer::stack {n finger_width} {
     set r ::ectile::rules::get
     set t ::ectile::template::get
@@ -47,39 +67,38 @@ proc ::ectile::buffer::stack {n finger_width} {
     set tail_y1 [expr {[::ectile::nmos::mirror_y0] + [$s tail_finger_width]}]
     set tail_poly_top [expr {$tail_y1 + [$r Gat.c]}]
     set node0 [expr {$tail_y1 - [$r Cnt.c] + $end + [$r M1.b]}]
-    # The node bar carries a share of the tail current sideways; a quarter
-    # bounds it, since the pair's sources lie over the middle of the tail.
-    set node1 [expr {$node0 + [m1_width [expr {$it / 4.0}]]}]
+    # With an input held, the half of the tail under the other side's
+    # sources sends its current across the middle of the node bar.
+    set node1 [expr {$node0 + [m1_width [expr {$it / 2.0}]]}]
     # pair; its endcaps keep Gat.b from the tail endcaps below them
     set pair_y0 [expr {max($tail_poly_top + [$r Gat.b] + [$r Gat.c], $node1 + [$r M1.b] + $end - [$r Cnt.c])}]
     set diff_y1 [expr {$pair_y0 + $finger_width}]
-    set source_top [expr {$diff_y1 - [$r Cnt.c] + $end}]
-    # output bars; the pin's via pad on a bar keeps M1.b from the sources
-    set via_half [expr {[$r {V1.a + 2 * M2.c}] / 2.0 + [$r {V1.c - M2.c}]}]
-    set bar_width [m1_width [expr {$it / 2.0}]]
-    set bar0 [expr {$source_top + [$r M1.b]}]
-    set bar1 [expr {$bar0 + max($bar_width, 2 * $via_half)}]
-    set bar_y [expr {($bar0 + $bar1) / 2.0}]
-    # gate straps above the bars; a strap along x holds its pc by M1.c1
-    # at the ends only, so it is as tall as the contact or the via pad
+    set column_top [expr {$diff_y1 - [$r Cnt.c] + $end}]
+    # drain vias at the top of the columns; the output bar grows down from
+    # their tops, since Metal2 may enclose a via1 by nothing across
+    set v [$r {V1.a + 2 * M2.c}]
+    set via_half [expr {$v / 2.0 + [$r {V1.c - M2.c}]}]
+    set via_end [expr {$v / 2.0 + [$r {V1.c1 - M2.c}]}]
+    set m2_end [expr {$v / 2.0 + [$r {M2.c1 - M2.c}]}]
+    set drain_via_y [expr {$column_top - $via_end}]
+    set bar1 [expr {$drain_via_y + $v / 2.0}]
+    set bar0 [expr {$bar1 - max([m2_width $it], $v)}]
+    # gate straps above the columns, the drain vias' pads and the bars; a
+    # strap along x holds its pc by M1.c1 at the ends only, so it is as
+    # tall as the contact or the via pad
     set landing [expr {$a / 2.0 + [$r Cnd.d]}]
     set strap_half [expr {max($a / 2.0, $via_half)}]
-    # The strap keeps a Metal2 pitch from the bar, more than the rules ask,
-    # since their coupling is gate to drain and the input sees it doubled
-    # by the gain (x1_tran at ss: 0.892 at M1.b, 0.905 at a pitch).  A bar
-    # past the deck's wide-line width needs M1.e in any case.
-    set gap [expr {max([$r M1.b], [$t pitch])}]
-    if {$bar_width > [::ectile::template::deck_rule M1.e_w] - 1e-9} {
-        set gap [expr {max($gap, [$r M1.e])}]
-    }
-    set pc_y [expr {max($bar1 + $gap + $strap_half, \
+    set pc_y [expr {max($column_top + [$r M1.b] + $strap_half, \
+                        $drain_via_y + $via_end + [$r M1.b] + $strap_half, \
                         $diff_y1 + [$r Cnt.e] + $a / 2.0, \
-                        $diff_y1 + [$r Gat.d] + $landing)}]
-    # pin stripes; a track counts when a via2 landing fits around it
+                        $diff_y1 + [$r Gat.d] + $landing, \
+                        $bar1 + [$r M2.b] + $m2_end)}]
+    # input stripes from the strap's via; a track counts when a via2
+    # landing fits around it
     set landing2 [expr {[$r {V2.a + 2 * V2.c}] / 2.0 + [$r {V2.c1 - V2.c}]}]
     set track [$t track]
-    set low [expr {min($bar_y, $pc_y) - $via_half}]
-    set high [expr {max($bar_y, $pc_y) + $via_half}]
+    set low [expr {$pc_y - $m2_end}]
+    set high [expr {$pc_y + $m2_end}]
     set first [expr {int(ceil(($low + $landing2) / $track - 1e-9))}]
     if {$first == [$t vbn_track]} {
         incr first
@@ -95,8 +114,9 @@ proc ::ectile::buffer::stack {n finger_width} {
     set fits [expr {$stripe1 <= $height - [$t m2_rail_band] + 1e-9 &&
                     $pc_y + $strap_half <= $height - [$t rail_half] - [$r M1.e] + 1e-9}]
     return [dict create node0 $node0 node1 $node1 pair_y0 $pair_y0 diff_y1 $diff_y1 \
-                bar0 $bar0 bar1 $bar1 bar_y $bar_y pc_y $pc_y stripe0 $stripe0 stripe1 $stripe1 \
-                via_half $via_half strap_half $strap_half landing $landing fits $fits]
+                column_top $column_top drain_via_y $drain_via_y bar0 $bar0 bar1 $bar1 pc_y $pc_y \
+                stripe0 $stripe0 stripe1 $stripe1 via_half $via_half via_end $via_end m2_end $m2_end \
+                strap_half $strap_half landing $landing fits $fits]
 }
 
 # The widest pair finger the row holds, on the finger step.
@@ -141,12 +161,15 @@ proc ::ectile::buffer::plan {n} {
     set tail_fingers [::ectile::sizing::drive $n tail_fingers]
     set tail_span [expr {$tail_fingers * $tail_pitch}]
 
-    # loads and straps; each side carries half the tail current on average
-    set strap [m1_width [expr {$it / 2.0}]]
-    set strap_x0 [$t m1_edge]
+    # loads and the VDD strap; with an input held, one side carries the
+    # whole tail current.  The Metal2 strap may run over the outer load,
+    # whose top head takes its vias beside it.
+    set strap [m2_width $it]
+    set strap_x0 [$t m2_edge]
+    dict set plan strap_via2 [expr {max([cuts $it], int(ceil([::ectile::sizing::family strap_via2_per_ma] * $it / 1000.0 - 1e-9)))}]
     set load_w [::ectile::sizing::drive $n load_width]
     set head_inset [expr {[$r Cnd.d] - $end}]
-    set outer_x0 [expr {max([$t rppd_edge], $strap_x0 + $strap + [$r M1.b] - $head_inset)}]
+    set outer_x0 [$t rppd_side_edge]
     set to_poly [$r {Sal.c + Sal.d} -kind spacing -layers {pres,xres *poly}]
     set to_diff [$r {Sal.c + Sal.d} -kind spacing -layers {pres,xres alldiff}]
     set segment_pitch [expr {$load_w + $to_poly}]
@@ -184,6 +207,15 @@ proc ::ectile::buffer::plan {n} {
                  head_inset outer_x0 to_poly segment_pitch psd_gap pair_diff0 pair_span} {
         dict set plan $key [set $key]
     }
+    # NODE BAR BESIDE THE PAIR
+    # Outside the pair's sources the bar carries only the tail current from
+    # its end up to there, and the loads' bottom heads stand over it.
+    set centre [expr {$width / 2.0}]
+    set tail_x [::ectile::draw::snap [expr {$centre - $tail_span / 2.0}]]
+    set pair_x [::ectile::draw::snap [expr {$centre - $pair_span / 2.0}]]
+    set first_source [expr {$fingers % 2}]
+    set share [expr {($pair_x + $first_source * $pair_pitch - $tail_x) / $tail_span}]
+    dict set plan node_side [m1_width [expr {max($it * $share, 1e-3)}]]
     dict set plan tail_finger_width [$s tail_finger_width]
     dict set plan tail_length [$s tail_length]
     dict set plan pair_length [$s pair_length]
@@ -203,6 +235,98 @@ proc ::ectile::buffer::report {plan} {
 }
 
 # DRAW
+# Via1 cuts along a head's pad from x0 to x1 at the cut pitch, centred,
+# each with its Metal1 and Metal2 pads along x.  Returns their x.
+proc ::ectile::buffer::head_vias {x0 x1 y need what} {
+    set r ::ectile::rules::get
+    set v [$r {V1.a + 2 * M2.c}]
+    set step [expr {$v + [$r {V1.b - 2 * M2.c}]}]
+    set end [expr {$v / 2.0 + max([$r {V1.c1 - M2.c}], [$r {M2.c1 - M2.c}])}]
+    set room [expr {$x1 - $x0 - 2 * $end}]
+    if {$room < -1e-9} {
+        set count 0
+    } else {
+        set count [expr {int(floor($room / $step + 1e-9)) + 1}]
+    }
+    if {$count < $need} {
+        error "$what: room for $count via1 cuts, and its current needs $need"
+    }
+    # the first cut on the grid, so that every spacing is the step
+    set first [::ectile::draw::snap [expr {($x0 + $x1) / 2.0 - ($count - 1) * $step / 2.0}]]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$first + $k * $step}]
+        ::ectile::draw::via1 $x $y x x 0
+        lappend xs $x
+    }
+    # one Metal1 bar over the row's pads, which leave notches between them
+    set m1_end [expr {$v / 2.0 + [$r {V1.c1 - M2.c}]}]
+    set m1_side [expr {$v / 2.0 + [$r {V1.c - M2.c}]}]
+    ::ectile::draw::rect m1 [expr {$first - $m1_end}] [expr {$y - $m1_side}] \
+        [expr {[lindex $xs end] + $m1_end}] [expr {$y + $m1_side}]
+    return $xs
+}
+
+# LOAD ROWS
+# Segments from the top down: the top heads keep M1.e of their grown pads
+# from the VDD rail, their vias' Metal2 keeps the rail's Metal2 band, and
+# the pSD grown around them keeps half its spacing from the top edge.
+# Returns {load_y0 top_y pad_half}: the bottom of the loads' poly, the
+# top heads' contact row and the half height of a head's pad.
+proc ::ectile::buffer::load_rows {n} {
+    set r ::ectile::rules::get
+    set t ::ectile::template::get
+    set a [$r Cnt.a]
+    set v [$r {V1.a + 2 * M2.c}]
+    set load_w [::ectile::sizing::drive $n load_width]
+    set head_inset [expr {[$r Cnd.d] - [$r M1.c1]}]
+    set poly_len [expr {2 * [::ectile::res::head] + [::ectile::sizing::drive $n load_length]}]
+    set pad_half [expr {max([$r M1.d] / ($load_w - 2 * $head_inset) / 2.0 + 0.0025, $v / 2.0 + [$r {V1.c - M2.c}])}]
+    set height [$t height]
+    set rail_bottom [expr {$height - [$t rail_half]}]
+    # The joint plates run along the Metal2 rail for more than a micron.
+    set top_y [expr {min($rail_bottom - [$r M1.e] - max($pad_half, $a / 2.0), \
+                         $rail_bottom - max([$r M2.b], [$r M2.e]) - $v / 2.0)}]
+    set poly_top [expr {min($top_y + $a / 2.0 + [$r Cnd.d], \
+                            $height - [$t psd_rppd_growth] - [$t psd_spacing] / 2.0)}]
+    return [list [::ectile::draw::snap [expr {$poly_top - $poly_len}]] $top_y $pad_half]
+}
+
+# VIA2 FIELD
+# Via2 cuts at the least pitch, centred in x0 y0 x1 y1 with their Metal
+# ends inside, at most most_across by most_along.  Returns the count.  The
+# kit's KLayout deck asks a wider spacing (Vn.b1) of an array of more than
+# Vn.b1_nr cuts both ways, which a caller keeps by its limits.
+proc ::ectile::buffer::via2_field {x0 y0 x1 y1 most_across most_along} {
+    set r ::ectile::rules::get
+    set v [$r {V2.a + 2 * V2.c}]
+    set step [expr {$v + [$r {V2.b - 2 * V2.c}]}]
+    # Metal2 and Metal3 hold a cut by their ends along the longer side of
+    # the field, and by nothing across it.
+    set end [expr {$v / 2.0 + [$r {V2.c1 - V2.c}]}]
+    set side [expr {$v / 2.0}]
+    if {$x1 - $x0 >= $y1 - $y0} {
+        lassign [list $end $side] margin_x margin_y
+    } else {
+        lassign [list $side $end] margin_x margin_y
+    }
+    if {$x1 - $x0 < 2 * $margin_x - 1e-9 || $y1 - $y0 < 2 * $margin_y - 1e-9} {
+        return 0
+    }
+    set across [expr {min($most_across, int(floor(($x1 - $x0 - 2 * $margin_x) / $step + 1e-9)) + 1)}]
+    set along [expr {min($most_along, int(floor(($y1 - $y0 - 2 * $margin_y) / $step + 1e-9)) + 1)}]
+    set first_x [::ectile::draw::snap [expr {($x0 + $x1) / 2.0 - ($across - 1) * $step / 2.0}]]
+    set first_y [::ectile::draw::snap [expr {($y0 + $y1) / 2.0 - ($along - 1) * $step / 2.0}]]
+    for {set i 0} {$i < $across} {incr i} {
+        for {set k 0} {$k < $along} {incr k} {
+            set x [expr {$first_x + $i * $step}]
+            set y [expr {$first_y + $k * $step}]
+            ::ectile::draw::rect v2 [expr {$x - $v / 2.0}] [expr {$y - $v / 2.0}] [expr {$x + $v / 2.0}] [expr {$y + $v / 2.0}]
+        }
+    }
+    return [expr {$across * $along}]
+}
+
 proc ::ectile::buffer::draw {n magdir gdsdir} {
     set r ::ectile::rules::get
     set t ::ectile::template::get
@@ -210,6 +334,7 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
     set p [plan $n]
     set name [dict get $p name]
     set st [dict get $p stack]
+    set it [dict get $p tail_current_ua]
     set pitch [$t pitch]
     set a [$r Cnt.a]
     set end [$r M1.c1]
@@ -217,8 +342,13 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
     set centre [expr {$width / 2.0}]
     set height [$t height]
     set via_half [dict get $st via_half]
+    set m2_end [dict get $st m2_end]
     set landing [dict get $st landing]
     set fingers [dict get $p pair_fingers]
+    set v [$r {V1.a + 2 * M2.c}]
+    set m2_space [$r M2.b]
+    set need [cuts $it]
+    set full [m2_width $it]
     puts [report $p]
 
     $d\::frame $name $width
@@ -227,13 +357,13 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
     # The gate bar and its pc sit on the VBN track, so the via stack is straight.
     set tail_span [dict get $p tail_span]
     set tail_x [$d\::snap [expr {$centre - $tail_span / 2.0}]]
-    set node_width [expr {[dict get $st node1] - [dict get $st node0]}]
     set tail [::ectile::nmos::mirror $tail_x [dict get $p tail_pitch] [dict get $p tail_fingers] \
-                  [dict get $p tail_finger_width] [dict get $p tail_length] 1 $node_width]
+                  [dict get $p tail_finger_width] [dict get $p tail_length] 1 [dict get $p node_side]]
     set tail_m1 [dict get $tail m1]
     set node0 [dict get $tail node0]
-    set node1 [dict get $tail node1]
-    if {abs($node0 - [dict get $st node0]) > 1e-6 || abs($node1 - [dict get $st node1]) > 1e-6} {
+    set node_side [dict get $tail node1]
+    set node1 [dict get $st node1]
+    if {abs($node0 - [dict get $st node0]) > 1e-6 || $node_side > $node1 + 1e-6} {
         error "$name: the tail's node bar is not where the plan put it"
     }
 
@@ -268,10 +398,23 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
         lassign [lindex $tail_m1 $k] x0 y0 x1 y1
         lappend xs $x0 $x1
     }
+    $d\::rect m1 [tcl::mathfunc::min {*}$xs] $node0 [tcl::mathfunc::max {*}$xs] $node_side
+    set xs {}
+    foreach k $sources {
+        lassign [lindex $pair_m1 $k] x0 y0 x1 y1
+        lappend xs $x0 $x1
+    }
     $d\::rect m1 [tcl::mathfunc::min {*}$xs] $node0 [tcl::mathfunc::max {*}$xs] $node1
     foreach k $sources {
         lassign [lindex $pair_m1 $k] x0 y0 x1 y1
         $d\::rect m1 $x0 $node0 $x1 $y1
+    }
+    # a via1 on every drain, under the output bar
+    set drain_via_y [dict get $st drain_via_y]
+    foreach out {Y_N Y} {
+        foreach k [dict get $drains $out] {
+            $d\::via1 [lindex $contacts $k] $drain_via_y y x 0
+        }
     }
 
     # GATE STRAPS AND INPUT VIAS
@@ -303,20 +446,17 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
 
     # LOADS
     # Segments from the top down: the top heads keep M1.e of their grown
-    # pads from the VDD rail, and the pSD grown around them keeps half its
-    # spacing from the top edge.
-    set head [::ectile::res::head]
+    # pads from the VDD rail, their vias' Metal2 keeps the rail's Metal2
+    # band, and the pSD grown around them keeps half its spacing from the
+    # top edge.
     set load_length [dict get $p load_length]
-    set head_inset [dict get $p head_inset]
-    set poly_len [expr {2 * $head + $load_length}]
-    set pad_half [expr {[$r M1.d] / ($load_w - 2 * $head_inset) / 2.0 + 0.0025}]
-    set rail_bottom [expr {$height - [$t rail_half]}]
-    set top_y [expr {$rail_bottom - [$r M1.e] - max($pad_half, $a / 2.0)}]
-    set poly_top [expr {min($top_y + $a / 2.0 + [$r Cnd.d], \
-                            $height - [$t psd_rppd_growth] - [$t psd_spacing] / 2.0)}]
-    set load_y0 [$d\::snap [expr {$poly_top - $poly_len}]]
+    lassign [load_rows $n] load_y0 top_y pad_half
     if {$load_y0 - [$t psd_rppd_growth] - [$r pSD.j] < [lindex [dict get $tail diff] 3] - 1e-9} {
         error "$name: the loads' pSD reaches the tail; the row is too low"
+    }
+    set head_bottom [expr {$load_y0 + [$r Cnd.d] + $a / 2.0 - max($pad_half, $via_half)}]
+    if {$head_bottom < $node_side + [$r M1.b] - 1e-9} {
+        error "$name: the loads' bottom heads meet the node bar; the row is too low"
     }
     set outer_n [expr {$outer_x0 + $load_w / 2.0}]
     set inner_n [expr {$outer_n + $segment_pitch}]
@@ -329,52 +469,114 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
     set strap_x0 [dict get $p strap_x0]
     set bar0 [dict get $st bar0]
     set bar1 [dict get $st bar1]
-    set bar_y [dict get $st bar_y]
+    set joints {}
     foreach {outer inner side out} [list $outer_n $inner_n -1 Y_N $outer_p $inner_p 1 Y] {
         set o [::ectile::res::draw $outer $load_w $load_length $load_y0]
         set i [::ectile::res::draw $inner $load_w $load_length $load_y0]
-        # joint of the top heads
-        lassign [dict get $o top] ox0 oy0 ox1 oy1
-        lassign [dict get $i top] ix0 iy0 ix1 iy1
-        $d\::rect m1 [expr {min($ox0, $ix0)}] $oy0 [expr {max($ox1, $ix1)}] $oy1
-        # VDD strap along the side edge to the outer bottom head
-        lassign [dict get $o bottom] bx0 by0 bx1 by1
+        # The VDD strap runs along the side edge; mirrored on the right.
         if {$side < 0} {
             set sx0 $strap_x0
             set sx1 [expr {$strap_x0 + $strap}]
-            $d\::rect m1 $sx0 $by0 $bx1 $by1
         } else {
             set sx1 [expr {$width - $strap_x0}]
             set sx0 [expr {$sx1 - $strap}]
-            $d\::rect m1 $bx0 $by0 $sx1 $by1
         }
-        $d\::rect m1 $sx0 $by0 $sx1 $height
-        # output bar from the drains over the outer contact to the inner
-        # bottom head
+        # JOINT OF THE TOP HEADS
+        # Vias on both top heads under one Metal2 plate, clear of the strap.
+        lassign [dict get $o top] ox0 oy0 ox1 oy1
+        lassign [dict get $i top] ix0 iy0 ix1 iy1
+        set ty [dict get $o top_y]
+        if {$side < 0} {
+            set free0 [expr {max($ox0, $sx1 + $m2_space)}]
+            set free1 $ox1
+        } else {
+            set free0 $ox0
+            set free1 [expr {min($ox1, $sx0 - $m2_space)}]
+        }
+        set o_vias [head_vias $free0 $free1 $ty $need "$name: the outer top head of $out"]
+        set i_vias [head_vias $ix0 $ix1 $ty $need "$name: the inner top head of $out"]
+        set xs [concat $o_vias $i_vias]
+        set jx0 [expr {[tcl::mathfunc::min {*}$xs] - $m2_end}]
+        set jx1 [expr {[tcl::mathfunc::max {*}$xs] + $m2_end}]
+        set jy1 [expr {$ty + $v / 2.0}]
+        set jy0 [expr {$jy1 - max($full, $v)}]
+        $d\::rect m2 $jx0 $jy0 $jx1 $jy1
+        lappend joints [list $jx0 $jy0 $jx1 $jy1]
+        # VDD PLATE AND STRAP
+        # Vias on the outer bottom head; the plate carries the current from
+        # the strap along the head.
+        lassign [dict get $o bottom] bx0 by0 bx1 by1
+        set hy [dict get $o bottom_y]
+        set b_vias [head_vias $bx0 $bx1 $hy $need "$name: the outer bottom head of $out"]
+        # The plate rises over the outer load as far as the joint plate
+        # allows, to hold the strap's via2.
+        set py0 [expr {$hy - $v / 2.0}]
+        set py1 [expr {$jy0 - max($m2_space, [$r M2.e])}]
+        if {$py1 < $py0 + max($full, $v) - 1e-9} {
+            error "$name: the VDD plate of $out meets its joint plate"
+        }
+        set px0 [expr {min($sx0, [lindex $b_vias 0] - $m2_end)}]
+        set px1 [expr {max($sx1, [lindex $b_vias end] + $m2_end)}]
+        $d\::rect m2 $px0 $py0 $px1 $py1
+        $d\::rect m2 $sx0 $py0 $sx1 $height
+        # The strap is Metal3 too, joined by a field of via2 along it, so
+        # that the current enters the Metal2 and the Metal3 rails side by
+        # side: a held X8 and its flipped twin put 3.2 mA into the rails
+        # here, more than the Metal2 rail alone carries (doc/template.md).
+        $d\::rect m3 $px0 $py0 $px1 $py1
+        $d\::rect m3 $sx0 $py0 $sx1 $height
+        # Two fields of via2, each no more than Vn.b1_nr across one way, a
+        # Vn.b1 apart: along the strap above the plate, and along the plate
+        # beside the strap.
+        set most [::ectile::template::deck_rule Vn.b1_nr]
+        set apart [expr {[::ectile::template::deck_rule Vn.b1] - [::ectile::template::deck_rule Vn.b] + [$r {V2.b - 2 * V2.c}]}]
+        set rail3 [expr {$height - [lindex [dict get [$t rail_widths] vdd] 2] / 2.0 - [$r M3.b]}]
+        set count [via2_field $sx0 [expr {$py1 + $apart}] $sx1 $rail3 $most 1000]
+        if {$side < 0} {
+            incr count [via2_field [expr {$sx1 + $apart}] $py0 $px1 $py1 1000 $most]
+        } else {
+            incr count [via2_field $px0 $py0 [expr {$sx0 - $apart}] $py1 1000 $most]
+        }
+        if {$count < [dict get $p strap_via2]} {
+            error "$name: the VDD strap of $out holds $count via2, and it needs [dict get $p strap_via2]"
+        }
+        # OUTPUT PLATE AND BAR
+        # Vias on the inner bottom head; the plate rises to the bar over the
+        # drains, both as wide as the whole tail current needs.
         lassign [dict get $i bottom] hx0 hy0 hx1 hy1
-        set hx [expr {($hx0 + $hx1) / 2.0}]
-        set post [m1_width [expr {[dict get $p tail_current_ua] / 2.0}]]
-        set post0 [expr {$hx - $post / 2.0}]
-        set post1 [expr {$hx + $post / 2.0}]
-        set xs [list $post0 $post1]
-        foreach k [dict get $drains $out] {
-            lassign [lindex $pair_m1 $k] dx0 dy0 dx1 dy1
-            $d\::rect m1 $dx0 $dy0 $dx1 $bar1
-            lappend xs $dx0 $dx1
+        set h_vias [head_vias $hx0 $hx1 $hy $need "$name: the inner bottom head of $out"]
+        set qx0 [expr {[lindex $h_vias 0] - $m2_end}]
+        set qx1 [expr {[lindex $h_vias end] + $m2_end}]
+        set qy0 [expr {$hy - $v / 2.0}]
+        set qy1 [expr {max($qy0 + max($full, $v), $bar1)}]
+        if {$side < 0 && $px1 + $m2_space > $qx0 + 1e-9 || $side > 0 && $qx1 + $m2_space > $px0 + 1e-9} {
+            error "$name: the VDD and output plates of $out meet"
+        }
+        if {$qy1 + $m2_space > $jy0 + 1e-9} {
+            error "$name: the output plate of $out meets its joint plate"
+        }
+        set ks [dict get $drains $out]
+        set xs [list $qx0 $qx1]
+        foreach k $ks {
+            lappend xs [expr {[lindex $contacts $k] - $m2_end}] [expr {[lindex $contacts $k] + $m2_end}]
         }
         set bar_x0 [tcl::mathfunc::min {*}$xs]
         set bar_x1 [tcl::mathfunc::max {*}$xs]
-        $d\::rect m1 $bar_x0 $bar0 $bar_x1 $bar1
-        $d\::rect m1 $post0 [expr {min($hy0, $bar0)}] $post1 [expr {max($hy1, $bar1)}]
-        # pin stripe on the track two pitches outside the input's, over the
-        # bar, so that the input and output stripes do not run side by side
+        $d\::rect m2 $qx0 $qy0 $qx1 $qy1
+        $d\::rect m2 $bar_x0 $bar0 $bar_x1 $bar1
+        # PIN STRIPE
+        # On a track over the bar, away from the input's stripe and clear of
+        # the joint plate; two pitches outside the input's first.
         set pin_x ""
-        foreach step {2 1} {
+        foreach step {2 3 -2 -3 1 -1} {
             set x [expr {$side < 0 ? $a_x - $step * $pitch : $an_x + $step * $pitch}]
-            if {$x - [$r M2.a] / 2.0 >= $bar_x0 - 1e-9 && $x + [$r M2.a] / 2.0 <= $bar_x1 + 1e-9} {
-                set pin_x $x
-                break
-            }
+            set x0 [expr {$x - [$r M2.a] / 2.0}]
+            set x1 [expr {$x + [$r M2.a] / 2.0}]
+            if {$x0 < $bar_x0 - 1e-9 || $x1 > $bar_x1 + 1e-9} continue
+            if {[dict get $st stripe1] + $m2_space > $jy0 + 1e-9
+                && $x1 + $m2_space > $jx0 + 1e-9 && $x0 - $m2_space < $jx1 - 1e-9} continue
+            set pin_x $x
+            break
         }
         if {$pin_x eq ""} {
             error "$name: no $out pin track lies over its output bar"
@@ -384,17 +586,16 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
 
     # PINS
     # Short stripes, each crossing the two Metal3 tracks nearest its vias, so
-    # the input and output nets carry little wire.
-    foreach out {Y_N Y} {
-        $d\::via1 [dict get $outputs $out] $bar_y x y
-    }
+    # the input and output nets carry little wire; the output stripes rise
+    # from their bars.
     set stripe [expr {[$r M2.a] / 2.0}]
     set stripe0 [dict get $st stripe0]
     set stripe1 [dict get $st stripe1]
     set index 1
     foreach {pin x} [list A $a_x A_N $an_x Y [dict get $outputs Y] Y_N [dict get $outputs Y_N]] {
-        $d\::rect m2 [expr {$x - $stripe}] $stripe0 [expr {$x + $stripe}] $stripe1
-        $d\::pin $pin m2 [expr {$x - $stripe}] $stripe0 [expr {$x + $stripe}] $stripe1 $index signal \
+        set y0 [expr {[string match Y* $pin] ? $bar0 : $stripe0}]
+        $d\::rect m2 [expr {$x - $stripe}] $y0 [expr {$x + $stripe}] $stripe1
+        $d\::pin $pin m2 [expr {$x - $stripe}] $y0 [expr {$x + $stripe}] $stripe1 $index signal \
             [expr {[string match Y* $pin] ? "output" : "input"}]
         incr index
     }

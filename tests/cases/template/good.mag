@@ -15,7 +15,7 @@ rect 28 600 68 1200
 rect 0 1432 192 1592
 << metal3 >>
 rect 0 -80 192 80
-rect 0 1432 192 1592
+rect 0 1352 192 1672
 rect 0 148 192 188
 << labels >>
 rlabel metal2 28 600 68 1200 0 A
