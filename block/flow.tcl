@@ -66,13 +66,7 @@ set cells [dict create]
 foreach master [lsort -unique [lmap cell [concat {*}$placed] {lindex $cell 0}]] {
     dict set cells $master [::ectile::invariants::rail_cell $master [file join $root build mag $master.mag]]
 }
-set entries [dict create]
-foreach master $::ectile::block::entry_masters {
-    if {[dict exists $cells $master]} {
-        dict set entries $master [dict get $cells $master]
-    }
-}
-lassign [::ectile::block::pdn $placed $entries $width] plan strap
+lassign [::ectile::block::pdn $placed $width] plan strap
 ::ectile::block::rail_report $placed $cells $plan $strap
 
 # PINS

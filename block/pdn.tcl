@@ -41,14 +41,16 @@ proc ::ectile::block::abutted_nets {rows} {
 # one strap a pdngen stripe at the plan's centre (block/plan.tcl,
 # strap_plan).  The straps are the block's VDD and VSS pins.  Each net's
 # straps are read back and must be the plan's; pdngen's -offset is to a
-# strap's centre.  placed holds each row's cells as {master x orient};
-# entries maps each entry master to its feeds.  Returns the plan and the
-# strap width.
-proc ::ectile::block::pdn {placed entries row_width} {
+# strap's centre.  The stacks' cuts lie a Metal2 pitch apart across the
+# strap and a cut pitch apart across the rail, where the cells put their
+# own rail vias (tech/template.tcl), so that the two fall together.
+# placed holds each row's cells as {master x orient}.  Returns the plan
+# and the strap width.
+proc ::ectile::block::pdn {placed row_width} {
     set t ::ectile::template::get
     set density [::ectile::template::lef_layer_value Metal4 DCCURRENTDENSITY]
-    set width [strap_width [llength $placed] [$t row_budget_ma_per_um] [$t strap_pitch] $density [$t rail_width]]
-    set plan [strap_plan $placed $entries $row_width [$t strap_pitch] [$t pitch] [$t m2_offset] \
+    set width [strap_width [llength $placed] [$t row_budget_ma_per_um] [$t strap_pitch] $density [$t strap_width]]
+    set plan [strap_plan $row_width [$t strap_pitch] [$t pitch] [$t m2_offset] \
         $width [::ectile::rules::get M4.e]]
     set_voltage_domain -name CORE -power VDD -ground VSS
     define_pdn_grid -name core -voltage_domains CORE -pins Metal4
@@ -59,7 +61,10 @@ proc ::ectile::block::pdn {placed entries row_width} {
                 -pitch $row_width -offset $x -extend_to_boundary
         }
     }
-    add_pdn_connect -grid core -layers {Metal1 Metal4} -cut_pitch {0.48 0.41}
+    # pdngen gives an array of more than three cuts the wider spacing
+    # (Vn.b1) both ways, so its rows too sit a pitch apart.
+    add_pdn_connect -grid core -layers {Metal1 Metal4} \
+        -cut_pitch [list [$t rail_via_pitch] [expr {2 * [$t rail_via_inset]}]]
     pdngen
 
     set block [ord::get_db_block]
@@ -80,13 +85,14 @@ proc ::ectile::block::pdn {placed entries row_width} {
         set found [strap_check $name $centres $row_width [$t strap_pitch]]
         puts "ectile: $name straps $found on Metal4, $width um wide, centres $centres um"
     }
-    puts "ectile: entry straps [llength [dict get $plan entry]] at [dict get $plan entry] um, separation [dict get $plan separation] um"
+    puts "ectile: strap separation [dict get $plan separation] um"
     return [list $plan $width]
 }
 
 # RAIL REPORT
-# The rail current of every rail at the plan's straps, held to the rail's
-# DC limit (::ectile::invariants::rail_straps_check), and the via stack at
+# Every rail's layers and vias at the plan's straps, held to their DC
+# limits with every cell's input held either way, and each VSS rail's rise
+# to the drop budget (::ectile::invariants::rail_straps_check); the via stack at
 # every crossing of a strap and a rail of its net, read back from the
 # database, held to that current at the technology LEF's DCCURRENTDENSITY
 # of Via1 to Via3.  The LEF gives cut layers 0.4; we read it as mA per
@@ -103,13 +109,16 @@ proc ::ectile::block::rail_report {placed cells plan strap} {
     }]
     set currents {}
     set totals [dict create]
-    foreach figures [::ectile::invariants::rail_straps_figures $rows $plan $strap] {
-        puts "ectile: rail [dict get $figures rail] [dict get $figures net]: [dict get $figures current_ma] mA along the rail into the strap at [dict get $figures at] um, [dict get $figures strap_ma] mA up the strap at [dict get $figures strap_at] um, rise [dict get $figures rise_mv] mV"
+    foreach rail [::ectile::invariants::rail_straps_figures $rows $plan $strap] {
+        set summary [dict get $rail summary]
+        puts "ectile: rail [dict get $rail rail] [dict get $rail net]: Metal1 [dict get $summary Metal1], Metal2 [dict get $summary Metal2], Metal3 [dict get $summary Metal3] mA at most; a cut of via1, via2, via3 under a strap [dict get $summary via1_strap], [dict get $summary via2_strap], [dict get $summary via3_strap] mA at most; rise [dict get $summary spread_mv] mV"
     }
     set problems [::ectile::invariants::rail_straps_check $rows $plan $strap]
-    foreach figures [::ectile::invariants::rail_straps_raw $rows $plan $strap] {
-        foreach {x current} [dict get $figures straps] {
-            lappend currents [list [dict get $figures rail] $x $current]
+    foreach rail [::ectile::invariants::rail_straps_raw $rows $plan $strap] {
+        foreach figure [dict get $rail figures straps] {
+            set x [format %.3f [dict get $figure x_um]]
+            set current [dict get $figure current_ma]
+            lappend currents [list [dict get $rail rail] $x $current]
             set sum [expr {[dict exists $totals $x] ? [dict get $totals $x] : 0.0}]
             dict set totals $x [expr {$sum + $current}]
         }

@@ -217,35 +217,18 @@ proc ::ectile::block::placed_rows {sequences masters widths} {
     return $rows
 }
 
-# ENTRY MASTERS
-# Cells that take their load current on VDD at a few feeds of their own
-# (the VDD straps beside their loads), each of which gets a VDD strap over
-# it.  The X1 and the bias cell spread their current thinly enough for
-# straps 20 um apart (tests/template.test 7.1 and 7.2); the X2 and up put
-# up to 0.8 mA on one feed (7.3 and 7.4).
-namespace eval ::ectile::block {
-    variable entry_masters {ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8}
-}
-
 # STRAP PLAN
 # Metal4 straps of VDD and VSS that run the block's height, so every row
-# shares them.  rows holds each row's cells as {master x orient}, x in um
-# from the row origin.  entries maps each entry master to its width and
-# its VDD feed centres (keys width and vdd, as rail_feeds reads them from
-# the .mag); other masters get no strap of their own.
-# - Entry straps: one VDD strap on the track nearest each entry feed.
-#   Feeds whose tracks lie closer than the separation share one strap, on
-#   the track nearest their middle.
-# - Fill: each net then takes straps in every gap, so that no two of its
-#   straps lie more than budget apart and neither row end lies more than
-#   half the budget from one.  A gap that needs n straps takes them on
-#   the free tracks nearest to even spacing, or one more where the free
-#   tracks do not allow n.
-# Every strap lies on a track offset + k pitch, inside the row, and its
-# centre keeps the separation from every other: strap plus gap in whole
-# pitches.  Returns a dict: VDD and VSS (centres, um), entry (the entry
-# straps among the VDD ones) and separation (um).
-proc ::ectile::block::strap_plan {rows entries width budget pitch offset strap gap} {
+# shares them.  Each net takes straps so that no two of its straps lie
+# more than budget apart and neither row end lies more than half the
+# budget from one; a gap that needs n straps takes them on the free tracks
+# nearest to even spacing, or one more where the free tracks do not allow
+# n.  No strap answers to any cell: the rails carry every cell's current
+# to straps at any position (tests/template.test 7.*).  Every strap lies
+# on a track offset + k pitch, inside the row, and its centre keeps the
+# separation from every other: strap plus gap in whole pitches.  Returns a
+# dict: VDD and VSS (centres, um) and separation (um).
+proc ::ectile::block::strap_plan {width budget pitch offset strap gap} {
     positive "row width" $width
     positive "strap budget" $budget
     positive "track pitch" $pitch
@@ -262,77 +245,11 @@ proc ::ectile::block::strap_plan {rows entries width budget pitch offset strap g
         error "block: a row of $width um holds no strap of $strap um"
     }
 
-    # entry feeds in block coordinates
-    set feeds {}
-    set index 0
-    foreach row $rows {
-        foreach placed $row {
-            if {[llength $placed] != 3} {
-                error "block: row $index: \"$placed\" is no {master x orient}"
-            }
-            lassign $placed master x orient
-            if {![string is double -strict $x] || $x < 0} {
-                error "block: $master in row $index placed at \"$x\""
-            }
-            if {$orient ni {R0 MX MY R180}} {
-                error "block: $master in row $index has orientation \"$orient\""
-            }
-            if {![dict exists $entries $master]} continue
-            set entry [dict get $entries $master]
-            foreach key {width vdd} {
-                if {![dict exists $entry $key]} {
-                    error "block: the entry master $master has no $key"
-                }
-            }
-            set cell [positive "width of $master" [dict get $entry width]]
-            if {[llength [dict get $entry vdd]] == 0} {
-                error "block: the entry master $master has no VDD feed"
-            }
-            foreach feed [dict get $entry vdd] {
-                if {![string is double -strict $feed] || $feed < 0 || $feed > $cell} {
-                    error "block: $master has a VDD feed at \"$feed\""
-                }
-                if {$orient in {MY R180}} {
-                    set feed [expr {$cell - $feed}]
-                }
-                if {$x + $feed > $width + 1e-9} {
-                    error "block: $master at $x um has a VDD feed past the row's $width um"
-                }
-                lappend feeds [expr {$x + $feed}]
-            }
-        }
-        incr index
-    }
-
-    # entry straps, in track indices
-    set nearest {apply {{p offset pitch first last} {
-        expr {min($last, max($first, round(($p - $offset) / $pitch)))}
-    }}}
-    set clusters {}
-    foreach p [lsort -real $feeds] {
-        set k [{*}$nearest $p $offset $pitch $first $last]
-        if {[llength $clusters] > 0 && $k - [lindex $clusters end end 1] < $separation} {
-            lset clusters end end+1 [list $p $k]
-        } else {
-            lappend clusters [list [list $p $k]]
-        }
-    }
-    set entry {}
-    foreach cluster $clusters {
-        set middle [expr {([lindex $cluster 0 0] + [lindex $cluster end 0]) / 2.0}]
-        set k [{*}$nearest $middle $offset $pitch $first $last]
-        if {[llength $entry] > 0 && $k - [lindex $entry end] < $separation} {
-            error "block: entry straps on tracks [lindex $entry end] and $k lie closer than $separation tracks"
-        }
-        lappend entry $k
-    }
-
     # fill each net's gaps
-    set taken $entry
-    set plan [dict create VDD $entry VSS {}]
+    set taken {}
+    set plan [dict create VDD {} VSS {}]
     foreach net {VDD VSS} {
-        set fixed [lmap k [dict get $plan $net] {expr {$offset + $k * $pitch}}]
-        set anchors [list [expr {-$half}] {*}$fixed [expr {$width + $half}]]
+        set anchors [list [expr {-$half}] [expr {$width + $half}]]
         foreach a [lrange $anchors 0 end-1] b [lrange $anchors 1 end] {
             if {$b - $a <= $budget + 1e-9} continue
             set need [expr {int(ceil(($b - $a) / $budget - 1e-9)) - 1}]
@@ -388,7 +305,6 @@ proc ::ectile::block::strap_plan {rows entries width budget pitch offset strap g
             error "block: straps on tracks $a and $b lie closer than $separation tracks"
         }
     }
-    dict set result entry [lmap k $entry {format %.3f [expr {$offset + $k * $pitch}]}]
     dict set result separation [format %.3f [expr {$separation * $pitch}]]
     return $result
 }
@@ -418,17 +334,17 @@ proc ::ectile::block::strap_check {net centres width budget} {
 # STRAP WIDTH
 # At its feed a strap carries the budget current of every row over the
 # largest strap pitch the budget allows.  It is never narrower than the
-# rail, so that its via stack covers the rail's whole width.
-proc ::ectile::block::strap_width {rows row_budget budget density rail_width} {
+# template's strap, whose stack has the cut columns the rails need.
+proc ::ectile::block::strap_width {rows row_budget budget density least} {
     if {![string is integer -strict $rows] || $rows < 1} {
         error "block: row count must be a whole number above 0, not \"$rows\""
     }
     positive "row budget" $row_budget
     positive "strap budget" $budget
     positive "Metal4 current density" $density
-    positive "rail width" $rail_width
+    positive "least strap width" $least
     set width [expr {$rows * $row_budget * $budget / double($density)}]
-    set width [expr {ceil(max($width, $rail_width) / 0.01 - 1e-9) * 0.01}]
+    set width [expr {ceil(max($width, $least) / 0.01 - 1e-9) * 0.01}]
     return [format %.2f $width]
 }
 

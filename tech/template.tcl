@@ -155,11 +155,12 @@ proc ::ectile::template::build {} {
     dict set value rail_width [ceil_to $width [expr {2 * [dict get $value grid]}]]
     dict set value rail_half [snap [expr {[dict get $value rail_width] / 2.0}]]
 
-    # Each rail is a stack of Metal1, Metal2 and Metal3 of the one width,
-    # joined by via1 and via2 cuts along each cell (issue 18).  A cut sits
-    # on every Metal2 pitch, a pitch apart from the cell's edges, and half a
-    # cut pitch inside the cell's edge, where the PDN's own 2 x 2 stacks put
-    # theirs (block/pdn.tcl), so that a stack's cuts fall on the cell's.
+    # Each rail is a stack of Metal1, Metal2 and Metal3, joined by via1 and
+    # via2 cuts along each cell (issue 18).  A cut sits on every Metal2
+    # pitch, a pitch apart from the cell's edges, and half a pitch inside
+    # the cell's edge: the PDN's stacks, arrays of 2 by 4 cuts a pitch
+    # apart both ways under a strap (block/pdn.tcl), put theirs there too,
+    # so that a stack's cuts fall on the cell's.
     dict set value rail_layers {m1 m2 m3}
     # Widths a layer: Metal1 and Metal2 at the rail width, Metal3 of VDD
     # wider, as a held X8 with its flipped twin puts 3.2 mA into it at one
@@ -168,8 +169,7 @@ proc ::ectile::template::build {} {
     set w [dict get $value rail_width]
     dict set value rail_widths [dict create vdd [list $w $w 1.60] vss [list $w $w $w]]
     dict set value rail_via_pitch [dict get $value pitch]
-    set cut_pitch [expr {[$r {V1.a + 2 * M2.c}] + [$r {V1.b - 2 * M2.c}]}]
-    dict set value rail_via_inset [snap [expr {$cut_pitch / 2.0}]]
+    dict set value rail_via_inset [snap [expr {[dict get $value pitch] / 2.0}]]
     if {[dict get $value rail_via_inset] + [$r {V1.a + 2 * M2.c}] / 2.0 + [$r {V1.c1 - M2.c}]
         > [dict get $value rail_half] + 1e-9} {
         error "template: the rail's via row does not fit inside the rail"

@@ -287,9 +287,11 @@ proc ::ectile::cells::ectile_bias {magdir gdsdir} {
 
     # METAL3 TRACKS
     # REP and REF on the two highest tracks whose via2 landing stays out of
-    # the VDD rail's band, RT under them.
+    # the VDD rail's Metal2 band and whose Metal3 keeps the wide-metal
+    # spacing from the VDD rail's Metal3, RT under them.
     set landing2 [expr {[$r {V2.a + 2 * V2.c}] / 2.0 + [$r {V2.c1 - V2.c}]}]
-    set rep_track [expr {int(floor(($m2_top - $landing2) / $track + 1e-9))}]
+    set m3_top [expr {$height - [lindex [dict get [$t rail_widths] vdd] 2] / 2.0 - max([$r M3.b], [$r M3.e])}]
+    set rep_track [expr {int(floor(min($m2_top - $landing2, $m3_top - [$r M3.a] / 2.0) / $track + 1e-9))}]
     set ref_track [expr {$rep_track - 1}]
     set rt_track [expr {$rep_track - 2}]
     if {$rt_track <= [$t vbn_track]} {
