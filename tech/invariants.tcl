@@ -898,17 +898,19 @@ proc ::ectile::invariants::placed_lines {rows strap} {
         error "rail: strap width \"$strap\" is not a width"
     }
     set length 0.0
+    set r 0
     foreach row $rows {
         foreach placed $row {
             if {[llength $placed] != 3} {
-                error "rail: \"$placed\" is no {cell x orient}"
+                error "rail: row $r: \"$placed\" is no {cell x orient}"
             }
             lassign $placed cell x orient
-            lassign [cell_figures $cell ""] name width current
+            lassign [cell_figures $cell "row $r: "] name width current
             if {[string is double -strict $x]} {
                 set length [expr {max($length, $x + $width)}]
             }
         }
+        incr r
     }
     set step [expr {[::ectile::template::get pitch] / 2.0}]
     set length [expr {ceil($length / $step - 1e-9) * $step}]

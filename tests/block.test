@@ -83,7 +83,7 @@ proc reach_of {master} {
 test block-1.7 {the X8, wider than the reach, uses all of it; the X2 and X4 their own widths} {
     list [drawn ectile_cmlbuf_8] [format %.3f [reach_of ectile_cmlbuf_8]] \
         [format %.3f [reach_of ectile_cmlbuf_2]] [format %.3f [reach_of ectile_cmlbuf_4]]
-} {44.160 43.200 14.400 28.800}
+} {44.160 43.200 14.400 28.320}
 
 test block-1.8 {the X8's X1 count is the template's whole count} {
     dict get $::ectile::block::reach_x1s ectile_cmlbuf_8
@@ -156,84 +156,34 @@ test block-2.13 {the bias with an X4 takes a tap between them, in both orders} {
 } {{0 1 2} {0 1 2}}
 
 # STRAP PLAN
-# Cells of our own: a master of width 10 um with its VDD feeds at the
-# given x.  Tracks lie at 0.24 + k 0.48 um; straps of 0.80 um with a gap
-# of 0.24 um keep three tracks (1.44 um) between centres.
-proc entry_master {args} {
-    return [dict create width 10 vdd $args]
-}
-
-proc plan {rows entries width} {
+# Tracks lie at 0.24 + k 0.48 um; straps of 0.80 um with a gap of 0.24 um
+# keep three tracks (1.44 um) between centres.  No cell takes a strap of
+# its own: the rails carry every cell's current (tests/template.test 7.*).
+proc plan {width} {
     global t
-    ::ectile::block::strap_plan $rows $entries $width [$t strap_pitch] [$t pitch] [$t m2_offset] 0.80 0.24
+    ::ectile::block::strap_plan $width [$t strap_pitch] [$t pitch] [$t m2_offset] 0.80 0.24
 }
 
-test block-3.1 {an entry feed on a track takes a VDD strap on it, the VSS straps keep clear} {
-    plan {{{a 0 R0}}} [dict create a [entry_master 2.16]] 24.0
-} {VDD {2.160 18.000} VSS {4.560 19.440} entry 2.160 separation 1.440}
+test block-3.1 {a row of 24 um takes two straps of each net, the nets apart} {
+    plan 24.0
+} {VDD {4.560 19.440} VSS {6.000 20.880} separation 1.440}
 
-test block-3.2 {a feed between two tracks takes the nearer, on either side} {
-    list [dict get [plan {{{a 0 R0}}} [dict create a [entry_master 2.37]] 24.0] entry] \
-        [dict get [plan {{{a 0 R0}}} [dict create a [entry_master 2.43]] 24.0] entry]
-} {2.160 2.640}
-
-test block-3.3 {two feeds two tracks apart share one strap at their middle, in both row orders} {
-    set entries [dict create a [entry_master 2.16] b [entry_master 3.12]]
-    list [dict get [plan {{{a 0 R0}} {{b 0 MX}}} $entries 24.0] entry] \
-        [dict get [plan {{{b 0 R0}} {{a 0 MX}}} $entries 24.0] entry]
-} {2.640 2.640}
-
-test block-3.4 {two feeds the separation apart keep a strap each} {
-    dict get [plan {{{a 0 R0}} {{b 0 MX}}} [dict create a [entry_master 2.16] b [entry_master 3.60]] 24.0] entry
-} {2.160 3.600}
-
-test block-3.5 {a mirrored cell's feed is taken from its other edge} {
-    dict get [plan {{{a 0 MY}}} [dict create a [entry_master 2.16]] 24.0] entry
-} 7.920
-
-test block-3.6 {a master with no entry takes no strap of its own} {
-    dict get [plan {{{a 0 R0}}} [dict create b [entry_master 2.16]] 24.0] entry
-} {}
-
-# Cells sit on whole pitches, so entry straps lie 19.68 or 20.16 um apart,
-# not 20: the first needs no VDD strap between them, the second does.
-test block-3.7 {VDD straps 19.68 um apart pass; one track more takes a strap between} {
-    list [dict get [plan {{{a 0 R0}} {{a 19.68 R0}}} [dict create a [entry_master 2.16]] 24.0] VDD] \
-        [dict get [plan {{{a 0 R0}} {{a 20.16 R0}}} [dict create a [entry_master 2.16]] 24.0] VDD]
-} {{2.160 21.840} {2.160 12.240 22.320}}
-
-test block-3.8 {a row with no entry takes each net's straps at most 20 um apart} {
-    set result [plan {{{a 0 R0}}} {} 48.0]
+test block-3.2 {a row of 48 um takes each net's straps at most 20 um apart} {
+    set result [plan 48.0]
     list [::ectile::block::strap_check VDD [dict get $result VDD] 48.0 20] \
         [::ectile::block::strap_check VSS [dict get $result VSS] 48.0 20]
 } {3 3}
 
-test block-3.9 {a missing budget fails} -body {
-    ::ectile::block::strap_plan {{{a 0 R0}}} {} 32.64 "" 0.48 0.24 0.80 0.24
+test block-3.3 {a missing budget fails} -body {
+    ::ectile::block::strap_plan 32.64 "" 0.48 0.24 0.80 0.24
 } -returnCodes error -match glob -result {*strap budget*}
 
-test block-3.10 {a garbled orientation fails} -body {
-    plan {{{a 0 R90}}} [dict create a [entry_master 2.16]] 24.0
-} -returnCodes error -match glob -result {*orientation "R90"*}
+test block-3.4 {a garbled track offset fails} -body {
+    ::ectile::block::strap_plan 32.64 20 0.48 0.5x 0.80 0.24
+} -returnCodes error -match glob -result {*track offset*}
 
-test block-3.11 {a garbled placement fails} -body {
-    plan {{{a 0.0.0 R0}}} [dict create a [entry_master 2.16]] 24.0
-} -returnCodes error -match glob -result {*placed at "0.0.0"*}
-
-test block-3.12 {an entry master with no VDD feed fails} -body {
-    plan {{{a 0 R0}}} [dict create a [entry_master]] 24.0
-} -returnCodes error -match glob -result {*no VDD feed*}
-
-test block-3.13 {a garbled feed fails} -body {
-    plan {{{a 0 R0}}} [dict create a [entry_master 2.16x]] 24.0
-} -returnCodes error -match glob -result {*VDD feed at "2.16x"*}
-
-test block-3.14 {a feed past the row fails} -body {
-    plan {{{a 20 R0}}} [dict create a [entry_master 5.0]] 24.0
-} -returnCodes error -match glob -result {*past the row*}
-
-test block-3.15 {a row too narrow for a strap fails} -body {
-    plan {{{a 0 R0}}} {} 0.5
+test block-3.5 {a row too narrow for a strap fails} -body {
+    plan 0.5
 } -returnCodes error -match glob -result {*holds no strap*}
 
 # STRAP CHECK
@@ -257,17 +207,18 @@ test block-4.4 {a net with no strap fails} -body {
 
 # STRAP WIDTH
 # Two rows at the budget over 20 um carry 1.6 mA, 0.8 um of Metal4 at
-# 2 mA/um, which is the rail width.
-test block-5.1 {two rows at the budget take the rail width} {
-    ::ectile::block::strap_width 2 [$t row_budget_ma_per_um] [$t strap_pitch] 2 [$t rail_width]
-} 0.80
+# 2 mA/um; the template's strap of 1.76 um holds four cut columns.
+test block-5.1 {two rows at the budget take the template's strap} {
+    ::ectile::block::strap_width 2 [$t row_budget_ma_per_um] [$t strap_pitch] 2 [$t strap_width]
+} 1.76
 
-test block-5.2 {a row budget just past it widens the strap} {
-    ::ectile::block::strap_width 2 0.0401 [$t strap_pitch] 2 [$t rail_width]
-} 0.81
+test block-5.2 {a budget just past the least width widens the strap} {
+    list [::ectile::block::strap_width 2 [$t row_budget_ma_per_um] [$t strap_pitch] 2 0.80] \
+        [::ectile::block::strap_width 2 0.0401 [$t strap_pitch] 2 0.80]
+} {0.80 0.81}
 
 test block-5.3 {a garbled current density fails} -body {
-    ::ectile::block::strap_width 2 [$t row_budget_ma_per_um] [$t strap_pitch] "1 ;" [$t rail_width]
+    ::ectile::block::strap_width 2 [$t row_budget_ma_per_um] [$t strap_pitch] "1 ;" [$t strap_width]
 } -returnCodes error -match glob -result {*current density*}
 
 # ROW PLAN
@@ -293,7 +244,7 @@ test block-6.1 {the block's rows take the netlist's taps, four a row} {
 
 test block-6.2 {the block's rows are of equal length, as abutted rows with no fill must be} {
     lsort -unique [lmap sequence [row_plan $::ectile::block::rows $netlist] {row_length $sequence}]
-} 122.880
+} 122.400
 
 test block-6.3 {the block uses every row cell} {
     lsort -unique [dict values $netlist]
@@ -387,19 +338,18 @@ test block-8.6 {a missing cut current fails} -body {
 } -returnCodes error -match glob -result {*a cut of Via2*}
 
 # THE BLOCK'S RAILS AT ITS STRAPS
-# The block's rows as block/flow.tcl places them, each cell's feeds from
-# its .mag and its current from sizing/cells.tcl; straps 0.80 um wide.
+# The block's rows as block/flow.tcl places them, each cell's feeds and
+# vias from its .mag and its current from sizing/cells.tcl; straps of the
+# template's width at the block's plan, which answers to no cell.
 set cells [dict create]
 foreach master [dict keys $widths] {
     dict set cells $master [::ectile::invariants::rail_cell $master [file join $root build mag $master.mag]]
 }
 set placed [::ectile::block::placed_rows [row_plan $::ectile::block::rows $netlist] $netlist $widths]
-set entries [dict create]
-foreach master $::ectile::block::entry_masters {
-    dict set entries $master [dict get $cells $master]
-}
-set block_plan [::ectile::block::strap_plan $placed $entries 122.88 [$t strap_pitch] [$t pitch] \
-    [$t m2_offset] 0.80 [::ectile::rules::get M4.e]]
+set strap [$t strap_width]
+set row_width [lindex [lmap sequence [row_plan $::ectile::block::rows $netlist] {row_length $sequence}] 0]
+set block_plan [::ectile::block::strap_plan $row_width [$t strap_pitch] [$t pitch] \
+    [$t m2_offset] $strap [::ectile::rules::get M4.e]]
 
 proc rail_rows {placed} {
     global cells
@@ -411,87 +361,57 @@ proc rail_rows {placed} {
     }]
 }
 
-# The plan with one VDD strap moved, or removed where to is empty.
-proc moved {from to} {
+# The plan with one strap of a net removed.
+proc removed {net at} {
     global block_plan
-    set straps [dict get $block_plan VDD]
-    set index [lsearch -exact $straps $from]
+    set straps [dict get $block_plan $net]
+    set index [lsearch -exact $straps $at]
     if {$index < 0} {
-        error "no VDD strap at $from"
+        error "no $net strap at $at"
     }
-    set straps [lreplace $straps $index $index {*}$to]
-    return [dict replace $block_plan VDD $straps]
+    return [dict replace $block_plan $net [lreplace $straps $index $index]]
 }
 
 proc rail_problems {plan} {
-    global placed
-    ::ectile::invariants::rail_straps_check [rail_rows $placed] $plan 0.80
+    global placed strap
+    ::ectile::invariants::rail_straps_check [rail_rows $placed] $plan $strap
 }
 
-test block-9.1 {the block's straps: a VDD strap on each X2, X4 and X8 entry, two feeds sharing one} {
-    list [dict get $block_plan entry] [llength [dict get $block_plan VDD]] [llength [dict get $block_plan VSS]]
-} {{1.680 32.880 44.400 46.800 48.240 74.640 76.560 78.480 100.560 114.480 121.200} 14 8}
+test block-9.1 {the block's straps, each net's at most 20 um apart and none on a cell's entry} {
+    list [dict get $block_plan VDD] [dict get $block_plan VSS]
+} {{7.920 25.680 43.440 61.200 78.960 96.720 114.480} {5.520 21.360 37.200 53.040 68.880 84.720 100.560 116.880}}
 
-test block-9.2 {every entry feed of the block lies in part under its strap} {
-    set missed {}
-    foreach row $placed {
-        foreach cell $row {
-            lassign $cell master x orient
-            if {$master ni $::ectile::block::entry_masters} continue
-            foreach span [dict get $cells $master vdd_spans] {
-                lassign $span a b
-                set covered 0
-                foreach strap [dict get $block_plan entry] {
-                    if {$x + $a < $strap + 0.4 && $x + $b > $strap - 0.4} {
-                        set covered 1
-                    }
-                }
-                if {!$covered} {
-                    lappend missed "$master at $x: $span"
-                }
-            }
-        }
-    }
-    set missed
-} {}
-
-test block-9.3 {the block's two rows keep every rail within 0.8 mA at its own straps} {
+test block-9.2 {the block's two rows keep every rail within its limits at its own straps, inputs held} {
     rail_problems $block_plan
 } {}
 
-test block-9.4 {the block's rail figures: current along each rail, up one strap, and rise} {
-    lmap figures [::ectile::invariants::rail_straps_figures [rail_rows $placed] $block_plan 0.80] {
-        dict with figures {list $net $current_ma $strap_ma $strap_at $rise_mv}
+test block-9.3 {the block's rail figures: the most in each layer and a strap's via cut, and rise} {
+    lmap figures [::ectile::invariants::rail_straps_figures [rail_rows $placed] $block_plan $strap] {
+        set summary [dict get $figures summary]
+        list [dict get $figures net] {*}[lmap key {Metal1 Metal2 Metal3 via3_strap spread_mv} {dict get $summary $key}]
     }
-} {{VSS 0.295 0.574 102.000 0.193} {VDD 0.330 0.900 121.200 0.068} {VSS 0.281 0.565 21.840 0.171}}
+} {{VSS 0.153 0.100 0.195 0.061 0.861} {VDD 0.387 0.924 1.134 0.156 2.236} {VSS 0.152 0.096 0.195 0.060 0.679}}
 
 # A third row over the block, upright as row 0, shares row 1's VSS rail:
 # the straps hold for a block stacked on itself.
-test block-9.5 {the block's rows stacked with row 0 again keep the shared VSS rail} {
-    ::ectile::invariants::rail_straps_check [rail_rows [list {*}$placed [lindex $placed 0]]] $block_plan 0.80
+test block-9.4 {the block's rows stacked with row 0 again keep the shared VSS rail} {
+    ::ectile::invariants::rail_straps_check [rail_rows [list {*}$placed [lindex $placed 0]]] $block_plan $strap
 } {}
 
-# r0_buf3's right VDD entry, 121.03 to 121.83 um, is centred midway
-# between tracks: its strap at 121.20 um covers 0.57 um of it, and at
-# 120.72 um 0.09 um.
-test block-9.6 {the strap on an X8's VDD entry moved one track off it fails} {
-    rail_problems [moved 121.200 120.720]
-} {{rail 1 (VDD) carries 0.8100 mA into the strap at 120.720 um, over its 0.800 mA}}
+# Without the VDD strap at 114.48 um the VDD rail's end lies 25.68 um
+# from its last strap, past the plan's budget, yet within its limits.
+test block-9.5 {a VDD strap removed leaves the rails within their limits, with more in Metal3} {
+    set summary [dict get [lindex [::ectile::invariants::rail_straps_figures [rail_rows $placed] \
+        [removed VDD 114.480] $strap] 1] summary]
+    list [rail_problems [removed VDD 114.480]] [expr {[dict get $summary Metal3] > 1.134}]
+} {{} 1}
 
-test block-9.7 {the strap on an X8's VDD entry removed fails} {
-    list [rail_problems [moved 1.680 {}]] [rail_problems [moved 44.400 {}]] [rail_problems [moved 121.200 {}]]
-} {{{rail 1 (VDD) carries 0.9680 mA into the strap at 17.040 um, over its 0.800 mA}} {{rail 1 (VDD) carries 0.9201 mA into the strap at 46.800 um, over its 0.800 mA}} {{rail 1 (VDD) carries 0.9562 mA into the strap at 114.480 um, over its 0.800 mA}}}
+test block-9.6 {a net with no strap fails} -body {
+    rail_problems [dict replace $block_plan VDD {}]
+} -returnCodes error -result {rail: VDD has no strap}
 
-# The fourth X8 entry, r0_buf3's left, lies 1.69 um from the strap on
-# r0_buf2's right entry, which then takes its 0.8 mA.
-test block-9.8 {without the strap on r0_buf3's left entry the X4's strap beside it takes it} {
-    dict get [lindex [::ectile::invariants::rail_straps_figures [rail_rows $placed] [moved 78.480 {}] 0.80] 1] current_ma
-} 0.770
-
-test block-9.9 {without its entry straps the block breaks the VDD rail} {
-    set plan [::ectile::block::strap_plan $placed {} 122.88 [$t strap_pitch] [$t pitch] \
-        [$t m2_offset] 0.80 [::ectile::rules::get M4.e]]
-    rail_problems $plan
-} {{rail 1 (VDD) carries 1.5626 mA into the strap at 43.440 um, over its 0.800 mA}}
+test block-9.7 {overlapping straps fail} -body {
+    rail_problems [dict replace $block_plan VSS {5.520 6.000}]
+} -returnCodes error -result {rail: VSS straps at 5.520 and 6.000 um overlap}
 
 cleanupTests

@@ -320,92 +320,164 @@ foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlb
     } {}
 }
 
-# RAIL CURRENT AND DROP BETWEEN STRAPS
-# Two flipped rows share each rail, so every figure is twice the row's.
-# The rail is 0.80 um of Metal1 at 1 mA/um (0.800 mA) and 0.135 ohm/sq,
-# 0.16875 ohm/um; straps 20 um apart, a row end fed half a pitch in.
+# SUPPLY RAILS
+# The rails are solved as a network (tech/rails.tcl, tests/rails.test);
+# these cases hold how a cell's feeds, held states and vias reach it.  A
+# row and its flipped twin share both rails.
 proc drawn {cell} {
     global root
     return [::ectile::invariants::rail_cell $cell [file join $root build mag $cell.mag]]
 }
 
 # A cell of our own: width, current in uA and one feed a rail at x.
-proc point_cell {name width current x} {
-    return [dict create name $name width $width current_ua $current vdd [list $x] vss [list $x]]
+proc point_cell {name width current x {layer Metal1}} {
+    set rail [dict create feeds [list [list $x $x $layer ""]] vias {}]
+    return [dict create name $name width $width current_ua $current vdd $rail vss $rail]
+}
+
+# A buffer of our own: its current on VDD through one of two feeds,
+# Y_N's at xa and Y's at xb, and on VSS through a feed at the middle.
+proc held_cell {name width current xa xb} {
+    set vdd [dict create feeds [list [list $xa $xa Metal1 Y_N] [list $xb $xb Metal1 Y]] vias {}]
+    set mid [expr {$width / 2.0}]
+    set vss [dict create feeds [list [list $mid $mid Metal1 ""]] vias {}]
+    return [dict create name $name width $width current_ua $current vdd $vdd vss $vss]
 }
 
 proc gap_cell {width} {
-    return [dict create name gap width $width current_ua 0 vdd {} vss {}]
+    set rail [dict create feeds {} vias {}]
+    return [dict create name gap width $width current_ua 0 vdd $rail vss $rail]
 }
 
-test template-6.1 {feeds are read where Metal1 meets a rail, touching pieces merged} {
-    set map {"<< metal2 >>" "rect 20 60 40 200\nrect 40 70 60 200\nrect 150 1300 170 1440\n<< metal2 >>"}
+# The current at which one figure of a row meets its limit: the network is
+# linear, so a figure scales with every cell's current.
+proc at_limit {make figure} {
+    set raw [::ectile::invariants::rail_raw [{*}$make 100.0] ""]
+    return [expr {100.0 / [dict get $raw {*}$figure ratio]}]
+}
+
+test template-6.1 {feeds are read where a rail layer meets its rail, touching pieces merged} {
+    set map {"<< metal2 >>\nrect 0 -80 192 80" "<< metal2 >>\nrect 0 -80 192 80\nrect 20 1200 40 1432\nrect 40 1300 60 1432" "<< metal1 >>" "<< metal1 >>\nrect 20 80 40 200\nrect 40 80 60 200"}
     lassign [variant feeds $map {}] mag
     set feeds [::ectile::invariants::rail_feeds $mag]
-    list [dict get $feeds width] [dict get $feeds vdd] [dict get $feeds vss]
-} {0.960 0.800 0.200}
+    list [dict get $feeds width] [dict get $feeds vdd feeds] [dict get $feeds vss feeds]
+} {0.960 {{0.100 0.300 Metal2 {}}} {{0.100 0.300 Metal1 {}}}}
 
-test template-6.2 {a piece that stops short of a rail is no feed} {
-    lassign [variant short_feed {"<< metal2 >>" "rect 20 81 40 200\n<< metal2 >>"} {}] mag
-    dict get [::ectile::invariants::rail_feeds $mag] vss
+test template-6.2 {a piece one grid step short of its rail is no feed} {
+    lassign [variant short_feed {"<< metal1 >>" "<< metal1 >>\nrect 20 81 40 200"} {}] mag
+    dict get [::ectile::invariants::rail_feeds $mag] vss feeds
 } {}
 
-test template-6.3 {the X8 takes VDD at its two edges and VSS at its tail's 33 straps} {
+test template-6.3 {the X8 takes VDD by a strap a side, each its own output's, and VSS at its tail's 33 straps} {
     set feeds [drawn ectile_cmlbuf_8]
-    list [dict get $feeds vdd] [llength [dict get $feeds vss]]
-} {{0.490 43.670} 33}
+    list [lmap feed [dict get $feeds vdd feeds] {lrange $feed 2 3}] [llength [dict get $feeds vss feeds]]
+} {{{Metal2 Y_N} {Metal2 Y}} 33}
 
-# 400 uA at one feed, doubled, is the 0.800 mA limit.
-test template-6.4 {a feed just inside the rail's limit passes} {
-    ::ectile::invariants::rail_check [list [point_cell a 0.96 399.9 0.48]]
-} {}
+# Each strap's field of via2 (sizing/drives.tcl, 12 a mA) joins the rails'
+# Metal2 and Metal3 at the middle of its Metal2 feed.
+test template-6.4 {the X8's straps join Metal2 and Metal3 by their via2 at their middles} {
+    set feeds [drawn ectile_cmlbuf_8]
+    lmap feed [dict get $feeds vdd feeds] {
+        lassign $feed a b
+        set middle [format %.3f [expr {($a + $b) / 2.0}]]
+        set count 0
+        foreach via [dict get $feeds vdd vias] {
+            lassign $via x level cuts
+            if {$x == $middle && $level == 1} {
+                incr count $cuts
+            }
+        }
+        expr {$count >= 20}
+    }
+} {1 1}
 
-test template-6.5 {a feed just past the rail's limit fails on both rails} {
-    ::ectile::invariants::rail_check [list [point_cell a 0.96 400.1 0.48]]
-} {{VDD rail carries 0.8002 mA into a strap, over its 0.800 mA} {VSS rail carries 0.8002 mA into a strap, over its 0.800 mA}}
+# One Metal1 feed at the middle of a 20 um row, doubled by the twin.
+proc lone {current} {
+    list [gap_cell 9.6] [point_cell a 0.96 $current 0.48] [gap_cell 9.6]
+}
 
-# With straps 80 um apart the row end's strap is 40 um in: a feed at
-# 0.48 um rises 2 x I x 0.16875 x 39.52 mV, 5 mV at I = 374.9 uA.
-test template-6.6 {a VSS rise just inside the budget passes} {
-    ::ectile::invariants::rail_check [list [point_cell a 0.96 374.8 0.48]] 80
-} {}
+test template-6.5 {a feed just inside its Metal1 limit passes, and just past it fails} {
+    set limit [at_limit lone {vdd segments Metal1}]
+    list [::ectile::invariants::rail_check [lone [expr {$limit * 0.999}]]] \
+        [llength [::ectile::invariants::rail_check [lone [expr {$limit * 1.001}]]]]
+} {{} 2}
 
-test template-6.7 {a VSS rise just past the budget fails} {
-    ::ectile::invariants::rail_check [list [point_cell a 0.96 375.1 0.48]] 80
-} {{VSS rises 5.003 mV between straps, over the 5.0 mV budget}}
+test template-6.6 {just past its limit, a feed fails on Metal1 of both rails} {
+    set limit [at_limit lone {vdd segments Metal1}]
+    lmap problem [::ectile::invariants::rail_check [lone [expr {$limit * 1.001}]]] {
+        lindex [regexp -inline {^\S+ Metal1 carries} $problem] 0
+    }
+} {{VDD Metal1 carries} {VSS Metal1 carries}}
+
+# With straps 80 um apart a rail's end lies 40 um from its strap.
+proc far {current} {
+    list [point_cell a 0.96 $current 0.48] [gap_cell 59.04]
+}
+
+test template-6.7 {a VSS rise just inside the budget passes, and just past it fails} {
+    set raw [::ectile::invariants::rail_raw [far 100.0] 80]
+    set limit [expr {100.0 * 5.0 / [dict get $raw vss spread_mv mv]}]
+    set below [::ectile::invariants::rail_check [far [expr {$limit * 0.999}]] 80]
+    set above [::ectile::invariants::rail_check [far [expr {$limit * 1.001}]] 80]
+    list [lsearch -all -inline -glob $below {VSS rises*}] [llength [lsearch -all -inline -glob $above {VSS rises*}]]
+} {{} 1}
 
 test template-6.8 {the greater of two unequal feeds 30.96 um apart, in both orders} {
     set big [point_cell big 0.96 300 0.48]
     set small [point_cell small 0.96 100 0.48]
-    list [dict get [::ectile::invariants::rail_figures [list $big [gap_cell 30] $small]] vdd_ma] \
-        [dict get [::ectile::invariants::rail_figures [list $small [gap_cell 30] $big]] vdd_ma]
+    list [dict get [::ectile::invariants::rail_figures [list $big [gap_cell 30] $small]] vdd Metal1] \
+        [dict get [::ectile::invariants::rail_figures [list $small [gap_cell 30] $big]] vdd Metal1]
 } {0.600 0.600}
 
-# Two feeds 1 um apart near a strap, the second 1 um further in.
-test template-6.9 {feeds in one span add by their distance to the strap} {
-    dict get [::ectile::invariants::rail_figures [list [gap_cell 30] [point_cell a 1 100 0.5] \
-        [point_cell b 1 100 0.5] [gap_cell 30]]] vdd_ma
-} {0.390}
+# A held buffer's worst is the worse of its two states, which a network
+# solve of each state alone gives again.
+test template-6.9 {a held cell's figures are the worse of its states, each solved alone} {
+    set cell [held_cell b 4.8 400 0.48 4.32]
+    set row [list [gap_cell 9.6] $cell [gap_cell 9.6]]
+    set held [dict get [::ectile::invariants::rail_raw $row ""] vdd segments Metal1 current_ma]
+    set alone {}
+    foreach x {0.48 4.32} {
+        set one [dict replace $cell vdd [dict create feeds [list [list $x $x Metal1 ""]] vias {}]]
+        lappend alone [dict get [::ectile::invariants::rail_raw [list [gap_cell 9.6] $one [gap_cell 9.6]] ""] vdd segments Metal1 current_ma]
+    }
+    expr {abs($held - max([lindex $alone 0], [lindex $alone 1])) < 1e-9 ? "equal" : "$held against $alone"}
+} equal
 
 test template-6.10 {a cell that draws current with no feed fails} -body {
-    ::ectile::invariants::rail_check [list [dict create name nofeed width 1 current_ua 10 vdd {} vss {0.5}]]
+    ::ectile::invariants::rail_check [list [dict replace [point_cell nofeed 1 10 0.5] vdd {feeds {} vias {}}]]
 } -returnCodes error -result {rail: nofeed draws 10 uA and has no feed on VDD}
 
 test template-6.11 {a garbled feed fails} -body {
     ::ectile::invariants::rail_check [list [point_cell garbled 1 10 0.5x]]
-} -returnCodes error -result {rail: garbled has a VDD feed at "0.5x"}
+} -returnCodes error -result {rail: garbled has a VDD feed at "0.5x 0.5x"}
 
 test template-6.12 {a feed outside its cell fails} -body {
     ::ectile::invariants::rail_check [list [point_cell outside 1 10 1.5]]
-} -returnCodes error -result {rail: outside has a VDD feed at "1.5"}
+} -returnCodes error -result {rail: outside has a VDD feed at "1.5 1.5"}
 
 test template-6.13 {a cell with no current key fails} -body {
-    ::ectile::invariants::rail_check [list [dict create name bare width 1 vdd {} vss {}]]
+    ::ectile::invariants::rail_check [list [dict remove [point_cell bare 1 10 0.5] current_ua]]
 } -returnCodes error -result {rail: a cell has no current_ua}
 
 test template-6.14 {a missing view fails} -body {
     ::ectile::invariants::rail_cell ectile_cmlbuf_1 [file join $scratch none.mag]
 } -returnCodes error -match glob -result {*missing*}
+
+test template-6.15 {a feed on a layer of no rail fails} -body {
+    ::ectile::invariants::rail_check [list [point_cell odd 1 10 0.5 Metal4]]
+} -returnCodes error -result {rail: odd has a VDD feed on "Metal4"}
+
+test template-6.16 {a cell that feeds VDD from one output's load alone fails} -body {
+    set cell [held_cell lame 4.8 400 0.48 4.32]
+    dict set cell vdd feeds [lrange [dict get $cell vdd feeds] 0 0]
+    ::ectile::invariants::rail_check [list $cell]
+} -returnCodes error -result {rail: lame feeds VDD from the load of Y_N alone}
+
+test template-6.17 {a garbled via fails} -body {
+    set cell [point_cell via 0.96 10 0.48]
+    dict set cell vss vias {{0.5x 0 1}}
+    ::ectile::invariants::rail_check [list $cell]
+} -returnCodes error -result {rail: via has a VSS via at "0.5x"}
 
 # DENSEST ROWS
 # The block's row keeps the rails.  A row of X8, each between taps, is the
@@ -436,10 +508,7 @@ test template-7.4 {X2 and X4 between taps, twice over, keep the rails} {
 } {}
 
 # RAIL CURRENT AT GIVEN STRAPS
-# No figure is doubled here: each rail takes the rows on either side of
-# it.  A strap covers 0.80 um of its rail.  A point feed beyond a row's
-# one strap reaches it whole; between two straps it is shared by distance
-# from the covers' edges.
+# No feed is doubled here: each rail takes the rows on either side of it.
 proc straps {vdd vss} {
     return [dict create VDD $vdd VSS $vss]
 }
@@ -448,134 +517,83 @@ proc at_straps {rows vdd vss} {
     ::ectile::invariants::rail_straps_check $rows [straps $vdd $vss] 0.80
 }
 
-proc figures_at {rows vdd vss} {
-    ::ectile::invariants::rail_straps_figures $rows [straps $vdd $vss] 0.80
+proc summary_at {rows vdd vss} {
+    lmap rail [::ectile::invariants::rail_straps_figures $rows [straps $vdd $vss] 0.80] {
+        list [dict get $rail rail] [dict get $rail net] [dict get $rail summary Metal1]
+    }
 }
 
-# Some keys of one rail's figures.
-proc pick {figures args} {
-    lmap key $args {dict get $figures $key}
-}
+test template-8.1 {a row's rails each take its feeds, VSS under and VDD over} {
+    summary_at [list [list [list [point_cell a 20 300 10] 0 R0]]] 0.24 0.24
+} {{0 VSS 0.300} {1 VDD 0.300}}
 
-test template-8.1 {feeds are read as spans too} {
-    set map {"<< metal2 >>" "rect 20 60 40 200\nrect 40 70 60 200\nrect 150 1300 170 1440\n<< metal2 >>"}
-    lassign [variant spans $map {}] mag
-    set feeds [::ectile::invariants::rail_feeds $mag]
-    list [dict get $feeds vdd_spans] [dict get $feeds vss_spans]
-} {{{0.750 0.850}} {{0.100 0.300}}}
+test template-8.2 {two rows share the rail between them} {
+    set cell [point_cell a 20 300 10]
+    lmap rail [summary_at [list [list [list $cell 0 R0]] [list [list $cell 0 MX]]] 0.24 0.24] {lrange $rail 1 2}
+} {{VSS 0.300} {VDD 0.600} {VSS 0.300}}
 
-test template-8.2 {a row's rails each take its feeds, VSS under and VDD over} {
-    lmap figures [figures_at [list [list [list [point_cell a 20 300 10] 0 R0]]] 0 0] {
-        pick $figures rail net current_ma at
-    }
-} {{0 VSS 0.300 0.000} {1 VDD 0.300 0.000}}
+test template-8.3 {a feed just inside its Metal1 limit passes, and just past it fails} {
+    set row [list [list [list [point_cell a 20 100 10] 0 R0]]]
+    set ratio [dict get [lindex [::ectile::invariants::rail_straps_raw $row [straps 0.24 0.24] 0.80] 0] figures segments Metal1 ratio]
+    set limit [expr {100.0 / $ratio}]
+    list [at_straps [list [list [list [point_cell a 20 [expr {$limit * 0.999}] 10] 0 R0]]] 0.24 0.24] \
+        [llength [at_straps [list [list [list [point_cell a 20 [expr {$limit * 1.001}] 10] 0 R0]]] 0.24 0.24]]
+} {{} 2}
 
-test template-8.3 {a feed just inside the rail's limit passes} {
-    at_straps [list [list [list [point_cell a 20 799.9 10] 0 R0]]] 0 0
-} {}
+test template-8.4 {a mirrored cell's feed is taken from its other edge} {
+    set mirrored [summary_at [list [list [list [point_cell a 10 300 2] 0 MY]]] 8.16 8.16]
+    set moved [summary_at [list [list [list [point_cell a 10 300 8] 0 R0]]] 8.16 8.16]
+    list [expr {$mirrored eq $moved}] [expr {$mirrored ne [summary_at [list [list [list [point_cell a 10 300 2] 0 R0]]] 8.16 8.16]}]
+} {1 1}
 
-test template-8.4 {a feed just past the rail's limit fails on both rails} {
-    at_straps [list [list [list [point_cell a 20 800.1 10] 0 R0]]] 0 0
-} {{rail 0 (VSS) carries 0.8001 mA into the strap at 0.000 um, over its 0.800 mA} {rail 1 (VDD) carries 0.8001 mA into the strap at 0.000 um, over its 0.800 mA}}
-
-test template-8.5 {a feed under a strap goes up it; one track off, along the rail} {
-    set row [list [list [list [point_cell a 20 1600 10] 0 R0]]]
-    lmap vdd {10 10.48} {
-        pick [lindex [figures_at $row $vdd 0] 1] current_ma strap_ma
-    }
-} {{0.000 1.600} {1.600 1.600}}
-
-# A span of 0.80 um from 9.6 um, with the strap's cover from 9.84 um:
-# 0.24 um of it, 30 %, reaches the strap along the rail.
-test template-8.6 {a feed partly under a strap sends the rest along the rail} {
-    set cell [dict create name a width 20 current_ua 800 vdd {10} vss {10} vdd_spans {{9.6 10.4}} vss_spans {{9.6 10.4}}]
-    pick [lindex [figures_at [list [list [list $cell 0 R0]]] 10.24 0] 1] current_ma strap_ma
-} {0.240 0.800}
-
-# Straps at 0 and 20 um cover to 0.4 and from 19.6 um: a feed at 5 um
-# sends 14.6 / 19.2 of its current to the strap at 0, one at 15 um 4.6 / 19.2.
-test template-8.7 {the greater current of two unequal feeds, in both orders} {
+test template-8.5 {the greater of two unequal cells, in both orders} {
     set big [point_cell big 10 300 5]
     set small [point_cell small 10 100 5]
     lmap row [list [list [list $big 0 R0] [list $small 10 R0]] [list [list $small 0 R0] [list $big 10 R0]]] {
-        pick [lindex [figures_at [list $row] {0 20} {0 20}] 1] current_ma at
+        lindex [summary_at [list $row] {0.24 19.92} {0.24 19.92}] 1 2
     }
-} {{0.252 0.000} {0.252 20.000}}
-
-test template-8.8 {the greater current up one of two straps, in both orders} {
-    set big [point_cell big 20 300 0]
-    set small [point_cell small 20 100 0]
-    lmap row [list [list [list $big 0 R0] [list $small 20 R0]] [list [list $small 0 R0] [list $big 20 R0]]] {
-        pick [lindex [figures_at [list $row] {0 20} {0 20}] 1] strap_ma strap_at
-    }
-} {{0.300 0.000} {0.300 20.000}}
-
-test template-8.9 {two rows share the rail between them} {
-    set cell [point_cell a 20 300 10]
-    lmap figures [figures_at [list [list [list $cell 0 R0]] [list [list $cell 0 MX]]] 0 0] {
-        pick $figures net current_ma
-    }
-} {{VSS 0.300} {VDD 0.600} {VSS 0.300}}
-
-test template-8.10 {a mirrored cell's feed is taken from its other edge} {
-    dict get [lindex [figures_at [list [list [list [point_cell a 10 300 2] 0 MY]]] 8 8] 1] current_ma
-} 0.000
-
-# One strap at 0 covers to 0.4 um; a feed at 40.4 um rises
-# I x 0.16875 x 40 mV, 5 mV at I = 740.74 uA.
-test template-8.11 {a VSS rise just inside the budget passes} {
-    at_straps [list [list [list [point_cell a 50 740.7 40.4] 0 R0]]] 0 0
-} {}
-
-test template-8.12 {a VSS rise just past the budget fails} {
-    at_straps [list [list [list [point_cell a 50 740.8 40.4] 0 R0]]] 0 0
-} {{rail 0 (VSS) rises 5.000 mV between straps, over the 5.0 mV budget}}
+} {0.211 0.211}
 
 test template-8.13 {a net with no strap fails} -body {
-    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] {} 0
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] {} 0.24
 } -returnCodes error -result {rail: VDD has no strap}
 
 test template-8.14 {a garbled strap fails} -body {
-    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] 0 0x
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] 0.24 0x
 } -returnCodes error -result {rail: VSS strap at "0x"}
 
 test template-8.15 {overlapping straps fail} -body {
-    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] {0 0.7} 0
-} -returnCodes error -result {rail: VDD straps at 0 and 0.7 um overlap}
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R0]]] {0.24 0.72} 0.24
+} -returnCodes error -result {rail: VDD straps at 0.24 and 0.72 um overlap}
 
 test template-8.16 {a garbled placement fails} -body {
-    at_straps [list [list [list [point_cell a 20 300 10] x R0]]] 0 0
+    at_straps [list [list [list [point_cell a 20 300 10] x R0]]] 0.24 0.24
 } -returnCodes error -result {rail: a in row 0 placed at "x"}
 
 test template-8.17 {a garbled orientation fails} -body {
-    at_straps [list [list [list [point_cell a 20 300 10] 0 R90]]] 0 0
+    at_straps [list [list [list [point_cell a 20 300 10] 0 R90]]] 0.24 0.24
 } -returnCodes error -result {rail: a in row 0 has orientation "R90"}
 
 test template-8.18 {two upright rows that would share a rail of two nets fail} -body {
     set cell [point_cell a 20 300 10]
-    at_straps [list [list [list $cell 0 R0]] [list [list $cell 0 R0]]] 0 0
+    at_straps [list [list [list $cell 0 R0]] [list [list $cell 0 R0]]] 0.24 0.24
 } -returnCodes error -result {rail: rail 1 is VDD over row 0 and VSS under row 1}
 
 test template-8.19 {a row with cells of two orientations fails} -body {
     set cell [point_cell a 20 300 10]
-    at_straps [list [list [list $cell 0 R0] [list $cell 20 MX]]] 0 0
+    at_straps [list [list [list $cell 0 R0] [list $cell 20 MX]]] 0.24 0.24
 } -returnCodes error -result {rail: row 0 has VSS at the bottom of one cell and VDD of another}
 
-test template-8.20 {a feed span outside its cell fails} -body {
-    set cell [dict create name a width 20 current_ua 800 vdd {10} vss {10} vdd_spans {{19.6 20.4}} vss_spans {{9.6 10.4}}]
-    at_straps [list [list [list $cell 0 R0]]] 0 0
-} -returnCodes error -result {rail: a has a VDD feed at "19.6 20.4"}
-
 test template-8.21 {a cell with no current key fails} -body {
-    at_straps [list [list [list [dict create name bare width 1 vdd {} vss {}] 0 R0]]] 0 0
+    at_straps [list [list [list [dict remove [point_cell bare 1 10 0.5] current_ua] 0 R0]]] 0.24 0.24
 } -returnCodes error -result {rail: row 0: a cell has no current_ua}
 
 test template-8.22 {no rows fail} -body {
-    at_straps {} 0 0
+    at_straps {} 0.24 0.24
 } -returnCodes error -result {rail: no rows}
 
 test template-8.23 {a garbled strap width fails} -body {
-    ::ectile::invariants::rail_straps_check [list [list [list [point_cell a 20 300 10] 0 R0]]] [straps 0 0] 0.8x
+    ::ectile::invariants::rail_straps_check [list [list [list [point_cell a 20 300 10] 0 R0]]] [straps 0.24 0.24] 0.8x
 } -returnCodes error -result {rail: strap width "0.8x" is not a width}
 
 cleanupTests

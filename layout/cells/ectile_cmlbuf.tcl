@@ -162,14 +162,26 @@ proc ::ectile::buffer::plan {n} {
     set tail_span [expr {$tail_fingers * $tail_pitch}]
 
     # loads and the VDD strap; with an input held, one side carries the
-    # whole tail current.  The Metal2 strap may run over the outer load,
-    # whose top head takes its vias beside it.
-    set strap [m2_width $it]
-    set strap_x0 [$t m2_edge]
-    dict set plan strap_via2 [expr {max([cuts $it], int(ceil([::ectile::sizing::family strap_via2_per_ma] * $it / 1000.0 - 1e-9)))}]
+    # whole tail current.  Where a head's own Metal1 pad carries it, the
+    # strap and the joint of the top heads are Metal1, as they load the
+    # outputs and the loads' middle nodes less; else the current runs in
+    # Metal2, and the Metal2 strap may run over the outer load, whose top
+    # head takes its vias beside it.
     set load_w [::ectile::sizing::drive $n load_width]
     set head_inset [expr {[$r Cnd.d] - $end}]
-    set outer_x0 [$t rppd_side_edge]
+    set pad [expr {2 * max($a / 2.0, [$r M1.d] / ($load_w - 2 * $head_inset) / 2.0 + 0.0025)}]
+    if {[m1_width $it] <= $pad + 1e-9} {
+        dict set plan load_metal m1
+        set strap [m1_width $it]
+        set strap_x0 [$t m1_edge]
+        set outer_x0 [expr {max([$t rppd_side_edge], $strap_x0 + $strap + [$r M1.b] - $head_inset)}]
+    } else {
+        dict set plan load_metal m2
+        set strap [m2_width $it]
+        set strap_x0 [$t m2_edge]
+        set outer_x0 [$t rppd_side_edge]
+    }
+    dict set plan strap_via2 [expr {max([cuts $it], int(ceil([::ectile::sizing::family strap_via2_per_ma] * $it / 1000.0 - 1e-9)))}]
     set to_poly [$r {Sal.c + Sal.d} -kind spacing -layers {pres,xres *poly}]
     set to_diff [$r {Sal.c + Sal.d} -kind spacing -layers {pres,xres alldiff}]
     set segment_pitch [expr {$load_w + $to_poly}]
@@ -297,7 +309,11 @@ proc ::ectile::buffer::load_rows {n} {
 # ends inside, at most most_across by most_along.  Returns the count.  The
 # kit's KLayout deck asks a wider spacing (Vn.b1) of an array of more than
 # Vn.b1_nr cuts both ways, which a caller keeps by its limits.
-proc ::ectile::buffer::via2_field {x0 y0 x1 y1 most_across most_along} {
+proc ::ectile::buffer::field_count {x0 y0 x1 y1 most_across most_along} {
+    return [via2_field $x0 $y0 $x1 $y1 $most_across $most_along 0]
+}
+
+proc ::ectile::buffer::via2_field {x0 y0 x1 y1 most_across most_along {draw 1}} {
     set r ::ectile::rules::get
     set v [$r {V2.a + 2 * V2.c}]
     set step [expr {$v + [$r {V2.b - 2 * V2.c}]}]
@@ -315,6 +331,9 @@ proc ::ectile::buffer::via2_field {x0 y0 x1 y1 most_across most_along} {
     }
     set across [expr {min($most_across, int(floor(($x1 - $x0 - 2 * $margin_x) / $step + 1e-9)) + 1)}]
     set along [expr {min($most_along, int(floor(($y1 - $y0 - 2 * $margin_y) / $step + 1e-9)) + 1)}]
+    if {!$draw} {
+        return [expr {$across * $along}]
+    }
     set first_x [::ectile::draw::snap [expr {($x0 + $x1) / 2.0 - ($across - 1) * $step / 2.0}]]
     set first_y [::ectile::draw::snap [expr {($y0 + $y1) / 2.0 - ($along - 1) * $step / 2.0}]]
     for {set i 0} {$i < $across} {incr i} {
@@ -482,63 +501,95 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
             set sx0 [expr {$sx1 - $strap}]
         }
         # JOINT OF THE TOP HEADS
-        # Vias on both top heads under one Metal2 plate, clear of the strap.
+        # Vias on both top heads under one Metal2 plate, clear of the strap,
+        # or the heads' pads joined in Metal1.
         lassign [dict get $o top] ox0 oy0 ox1 oy1
         lassign [dict get $i top] ix0 iy0 ix1 iy1
         set ty [dict get $o top_y]
-        if {$side < 0} {
-            set free0 [expr {max($ox0, $sx1 + $m2_space)}]
-            set free1 $ox1
+        if {[dict get $p load_metal] eq "m1"} {
+            $d\::rect m1 [expr {min($ox0, $ix0)}] $oy0 [expr {max($ox1, $ix1)}] $oy1
+            # VDD strap along the side edge to the outer bottom head
+            lassign [dict get $o bottom] bx0 by0 bx1 by1
+            if {$side < 0} {
+                $d\::rect m1 $sx0 $by0 $bx1 $by1
+            } else {
+                $d\::rect m1 $bx0 $by0 $sx1 $by1
+            }
+            $d\::rect m1 $sx0 $by0 $sx1 $height
+            # no Metal2 here: the joint plate and the VDD plate are the strap's
+            set jx0 $ox0
+            set jx1 $ox0
+            set jy0 $height
+            set px0 $sx0
+            set px1 $sx1
+            set hy [dict get $o bottom_y]
         } else {
-            set free0 $ox0
-            set free1 [expr {min($ox1, $sx0 - $m2_space)}]
-        }
-        set o_vias [head_vias $free0 $free1 $ty $need "$name: the outer top head of $out"]
-        set i_vias [head_vias $ix0 $ix1 $ty $need "$name: the inner top head of $out"]
-        set xs [concat $o_vias $i_vias]
-        set jx0 [expr {[tcl::mathfunc::min {*}$xs] - $m2_end}]
-        set jx1 [expr {[tcl::mathfunc::max {*}$xs] + $m2_end}]
-        set jy1 [expr {$ty + $v / 2.0}]
-        set jy0 [expr {$jy1 - max($full, $v)}]
-        $d\::rect m2 $jx0 $jy0 $jx1 $jy1
-        lappend joints [list $jx0 $jy0 $jx1 $jy1]
-        # VDD PLATE AND STRAP
-        # Vias on the outer bottom head; the plate carries the current from
-        # the strap along the head.
-        lassign [dict get $o bottom] bx0 by0 bx1 by1
-        set hy [dict get $o bottom_y]
-        set b_vias [head_vias $bx0 $bx1 $hy $need "$name: the outer bottom head of $out"]
-        # The plate rises over the outer load as far as the joint plate
-        # allows, to hold the strap's via2.
-        set py0 [expr {$hy - $v / 2.0}]
-        set py1 [expr {$jy0 - max($m2_space, [$r M2.e])}]
-        if {$py1 < $py0 + max($full, $v) - 1e-9} {
-            error "$name: the VDD plate of $out meets its joint plate"
-        }
-        set px0 [expr {min($sx0, [lindex $b_vias 0] - $m2_end)}]
-        set px1 [expr {max($sx1, [lindex $b_vias end] + $m2_end)}]
-        $d\::rect m2 $px0 $py0 $px1 $py1
-        $d\::rect m2 $sx0 $py0 $sx1 $height
-        # The strap is Metal3 too, joined by a field of via2 along it, so
-        # that the current enters the Metal2 and the Metal3 rails side by
-        # side: a held X8 and its flipped twin put 3.2 mA into the rails
-        # here, more than the Metal2 rail alone carries (doc/template.md).
-        $d\::rect m3 $px0 $py0 $px1 $py1
-        $d\::rect m3 $sx0 $py0 $sx1 $height
-        # Two fields of via2, each no more than Vn.b1_nr across one way, a
-        # Vn.b1 apart: along the strap above the plate, and along the plate
-        # beside the strap.
-        set most [::ectile::template::deck_rule Vn.b1_nr]
-        set apart [expr {[::ectile::template::deck_rule Vn.b1] - [::ectile::template::deck_rule Vn.b] + [$r {V2.b - 2 * V2.c}]}]
-        set rail3 [expr {$height - [lindex [dict get [$t rail_widths] vdd] 2] / 2.0 - [$r M3.b]}]
-        set count [via2_field $sx0 [expr {$py1 + $apart}] $sx1 $rail3 $most 1000]
-        if {$side < 0} {
-            incr count [via2_field [expr {$sx1 + $apart}] $py0 $px1 $py1 1000 $most]
-        } else {
-            incr count [via2_field $px0 $py0 [expr {$sx0 - $apart}] $py1 1000 $most]
-        }
-        if {$count < [dict get $p strap_via2]} {
-            error "$name: the VDD strap of $out holds $count via2, and it needs [dict get $p strap_via2]"
+            if {$side < 0} {
+                set free0 [expr {max($ox0, $sx1 + $m2_space)}]
+                set free1 $ox1
+            } else {
+                set free0 $ox0
+                set free1 [expr {min($ox1, $sx0 - $m2_space)}]
+            }
+            set o_vias [head_vias $free0 $free1 $ty $need "$name: the outer top head of $out"]
+            set i_vias [head_vias $ix0 $ix1 $ty $need "$name: the inner top head of $out"]
+            set xs [concat $o_vias $i_vias]
+            set jx0 [expr {[tcl::mathfunc::min {*}$xs] - $m2_end}]
+            set jx1 [expr {[tcl::mathfunc::max {*}$xs] + $m2_end}]
+            set jy1 [expr {$ty + $v / 2.0}]
+            set jy0 [expr {$jy1 - max($full, $v)}]
+            $d\::rect m2 $jx0 $jy0 $jx1 $jy1
+            lappend joints [list $jx0 $jy0 $jx1 $jy1]
+            # VDD PLATE AND STRAP
+            # Vias on the outer bottom head; the plate carries the current from
+            # the strap along the head.
+            lassign [dict get $o bottom] bx0 by0 bx1 by1
+            set hy [dict get $o bottom_y]
+            set b_vias [head_vias $bx0 $bx1 $hy $need "$name: the outer bottom head of $out"]
+            set py0 [expr {$hy - $v / 2.0}]
+            set py1 [expr {$py0 + max($full, $v)}]
+            set px0 [expr {min($sx0, [lindex $b_vias 0] - $m2_end)}]
+            set px1 [expr {max($sx1, [lindex $b_vias end] + $m2_end)}]
+            # The strap is Metal3 too, joined by a field of via2 along it, so
+            # that the current enters the Metal2 and the Metal3 rails side by
+            # side: a held X8 and its flipped twin put 3.2 mA into the rails
+            # here, more than the Metal2 rail alone carries (doc/template.md).
+            # Two fields, each no more than Vn.b1_nr across one way and a
+            # Vn.b1 apart: along the strap above the plate, and along the plate
+            # beside the strap.  The plate rises over the outer load, toward
+            # the joint plate, only as far as the fields need, since it loads
+            # the load's middle node.
+            set most [::ectile::template::deck_rule Vn.b1_nr]
+            set apart [expr {[::ectile::template::deck_rule Vn.b1] - [::ectile::template::deck_rule Vn.b] + [$r {V2.b - 2 * V2.c}]}]
+            set rail3 [expr {$height - [lindex [dict get [$t rail_widths] vdd] 2] / 2.0 - [$r M3.b]}]
+            set highest [expr {$jy0 - max($m2_space, [$r M2.e])}]
+            if {$highest < $py1 - 1e-9} {
+                error "$name: the VDD plate of $out meets its joint plate"
+            }
+            set step [expr {$v + [$r {V2.b - 2 * V2.c}]}]
+            while {1} {
+                set count [field_count $sx0 [expr {$py1 + $apart}] $sx1 $rail3 $most 1000]
+                if {$side < 0} {
+                    incr count [field_count [expr {$sx1 + $apart}] $py0 $px1 $py1 1000 $most]
+                } else {
+                    incr count [field_count $px0 $py0 [expr {$sx0 - $apart}] $py1 1000 $most]
+                }
+                if {$count >= [dict get $p strap_via2] || $py1 + $step > $highest + 1e-9} break
+                set py1 [expr {$py1 + $step}]
+            }
+            if {$count < [dict get $p strap_via2]} {
+                error "$name: the VDD strap of $out holds $count via2, and it needs [dict get $p strap_via2]"
+            }
+            foreach layer {m2 m3} {
+                $d\::rect $layer $px0 $py0 $px1 $py1
+                $d\::rect $layer $sx0 $py0 $sx1 $height
+            }
+            via2_field $sx0 [expr {$py1 + $apart}] $sx1 $rail3 $most 1000
+            if {$side < 0} {
+                via2_field [expr {$sx1 + $apart}] $py0 $px1 $py1 1000 $most
+            } else {
+                via2_field $px0 $py0 [expr {$sx0 - $apart}] $py1 1000 $most
+            }
         }
         # OUTPUT PLATE AND BAR
         # Vias on the inner bottom head; the plate rises to the bar over the
