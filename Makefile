@@ -63,12 +63,14 @@ benches/prbs7_10g.inc: benches/prbs7.tcl
 	cd benches && tclsh prbs7.tcl 10 2 prbs7_10g.inc
 
 # STUDY (one run folder a deck, one thread)
-STUDY := x1_op x1_chain_op ft stack steering caps gate_res fa tail bias_loop chain eq3
+STUDY := x1_op x1_chain_op ft stack steering caps gate_res fa tail tail_mc bias_loop chain eq3
 # A failed .meas or an ngspice error leaves exit 0, so the log is read for both.
+# stdout is line-buffered, so that a note on stderr never splits a printed
+# line in the log (tail_mc's many operating points need gmin stepping).
 build/study/%.out: study/%.sp $(wildcard study/*.cir) sizing/x1_params.spi $(wildcard cdl/*.cdl)
 	@mkdir -p build/run/study_$* build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run/study_$*/
-	cd build/run/study_$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > ngspice.out 2>&1 || { cat ngspice.out; exit 1; }
+	cd build/run/study_$* && PDK=ihp-sg13g2 stdbuf -oL ngspice -b $(CURDIR)/$< > ngspice.out 2>&1 || { cat ngspice.out; exit 1; }
 	@! grep -iE "^error|failed|no such vector" build/run/study_$*/ngspice.out || { echo "study $*: ngspice reported an error"; exit 1; }
 	grep " = " build/run/study_$*/ngspice.out | grep -v "^Doing" > $@
 	@cat $@

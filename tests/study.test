@@ -674,6 +674,50 @@ test study-9.1 {chain.sp reads ideal eyes: dips in both orders, clean, inverted,
     set found
 } -result {0.600 0.600 empty 16.200 1.000 -1.000 0.750 16.200 0.600 0.600 empty 20.000 1.000 -1.000 0.750 20.000}
 
+# TAIL RATIO STATISTICS
+# study/tail_mc_stats.cir on samples of our own: the greater and lesser
+# steered state taken sample by sample in both orders, and a missing
+# sample vector, which must fail.
+proc run_tail_stats {case} {
+    global root cases
+    set run [file join $root build run test_tail_stats]
+    file delete -force $run
+    file mkdir $run
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    set f [open [file join $cases $case]]
+    set deck [string map [list STATS [file join $root study tail_mc_stats.cir]] [read $f]]
+    close $f
+    set f [open [file join $run stats.sp] w]
+    puts -nonewline $f $deck
+    close $f
+    set here [pwd]
+    cd $run
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b stats.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed: $output"
+    }
+    if {[regexp -nocase -line {^error.*$|^.*(failed|no such vector).*$} $output line]} {
+        error "ngspice reported: $line"
+    }
+    return $output
+}
+
+test study-10.1 {tail statistics take the greater and lesser state in both orders} -body {
+    set output [run_tail_stats tail_stats.cir]
+    set found {}
+    foreach name {greatest_mean_tt greatest_sigma_tt greatest_greatest_tt least_mean_tt least_least_tt
+                  balance_sigma_tt balance_minus3_tt greatest_sigma_ss least_mean_ss least_sigma_ss
+                  balance_plus3_ss} {
+        lappend found [chain_value $output mc_$name]
+    }
+    set found
+} -result {1.100 0.100 1.200 0.900 0.800 0.050 0.800 0.000 1.100 0.100 1.000}
+
+test study-10.2 {tail statistics fail on a missing sample vector} -body {
+    run_tail_stats tail_stats_missing.cir
+} -returnCodes error -match glob -result {*ngspice reported:*ss_balance*}
+
 # FRESH RUNS
 # make study runs every deck before the tests; each committed report must
 # hold the values of that run, so a report never outlives its deck.
