@@ -231,7 +231,8 @@ study/NAME.txt) and `signoff run signoff/ectile.toml` on extracted cells.
        mismatch samples at each corner.
      - Rows x1_tail and x1_tail_balance at tt and ss on extracted cells (benches/x1_dc.sp); the
        mismatch rows x1_tail_mc, x1_tail_balance_mc and the _3sigma rows (three of them on
-       signoff/pending with their values); study/tail.sp and study/stack.sp.
+       signoff/pending with their values); study/tail.sp and study/stack.sp; study/tail_mc.sp splits
+       the tail ratio's sigma by part and against gate area (issue 18).
    * - F2
      - A stack replica without an amplifier cannot put its pair copy's drain at VDD - S and leave IREF
        its headroom.

@@ -491,6 +491,76 @@ _3sigma figures again.
   0.015 of the tail ratios and 0.18 % of steering, the size of the misses (0.019, 0.001 and 0.20 %).
 - Release 1 had no mismatch rows.
 
+## Tail ratio over mismatch
+
+Deck study/tail_mc.sp (circuits study/tail_mc.cir and study/tail_mc_parts.cir, statistics
+study/tail_mc_stats.cir), report study/tail_mc.txt, run 2026-12-20 through make (43 s on one core).
+Three X1 of the CDL on one ectile_bias of the CDL, A high, A low and at balance (issue 18, item 4).
+
+- Samples: the kit's mismatch sections as signoff's rows use them, 30 fixed seeds (setseed 1 to 30
+  and mc_source). The draws are not signoff's, since the netlist and its device order differ.
+- Parts: on the nominal sections, each device moves by one sigma of each of the kit's mismatch
+  terms in turn (delvto and factuo, which scale with 1/sqrt(WL), w and l for the nMOS; nsmm_rsh,
+  nsmm_w and nsmm_l for the rppd). A part's sigma is the root sum of squares of its moves. Steered
+  is the A high state.
+- Candidates scale the width, length and fingers of a group by s, so that W/L stays and the gate
+  area is s^2 times. They are alter runs on the nominal circuit, not drawn cells.
+
+Sigma of the tail ratio by part, as built (tt / ss).
+
+| part | gate area | steered | at balance |
+|---|---|---|---|
+| replica's tail copy XTR | 1.5 um2 | 0.0305 / 0.0174 | 0.0301 / 0.0148 |
+| IREF mirror XMD, XMR, XMT | 4 um2 each | 0.0211 / 0.0235 | 0.0208 / 0.0200 |
+| X1 tail | 6 um2 | 0.0167 / 0.0111 | 0.0165 / 0.0094 |
+| bias rppd (reference, replica loads, amplifier load and tail) | | 0.0111 / 0.0142 | 0.0110 / 0.0121 |
+| amplifier XA1, XA2 | 2 um2 each | 0.0107 / 0.0131 | 0.0106 / 0.0111 |
+| replica pair XPON, XPOFF | 0.077 um2 each | 0.0094 / 0.0169 | 0.0093 / 0.0144 |
+| X1 pair | 0.31 um2 a side | 0.0035 / 0.0059 | 0.0031 / 0.0077 |
+| X1 loads | | 0.0003 / 0.0007 | 0.0001 / 0.0002 |
+| all | | 0.0446 / 0.0409 | 0.0440 / 0.0353 |
+
+- The bias cell sets most of the sigma. At tt the replica's tail copy leads: it has a quarter of
+  the X1 tail's area (replica_share 4), so its delvto sigma is twice the tail's, and the loop
+  hands its error to every tail on VBN. At ss the mirror, the replica's tail copy and pair, the
+  bias rppd and the amplifier are of one size. The X1's own tail is 0.017 at tt and 0.011 at ss.
+- The root sum of the parts agrees with the samples at tt balance, 0.0440 against 0.0436 over the
+  30 seeds. At ss the 30 seeds read 0.0325 for the greater steered ratio against 0.0409; a sigma of
+  30 samples has a standard error of about 13 %. A run of 200 seeds of a scratch copy (2026-12-20,
+  not kept) read 0.0424 at tt balance and 0.0401 at ss for the greater steered ratio.
+- Hand check: at equal sensitivity the replica copy's part is sqrt(6 / 1.5) = 2 times the X1
+  tail's; the deck reads 1.83 at tt, the replica copy running at a lower VDS than the cell.
+
+Nominal ratio and ratio less or plus 3 sigma of the parts, against gate area at the same W/L (tt / ss).
+
+| candidate | X1 tail / XTR area | steered | steered plus 3 sigma | at balance | balance less 3 sigma |
+|---|---|---|---|---|---|
+| as built, L 0.3 um | 6 / 1.5 um2 | 1.012 / 1.045 | 1.146 / 1.168 | 0.962 / 0.959 | 0.830 / 0.853 |
+| tail and replica copy x 2.25, L 0.45 um | 13.5 / 3.4 um2 | 1.053 / 1.108 | 1.162 / 1.232 | 1.006 / 1.016 | 0.897 / 0.913 |
+| tail and replica copy x 4, L 0.6 um | 24 / 6 um2 | 1.076 / 1.144 | 1.173 / 1.270 | 1.032 / 1.046 | 0.936 / 0.941 |
+| mirror x 4, L 2 um | 6 / 1.5 um2 | 1.003 / 1.047 | 1.125 / 1.154 | 0.953 / 0.961 | 0.833 / 0.868 |
+| amplifier x 4, L 1 um | 6 / 1.5 um2 | 0.972 / 0.958 | 1.097 / 1.067 | 0.922 / 0.884 | 0.798 / 0.789 |
+
+- No area of the tail and its replica copy at the X1's W/L holds both rows. Four times the area
+  halves their parts and holds the balance row at tt (0.936), but the longer tail carries more
+  current at ss, 1.144 steered, and its sigma at ss does not fall (0.042), as the mirror, the
+  replica pair and the rppd stay. The longer tail would also widen every drive.
+- The same W/L does not keep the ratio: the tail at L 0.45 and 0.6 um carries 4 to 10 % more at
+  ss than at L 0.3 um, so the headroom the X1 was sized on does not carry over.
+- Each part of the bias cell moves the nominal ratio too. A larger amplifier at the same W/L lowers
+  it by 0.04 at tt and 0.09 at ss. We have not traced why; bias_dc reads the amplifier's error as
+  5.4 % at tt and 0.56 % at ss.
+- Exploratory runs of 200 seeds on a scratch copy of ectile_bias (2026-12-20, not kept) read, for
+  the greater steered ratio at ss and the ratio at balance at tt: a replica of half the X1 (4
+  fingers, 100 uA) with the mirror at four times its area, 0.0301 and 0.0333 about 1.039 and 0.943;
+  with the amplifier at four times its area as well, 0.0268 and 0.0307 about 0.954 and 0.905. The
+  last leaves room for both rows, 0.078 of the 0.30 between the limits, but only with the ratio
+  raised by about 0.07 at both corners, which no size of this study does.
+- The kit's rppd mismatch draws nsmm_rsh, nsmm_w and nsmm_l about 1, not 0 (gauss(1, 1, 1) in
+  resistors_mod_mismatch.lib), so every rppd of a sample sits one sigma off on average. With every
+  draw switched off (mm_ok 0 on a scratch copy, 2026-12-20, not kept) the rppd still sit at 1 and
+  the steered ratio at tt reads 1.0136 against 1.0124 nominal. The parts above move from 0.
+
 ## Summary
 
 - At ss the X1 tail runs just below saturation, 0.198 V steered and 0.152 V at balance against VDSAT
@@ -512,4 +582,7 @@ _3sigma figures again.
   less at tt. It takes 47 % less X1 area, keeps more of the chain's eye on the schematic, and holds the
   tail at balance, 0.959 I_T at ss against 0.912 (Release 1 on the schematic), and in all 30 mismatch
   samples at each corner.
-- Three mismatch rows of mean less or plus 3 sigma miss, with every sample inside its row.
+- Three mismatch rows of mean less or plus 3 sigma miss, with every sample inside its row. The
+  bias cell sets most of the tail ratio's sigma (Tail ratio over mismatch): the replica's tail copy
+  0.030 at tt, and at ss the mirror, the replica and the amplifier alike; the X1 tail 0.017 and
+  0.011. No area of the tail and its replica copy at the same W/L holds both tail rows.
