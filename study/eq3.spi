@@ -10,6 +10,6 @@
 .param eq3_ng_4=17
 .param eq3_wf_4=0.56u
 .param eq3_l_4=0.13u
-.param eq3_ng_8=22
-.param eq3_wf_8=0.86u
+.param eq3_ng_8=23
+.param eq3_wf_8=0.82u
 .param eq3_l_8=0.13u

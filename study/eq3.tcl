@@ -539,14 +539,14 @@ proc ::ectile::eq3::pin_vias {mag pin} {
     set count [llength $vias]
     set vx [expr {$xs / $count}]
     set vy [expr {$ys / $count}]
-    # Metal2 from the pin's far end to the vias, along the stripe: where
-    # the router lands is not known, and Magic drives the net from the
-    # label's corner.
+    # Metal2 from the label's lower left corner, where Magic's extresist
+    # drives the net, to the vias, along the stripe.  Release 2b took the
+    # far end, which was that corner while the vias sat at a stripe's top.
     if {$py1 - $py0 >= $px1 - $px0} {
-        set run [expr {max($vy - $py0, $py1 - $vy)}]
+        set run [expr {abs($vy - $py0)}]
         set across [expr {$px1 - $px0}]
     } else {
-        set run [expr {max($vx - $px0, $px1 - $vx)}]
+        set run [expr {abs($vx - $px0)}]
         set across [expr {$py1 - $py0}]
     }
     return [list $count $vx $vy $run $across]

@@ -566,18 +566,20 @@ proc ::ectile::invariants::rail_feeds {magpath} {
     set square [expr {round([::ectile::rules::get {V1.a + 2 * M2.c}] / $unit)}]
     set order {metal1 Metal1 metal2 Metal2 metal3 Metal3}
     set feeds [dict create width [format %.3f [expr {($x1 - $x0) * $unit}]]]
+    set step [expr {[$t pitch] / 2.0}]
     foreach rail {vdd vss} side {1 0} {
         set spans {}
         set vias {}
+        set area [dict create]
         set met [dict create]
         foreach tile [dict get $nets tiles] piece [dict get $nets piece] {
             lassign $tile layer box
             lassign $box bx0 by0 bx1 by1
             if {$layer in {via1 via2} && $piece < 0 && abs(($by0 + $by1) / 2.0 - ($rail eq "vdd" ? $y1 : $y0)) < $half} {
-                # a drawn via square is one cut
-                set cuts [expr {max(1, (($bx1 - $bx0) / $square) * (($by1 - $by0) / $square))}]
-                lappend vias [list [format %.3f [expr {(($bx0 + $bx1) / 2.0 - $x0) * $unit}]] \
-                    [expr {$layer eq "via1" ? 0 : 1}] $cuts]
+                # Magic may cut a via into tiles: their area, a node of the
+                # half pitch at a time, gives the cuts
+                set node [expr {round((($bx0 + $bx1) / 2.0 - $x0) * $unit / $step)}]
+                dict incr area "$node [expr {$layer eq "via1" ? 0 : 1}]" [expr {($bx1 - $bx0) * ($by1 - $by0)}]
                 continue
             }
             if {![dict exists $order $layer] || $piece < 0} continue
@@ -605,13 +607,19 @@ proc ::ectile::invariants::rail_feeds {magpath} {
                 }
             }
             set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            set node [expr {round(($middle - $x0) * $unit / $step)}]
             foreach tile [dict get $nets tiles] other [dict get $nets piece] {
                 lassign $tile layer box
                 if {$other != $piece || $layer ni {via1 via2}} continue
                 lassign $box bx0 by0 bx1 by1
-                set cuts [expr {max(1, (($bx1 - $bx0) / $square) * (($by1 - $by0) / $square))}]
-                lappend vias [list [format %.3f [expr {($middle - $x0) * $unit}]] \
-                    [expr {$layer eq "via1" ? 0 : 1}] $cuts]
+                dict incr area "$node [expr {$layer eq "via1" ? 0 : 1}]" [expr {($bx1 - $bx0) * ($by1 - $by0)}]
+            }
+        }
+        dict for {at sum} $area {
+            lassign $at node level
+            set cuts [expr {int(floor($sum / double($square * $square) + 1e-9))}]
+            if {$cuts > 0} {
+                lappend vias [list [format %.3f [expr {$node * $step}]] $level $cuts]
             }
         }
         # touching spans of one layer and piece merged
@@ -1011,6 +1019,160 @@ proc ::ectile::invariants::rail_straps_check {rows straps strap} {
         set rise [dict get $rail figures spread_mv mv]
         if {[dict get $rail net] eq "VSS" && $rise > [$t vss_drop_budget_mv] + 1e-9} {
             lappend problems "$name rises [format %.3f $rise] mV from one point of the rail to another, over the [$t vss_drop_budget_mv] mV budget"
+        }
+    }
+    return $problems
+}
+
+# HELD-INPUT METAL (finding G2, issue 18)
+# An input can stand still, and one side of a buffer then carries its
+# whole tail current.  The generator writes beside each .mag where each
+# piece that carries load or tail current lies (CELL.probes); this check
+# reads each cross-section and via count back from the .mag and holds it
+# to the cell's current from sizing in both held states, at the
+# technology LEF's DC densities.  A via stands for the metal on both of
+# its sides; layers side by side share the current as their widths do.
+namespace eval ::ectile::invariants {
+    variable conductors {
+        metal1 {metal1 via1 ndiffc pdiffc polycont ptapdiffcont}
+        metal2 {metal2 via1 via2}
+        metal3 {metal3 via2}
+    }
+    variable lef_names {metal1 Metal1 metal2 Metal2 metal3 Metal3 via1 Via1 via2 Via2}
+}
+
+# The width of one layer's metal through x y, across a current along x
+# (its extent in y) or along y (its extent in x), in um; 0 where none.
+proc ::ectile::invariants::section {mag layer x y along} {
+    variable conductors
+    if {![dict exists $conductors $layer]} {
+        error "held: no metal layer \"$layer\""
+    }
+    if {$along ni {x y}} {
+        error "held: a current along \"$along\""
+    }
+    set unit [dict get $mag unit]
+    set px [expr {$x / $unit}]
+    set py [expr {$y / $unit}]
+    set spans {}
+    foreach {l box} [dict get $mag rects] {
+        if {$l ni [dict get $conductors $layer]} continue
+        lassign $box bx0 by0 bx1 by1
+        if {$along eq "x" && $bx0 <= $px && $px <= $bx1} {
+            lappend spans [list $by0 $by1]
+        } elseif {$along eq "y" && $by0 <= $py && $py <= $by1} {
+            lappend spans [list $bx0 $bx1]
+        }
+    }
+    set at [expr {$along eq "x" ? $py : $px}]
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b
+        if {[llength $merged] > 0 && $a <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max($b, [lindex $merged end 1])}]
+        } else {
+            lappend merged $span
+        }
+    }
+    foreach span $merged {
+        lassign $span a b
+        if {$a <= $at && $at <= $b} {
+            return [expr {($b - $a) * $unit}]
+        }
+    }
+    return 0.0
+}
+
+# Cuts of a via layer inside a box, by area, one a drawn via square:
+# Magic cuts a via into several tiles where it stands on a contact.
+proc ::ectile::invariants::cuts_in {mag layer x0 y0 x1 y1} {
+    if {$layer ni {via1 via2}} {
+        error "held: no via layer \"$layer\""
+    }
+    set unit [dict get $mag unit]
+    set square [expr {round([::ectile::rules::get {V1.a + 2 * M2.c}] / $unit)}]
+    set area 0
+    foreach {l box} [dict get $mag rects] {
+        if {$l ne $layer} continue
+        lassign $box bx0 by0 bx1 by1
+        if {$bx0 * $unit >= $x0 - 1e-6 && $bx1 * $unit <= $x1 + 1e-6
+            && $by0 * $unit >= $y0 - 1e-6 && $by1 * $unit <= $y1 + 1e-6} {
+            incr area [expr {($bx1 - $bx0) * ($by1 - $by0)}]
+        }
+    }
+    return [expr {int(floor($area / double($square * $square) + 1e-9))}]
+}
+
+# The probes of a .probes file, each checked for its form.
+proc ::ectile::invariants::read_probes {path} {
+    if {![file readable $path]} {
+        error "held: probe list $path is missing"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set probes {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {llength $line}] || [lindex $line 0] ni {metal cuts}} {
+            error "$path:$number: unreadable probe"
+        }
+        set values [expr {[lindex $line 0] eq "metal" ? [lrange $line 3 4] : [lrange $line 3 6]}]
+        lappend values {*}[lrange $line end-1 end]
+        if {[llength $line] != ([lindex $line 0] eq "metal" ? 8 : 9)} {
+            error "$path:$number: unreadable probe"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path:$number: unreadable probe"
+            }
+        }
+        lappend probes $line
+    }
+    if {[llength $probes] == 0} {
+        error "held: $path holds no probe"
+    }
+    return $probes
+}
+
+# Every probe's current in both held states against what it carries.
+# Returns a list of problems.
+proc ::ectile::invariants::held_check {cell magpath probespath} {
+    variable lef_names
+    set current [expr {[::ectile::sizing::cell_current_ua $cell] / 1000.0}]
+    set mag [read_mag $magpath]
+    set problems {}
+    foreach probe [read_probes $probespath] {
+        set kind [lindex $probe 0]
+        set name [lindex $probe 1]
+        lassign [lrange $probe end-1 end] a b
+        set need [expr {max($a, $b) * $current}]
+        set state [expr {$a >= $b ? "Y_N's load on" : "Y's load on"}]
+        if {$kind eq "metal"} {
+            lassign $probe kind name layers x y along
+            set capacity 0.0
+            set widths {}
+            foreach layer $layers {
+                set width [section $mag $layer $x $y $along]
+                lappend widths [format %.3f $width]
+                set capacity [expr {$capacity + $width * [::ectile::template::lef_layer_value [dict get $lef_names $layer] DCCURRENTDENSITY]}]
+            }
+            if {$capacity <= 0} {
+                lappend problems "$name: no [join $layers { or }] at [format %.3f $x] [format %.3f $y] um"
+            } elseif {$need > $capacity + 1e-9} {
+                lappend problems "$name carries [format %.4f $need] mA with $state, over its [format %.4f $capacity] mA ([join $widths { and }] um of [join $layers { and }])"
+            }
+        } else {
+            lassign $probe kind name layer x0 y0 x1 y1
+            set count [cuts_in $mag $layer $x0 $y0 $x1 $y1]
+            set capacity [expr {$count * [::ectile::template::lef_layer_value [dict get $lef_names $layer] DCCURRENTDENSITY]}]
+            if {$count == 0} {
+                lappend problems "$name: no $layer cut in [format %.3f $x0] [format %.3f $y0] [format %.3f $x1] [format %.3f $y1] um"
+            } elseif {$need > $capacity + 1e-9} {
+                lappend problems "$name carry [format %.4f $need] mA with $state, over their [format %.4f $capacity] mA ($count cuts)"
+            }
         }
     }
     return $problems

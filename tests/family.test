@@ -10,6 +10,8 @@ foreach part {draw nmos res} {
     source [file join $root layout $part.tcl]
 }
 source [file join $root layout cells ectile_cmlbuf.tcl]
+source [file join $root tech invariants.tcl]
+source [file join $root sizing cells.tcl]
 ::ectile::rules::load
 ::ectile::template::build
 namespace path ::ectile::sizing
@@ -207,5 +209,80 @@ test family-4.2 {the CDL generator refuses a drive outside the family} -body {
     catch {exec [info nameofexecutable] [file join $root cdl cmlbuf.tcl] 3 [file join $scratch x3.cdl]} message
     string match "*no drive 3 in the family*" $message
 } -result 1
+
+# HELD INPUT (finding G2, issue 18)
+# Every piece that carries load or tail current, read back from each
+# drive's .mag at the places its probe list names, in both held states.
+foreach drive [::ectile::sizing::family drives] {
+    test family-6.$drive "the X$drive's straps, bars, plates and vias carry its current with either input held" {
+        set cell ectile_cmlbuf_$drive
+        ::ectile::invariants::held_check $cell [file join $root build mag $cell.mag] \
+            [file join $root build mag $cell.probes]
+    } {}
+}
+
+# Our own case (tests/cases/held): a Metal2 bar of 160 internal units,
+# 0.80 um, carries the X8's 1.6 mA at 2 mA/um, and four via1 at 0.4 mA.
+set held [file join $root tests cases held]
+
+proc held_variant {name map} {
+    global held scratch
+    set f [open [file join $held bar.mag]]
+    set text [read $f]
+    close $f
+    set edited [string map $map $text]
+    if {$edited eq $text} {
+        error "held_variant $name: the edit matched nothing"
+    }
+    set path [file join $scratch $name.mag]
+    set f [open $path w]
+    puts -nonewline $f $edited
+    close $f
+    return $path
+}
+
+test family-6.10 {a bar and vias at the held current pass} {
+    ::ectile::invariants::held_check ectile_cmlbuf_8 [file join $held bar.mag] [file join $held bar.probes]
+} {}
+
+test family-6.11 {a bar one grid step too narrow fails} {
+    ::ectile::invariants::held_check ectile_cmlbuf_8 [held_variant narrow {"rect 0 600 400 760" "rect 0 600 400 759"}] \
+        [file join $held bar.probes]
+} {{bar carries 1.6000 mA with Y_N's load on, over its 1.5900 mA (0.795 um of metal2)}}
+
+test family-6.12 {one via too few fails} {
+    ::ectile::invariants::held_check ectile_cmlbuf_8 [held_variant three {"rect 240 0 280 40\n" ""}] \
+        [file join $held bar.probes]
+} {{vias carry 1.6000 mA with Y_N's load on, over their 1.2000 mA (3 cuts)}}
+
+test family-6.13 {a probe on no metal fails} {
+    ::ectile::invariants::held_check ectile_cmlbuf_8 [held_variant gone {"rect 0 600 400 760" "rect 0 600 400 640"}] \
+        [file join $held bar.probes]
+} {{bar: no metal2 at 1.000 3.400 um}}
+
+test family-6.14 {a cell with no stated current fails} -body {
+    ::ectile::invariants::held_check nokit_cell [file join $held bar.mag] [file join $held bar.probes]
+} -returnCodes error -result {sizing: no current is stated for nokit_cell}
+
+test family-6.15 {a missing probe list fails} -body {
+    ::ectile::invariants::held_check ectile_cmlbuf_8 [file join $held bar.mag] [file join $held none.probes]
+} -returnCodes error -match glob -result {*probe list*missing*}
+
+test family-6.16 {a garbled probe fails} -body {
+    set path [file join $scratch garbled.probes]
+    set f [open $path w]
+    puts $f "metal {bar} metal2 1.0x 3.4 x 1.0 0.0"
+    close $f
+    ::ectile::invariants::held_check ectile_cmlbuf_8 [file join $held bar.mag] $path
+} -returnCodes error -match glob -result {*garbled.probes:1: unreadable probe}
+
+test family-6.17 {the greater of the two held states counts, in both orders} {
+    set path [file join $scratch swapped.probes]
+    set f [open $path w]
+    puts $f "metal {bar} metal2 1.0 3.4 x 0.0 1.0"
+    close $f
+    list [::ectile::invariants::held_check ectile_cmlbuf_8 [held_variant narrow2 {"rect 0 600 400 760" "rect 0 600 400 759"}] $path] \
+        [::ectile::invariants::held_check ectile_cmlbuf_8 [file join $held bar.mag] $path]
+} {{{bar carries 1.6000 mA with Y's load on, over its 1.5900 mA (0.795 um of metal2)}} {}}
 
 cleanupTests
