@@ -104,7 +104,7 @@ proc described {output} {
 
 test array-1.5 {ectile_array_2_4_8 is tap, X2, X4, tap, bias, tap, X8, tap, abutted on whole pitches} {
     described [array_py name ectile_array_2_4_8 gds build/gds describe 1]
-} {{ectile_tap ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_tap ectile_bias ectile_tap ectile_cmlbuf_8 ectile_tap} 115.680 115.680 {}}
+} {{ectile_tap ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_tap ectile_bias ectile_tap ectile_cmlbuf_8 ectile_tap} 115.200 115.200 {}}
 
 test array-1.6 {a row with two bias cells fails} {
     string match "failed:*one bias cell, where it is fed, not 2*" \

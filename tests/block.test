@@ -390,7 +390,7 @@ test block-9.3 {the block's rail figures: the most in each layer and a strap's v
         set summary [dict get $figures summary]
         list [dict get $figures net] {*}[lmap key {Metal1 Metal2 Metal3 via3_strap spread_mv} {dict get $summary $key}]
     }
-} {{VSS 0.153 0.100 0.195 0.061 0.861} {VDD 0.387 0.924 1.134 0.156 2.236} {VSS 0.152 0.096 0.195 0.060 0.679}}
+} {{VSS 0.153 0.100 0.195 0.061 0.861} {VDD 0.406 0.967 1.151 0.156 2.234} {VSS 0.152 0.096 0.195 0.060 0.679}}
 
 # A third row over the block, upright as row 0, shares row 1's VSS rail:
 # the straps hold for a block stacked on itself.
@@ -403,7 +403,7 @@ test block-9.4 {the block's rows stacked with row 0 again keep the shared VSS ra
 test block-9.5 {a VDD strap removed leaves the rails within their limits, with more in Metal3} {
     set summary [dict get [lindex [::ectile::invariants::rail_straps_figures [rail_rows $placed] \
         [removed VDD 114.480] $strap] 1] summary]
-    list [rail_problems [removed VDD 114.480]] [expr {[dict get $summary Metal3] > 1.134}]
+    list [rail_problems [removed VDD 114.480]] [expr {[dict get $summary Metal3] > 1.151}]
 } {{} 1}
 
 test block-9.6 {a net with no strap fails} -body {

@@ -379,11 +379,12 @@ test template-6.4 {the X8's straps join Metal2 and Metal3 by their via2 at their
     set feeds [drawn ectile_cmlbuf_8]
     lmap feed [dict get $feeds vdd feeds] {
         lassign $feed a b
-        set middle [format %.3f [expr {($a + $b) / 2.0}]]
+        set middle [expr {($a + $b) / 2.0}]
         set count 0
         foreach via [dict get $feeds vdd vias] {
             lassign $via x level cuts
-            if {$x == $middle && $level == 1} {
+            # the joins go to the half-pitch node nearest the middle
+            if {abs($x - $middle) <= 0.12 + 1e-9 && $level == 1} {
                 incr count $cuts
             }
         }

@@ -10,7 +10,7 @@ module ectile_cmlbuf_1 (A, A_N, Y, Y_N, VBN);
   buf (Y, A);
   buf (Y_N, A_N);
   specify
-    (A => Y) = (0.0125462, 0.0157317); // cell_rise[2][1], cell_fall[2][1] of pin Y
-    (A_N => Y_N) = (0.0125462, 0.0157317); // cell_rise[2][1], cell_fall[2][1] of pin Y_N
+    (A => Y) = (0.0126022, 0.0157662); // cell_rise[2][1], cell_fall[2][1] of pin Y
+    (A_N => Y_N) = (0.0126022, 0.0157662); // cell_rise[2][1], cell_fall[2][1] of pin Y_N
   endspecify
 endmodule

@@ -10,7 +10,7 @@ module ectile_cmlbuf_8 (A, A_N, Y, Y_N, VBN);
   buf (Y, A);
   buf (Y_N, A_N);
   specify
-    (A => Y) = (0.0124328, 0.0158881); // cell_rise[2][1], cell_fall[2][1] of pin Y
-    (A_N => Y_N) = (0.0124328, 0.0158881); // cell_rise[2][1], cell_fall[2][1] of pin Y_N
+    (A => Y) = (0.0124135, 0.0159072); // cell_rise[2][1], cell_fall[2][1] of pin Y
+    (A_N => Y_N) = (0.0124135, 0.0159072); // cell_rise[2][1], cell_fall[2][1] of pin Y_N
   endspecify
 endmodule
