@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 We keep here the thirteen findings of the design review of the plan, the four cases of the second
-review, the cases of the third and the findings of the fourth, with the test or run that holds each. A
-row whose part is not built yet names the step that will hold it; its part is on signoff/pending.
+review, the cases of the third and the findings of the fourth and fifth, with the test or run that
+holds each. A row whose part is not built yet names the step that will hold it; its part is on
+signoff/pending.
 
 First review
 ------------
@@ -86,8 +87,8 @@ First review
      - high
      - Routed block in CI from Release 1c, with platform pieces of our own (site, tracks of 0.48 um in x
        and 0.42 um in y, tap script at the template's reach with the bias cell taken as three X1, PDN
-       of 0.8 um followpins, a Metal4 VDD strap on each drive's VDD entry and straps at most 20 um
-       apart). We run them as plain OpenROAD Tcl
+       of 0.8 um followpins, and Metal4 straps of 1.76 um at most 20 um apart that answer to no
+       cell, whose 2 x 4 cut stacks fall on the cells' own rail vias). We run them as plain OpenROAD Tcl
        (block/flow.tcl), not through ORFS's Makefile, because every ORFS step reads Liberty, which
        comes with the characteriser.
      - signoff routed (DRC and LVS of build/block/ectile_block.gds), on every landing (make block).
@@ -97,21 +98,23 @@ First review
      - VSS drop budget of 5 mV in doc/template.md; straps from the rail budget; each routed row has its
        own bias cell.
      - benches/array_dc.sp on ectile_array_3 with rc parasitics, fed at the bias end only: the farthest
-       X1 sees 2.1 mV and meets rows vss_drop_swing, vss_drop_switching and vss_drop_rise at tt
-       and ss. benches/array_drives.sp on ectile_array_2_4_8 puts an X8 farthest from its bias cell:
-       it sees 7.76 / 8.08 mV at tt / ss and misses vss_drop_x8_rise (signoff/pending), while its
-       swing and steering rows hold.
+       X1 meets rows vss_drop_swing, vss_drop_switching and vss_drop_rise at tt and ss.
+       benches/array_drives.sp on ectile_array_2_4_8 puts an X8 farthest from its bias cell, and
+       meets vss_drop_x8_rise at tt and ss since the rails are stacked on Metal1 to Metal3 (issue 18;
+       values in doc/template.md). tech/invariants.tcl holds the VSS rise of every template row and
+       of the routed block to 5 mV (tests/template.test 6.7, 7.*; tests/block.test 9.*).
    * - R11
      - Rails sized for one X8 instead of the row.
      - medium
      - Rail width from Metal1's DC density and a row budget of 0.04 mA/um with straps every 20 um:
        0.8 um (doc/template.md); each cell's current stated in sizing/cells.tcl.
      - tests/template.test 1.3 and 5.* (each drawn cell against the budget, one case just past it),
-       and 7.* (the rail current where each cell draws it, with straps 20 um apart at every
-       position): rows with X2 and up break the rail, since each drive takes its load current at its
-       edges (template-7.3 and 7.4 are listed misses, signoff/pending design:vdd_entry);
-       the routed block's PDN (a VDD strap on each drive's VDD entry, straps at most 20 um apart,
-       block/plan.tcl), held at its straps by tests/block.test 9.* (0.330 mA on the shared VDD rail).
+       and 7.* (the densest rows on their flipped twins, straps 20 um apart at every position, every
+       input held either way): the rails are a stack of Metal1, Metal2 and Metal3, solved as a
+       resistor network with the cells' rail vias and the straps' stacks (tech/rails.tcl,
+       tests/rails.test), each layer and via level held to the technology LEF's DC density
+       (issue 18). The routed block's PDN has no strap of any cell's own, and tests/block.test 9.*
+       hold its rails at its straps.
    * - R12
      - CI time exceeded 60 minutes.
      - high
@@ -191,7 +194,9 @@ Third review
        stacks now grow up, away from the rail.
      - tests/template.test 2.14 to 2.17 (a shape at the band edge passes, one grid step inside fails,
        at both rails and in both layers) and 3.* on the drawn cells; signoff routed (DRC) once the block
-       lands.
+       lands. Issue 18 puts the rails themselves in Metal2 and Metal3: the band admits the rail and
+       metal that meets it from inside the cell, and Metal3 keeps 1.01 um along the wider VDD rail
+       (2.18 to 2.23).
    * - S1
      - VBN as an ordinary routed net stops the detailed router with a connectivity error on VBN.
      - The shortest run did not show it on our block: two rows of tap, bias, three X1 and tap, with VBN
@@ -268,4 +273,57 @@ study/NAME.txt) and `signoff run signoff/ectile.toml` on extracted cells.
        cell in the span: three X1 fit between taps beside it.
      - tests/template.test 3.* (no NWell in any row cell); signoff drc on ectile_array_3 and the fault
        tests/faults/tap_reach.patch (a fourth X1 fails LU.b); study/tap_reach.txt.
+
+Fifth review
+------------
+
+The fifth review read the plan's energy sweep, drive fan-out and rail rules against the Release 2
+figures (issue 18 took G2; G1, G3, G4 and G5 belong to the energy sweep, plan:sweep:energy on
+signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - G1
+     - The sweep came after the cells it resizes.
+     - high
+     - The sweep is step 6, the X1 with its bias first (issue 20).
+     - Not built yet: each drive's choice naming its X1 point comes with the sweep (signoff/pending,
+       plan:sweep:energy).
+   * - G2
+     - A whole side's current in every Metal1 piece cannot be drawn at the X8.
+     - high
+     - The load current runs in Metal2 where a head's Metal1 pad cannot carry it: a VDD strap of
+       Metal2 and Metal3 joined by via2, plates over the loads' heads, a joint plate over the top
+       heads and an output bar over the drains, each sized for the whole tail current; the node bar
+       for half of it at the middle. The X1, whose pads carry its 0.2 mA, keeps its Metal1 strap
+       and joint (doc/template.md, buffer family).
+     - tests/family.test 6.*: every drive's straps, bars, plates, node bar and via rows read back
+       from its .mag at the probes the generator writes, in both held states, at the technology
+       LEF's DC densities; a bar one grid step too narrow, one via too few, a probe on no metal, a
+       cell with no stated current and a missing or garbled probe list each fail.
+   * - G3
+     - The sweep had no outcome when nothing passes.
+     - high
+     - The best eye among candidates that hold every other row is committed, the missed row staying
+       pending (issue 20).
+     - Not built yet (plan:sweep:energy).
+   * - G4
+     - Mismatch rows flip the choice by chance.
+     - medium
+     - Each 3-sigma row in the sweep carries a guard band of its standard error (issue 20).
+     - Not built yet (plan:sweep:energy). Issue 18's redraw moved two 3-sigma rows across their limits
+       with no change to any device: x1_tail_balance_3sigma and x1_switching_3sigma now pass, as
+       the case foresaw.
+   * - G5
+     - Re-running every row for the chosen point and its neighbours breaks the CI budget.
+     - high
+     - Each neighbour runs only the row and corner that failed it (issue 20).
+     - Not built yet (plan:sweep:energy).
 

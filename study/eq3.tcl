@@ -838,7 +838,7 @@ proc ::ectile::eq3::report_text {rows failures} {
         "(study/eq3_extract.tcl). Per drive and input (a: A, an: A_N), contacts:" \
         "Magic's contact resistors in parallel against eq. 3's contact term; gate" \
         "net: Magic's resistance from the pin to the gates tied together, against" \
-        "the term of the pin's Metal2 from its far end, the input via1, the Metal1" \
+        "the term of the pin's Metal2 from its label's corner, the input via1, the Metal1" \
         "strap as a ladder and eq. 3's contacts. Poly, per corner: eq. 3's poly term at rsh_rsil against the RF" \
         "model's distributed poly part times ngcon^2 (one contact end) times" \
         "rsh_rsil / RSHG. Ratios are value over reference. The neck, the gate poly" \

@@ -101,11 +101,11 @@ test template-2.7 {pin one grid step off the Metal2 grid} {
     problems pin {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.145 3.000 0.345 6.000"}
 } {{pin A is off the Metal2 grid}}
 
-test template-2.14 {pin crossing one free Metal3 track only} {
+test template-2.24 {pin crossing one free Metal3 track only} {
     problems short_pin {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.140 3.000 0.340 3.780"}
 } {{pin A crosses 1 free Metal3 tracks}}
 
-test template-2.15 {pin crossing two free Metal3 tracks} {
+test template-2.25 {pin crossing two free Metal3 tracks} {
     problems two_tracks {} {"RECT 0.140 3.000 0.340 6.000" "RECT 0.140 3.000 0.340 4.200"}
 } {}
 
@@ -179,7 +179,7 @@ test template-2.13 {a LEF with no SIZE fails} -body {
     problems nosize {} {"SIZE 0.960 BY 7.560 ;" ""}
 } -returnCodes error -match glob -result {*no SIZE*}
 
-test template-2.18 {a LEF pin with no END fails} -body {
+test template-2.26 {a LEF pin with no END fails} -body {
     problems noend {} {"END VSS" "END"}
 } -returnCodes error -match glob -result {*PIN VSS has no END*}
 

@@ -689,14 +689,16 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
                 [expr {[lindex $b_vias end] + $v / 2.0}] [expr {$hy + $v / 2.0}] $on_a $on_b
         }
         # OUTPUT PLATE AND BAR
-        # Vias on the inner bottom head; the plate rises to the bar over the
-        # drains, both as wide as the whole tail current needs.
+        # Vias on the inner bottom head; the plate runs to the bar over the
+        # drains, both as wide as the whole tail current needs.  The plate
+        # reaches down to the bar too, as in a taller row the heads sit
+        # above it.
         lassign [dict get $i bottom] hx0 hy0 hx1 hy1
         set h_vias [head_vias $hx0 $hx1 $hy $need "$name: the inner bottom head of $out"]
         set qx0 [expr {[lindex $h_vias 0] - $m2_end}]
         set qx1 [expr {[lindex $h_vias end] + $m2_end}]
-        set qy0 [expr {$hy - $v / 2.0}]
-        set qy1 [expr {max($qy0 + max($full, $v), $bar1)}]
+        set qy0 [expr {min($hy - $v / 2.0, $bar0)}]
+        set qy1 [expr {max($hy - $v / 2.0 + max($full, $v), $bar1)}]
         if {$side < 0 && $px1 + $m2_space > $qx0 + 1e-9 || $side > 0 && $qx1 + $m2_space > $px0 + 1e-9} {
             error "$name: the VDD and output plates of $out meet"
         }

@@ -11,8 +11,9 @@ supply, so the figure we optimise is energy per bit at full switching in the slo
 
 ## Cells built so far
 
-Release 2b, on a row of 18 tracks (7.56 um, doc/template.md). Sizes are the LEF's and areas the figure
-CELL.area_um2 of the signoff run of 2026-12-20 (`signoff run signoff/ectile.toml`).
+Release 2b with the repairs of issue 18, on a row of 18 tracks (7.56 um, doc/template.md). Sizes are
+the LEF's and areas the figure CELL.area_um2 of the signoff run of 2026-12-20
+(`signoff run signoff/ectile.toml`).
 
 | cell | function | ports | size (um) | area (um2) |
 |---|---|---|---|---|
@@ -20,16 +21,23 @@ CELL.area_um2 of the signoff run of 2026-12-20 (`signoff run signoff/ectile.toml
 | ectile_bias | bias reference, a swing replica. IREF (50 uA) feeds an nMOS diode, and a copy of IREF drops the swing across four loads to REF. A quarter-size replica of the X1, steered by the swing, drops its current across four loads to REP. An nMOS amplifier with an rppd load sets VBN so that REP meets REF, and each X1 tail unit carries 4 IREF. nMOS and rppd only, with VBN decoupling | IREF VBN VDD VSS | 24.48 x 7.56 | 185.07 |
 | ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.42 V swing | A A_N Y Y_N VBN VDD VSS | 7.20 x 7.56 | 54.43 |
 | ectile_cmlbuf_2 | CML buffer X2, 400 uA, half the X1 load | as X1 | 14.40 x 7.56 | 108.86 |
-| ectile_cmlbuf_4 | CML buffer X4, 800 uA, a quarter of the X1 load | as X1 | 28.80 x 7.56 | 217.73 |
+| ectile_cmlbuf_4 | CML buffer X4, 800 uA, a quarter of the X1 load | as X1 | 28.32 x 7.56 | 214.10 |
 | ectile_cmlbuf_8 | CML buffer X8, 1.6 mA, an eighth of the X1 load | as X1 | 44.16 x 7.56 | 333.85 |
-| ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.36 (its GDS box, half rails included) | 401.28 |
-| ectile_array_2_4_8 | abutment array: tap, X2, X4, tap, bias, tap, X8, tap (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 115.68 x 8.36 | 967.08 |
+| ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.76 (its GDS box, half rails included) | 420.48 |
+| ectile_array_2_4_8 | abutment array: tap, X2, X4, tap, bias, tap, X8, tap (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 115.20 x 8.76 | 1009.2 |
+
+Every row cell carries its VDD and VSS rails as a stack of Metal1, Metal2 and Metal3 (VDD's Metal3
+1.60 um, the rest 0.80 um), joined by a via1 and a via2 on every Metal2 pitch, and has its pins
+VDD and VSS on all three layers. The arrays' GDS boxes grew from 8.36 to 8.76 um high with VDD's
+wider Metal3.
 
 One generator draws every buffer (layout/cells/ectile_cmlbuf.tcl) and one writes its CDL
 (cdl/cmlbuf.tcl). Drive n has n times the X1's tail current with 1/n of its load, at the X1's pair
 density and stated swing, so any drive switches any other. Its pair's fingers come from the eq. 3
 finger choice within the rules, the row's height and a width budget of n X1 widths, at most the tap
 reach; `make gds` prints each choice and the bound that set it (doc/template.md, buffer family).
+Every piece on a side's current path is sized for the whole tail current, so an input held either
+way keeps the technology LEF's DC densities (tests/family.test 6.*).
 
 Fan-out. Each drive is specified driving n X1 inputs (or one input of its own drive), along
 n x 7.20 um plus half its own width of Metal2/Metal3 wire, since that is the load its rows hold
@@ -37,26 +45,27 @@ n x 7.20 um plus half its own width of Metal2/Metal3 wire, since that is the loa
 
 | drive | fan-out in X1 inputs | wire (um) | eye at 10 Gb/s at the far end, tt / ss (row xn_rate_10g, at least 0.9) |
 |---|---|---|---|
-| X1 | 1 | none | 0.937 / 0.905 |
-| X2 | 2 | 21.6 | 0.906 / 0.877, ss missed |
-| X4 | 4 | 43.2 | 0.904 / 0.867, ss missed |
-| X8 | 8 | 79.7 | 0.903 / 0.869, ss missed |
+| X1 | 1 | none | 0.938 / 0.906 |
+| X2 | 2 | 21.60 | 0.909 / 0.875, ss missed |
+| X4 | 4 | 42.96 | 0.905 / 0.874, ss missed |
+| X8 | 8 | 79.68 | 0.902 / 0.874, ss missed |
 
 The routed block (`make block`, block/) places and routes two rows that together use every row cell
-(122.88 um, orientations R0 and MX, 18 instances): tap, bias, X1, X2, tap, X4, tap, X8, tap, and the
-same cells in the other order, with one chain of eight buffers from A, A_N to Y, Y_N. Its power grid
-has 22 Metal4 straps of 0.80 um: a VDD strap over each VDD entry of the X2, X4 and X8 (11 straps), and
-VDD and VSS straps at most 20 um apart elsewhere (14 VDD, 8 VSS in all). At these straps the shared
-VDD rail carries at most 0.330 mA and each VSS rail at most 0.295 mA, against 0.800 mA. Detailed
-routing ends with 0 violations (`make block` of 2026-12-20, build/run/block/flow/flow.log). In the
-signoff run of 2026-12-20 LVS matches 126 devices and KLayout DRC finds no violation.
+(122.40 um of cells in a core of 127.20 um, orientations R0 and MX, 18 instances): tap, bias, X1, X2,
+tap, X4, tap, X8, tap, and the same cells in the other order, with one chain of eight buffers from A,
+A_N to Y, Y_N. Its power grid has 7 VDD and 8 VSS Metal4 straps of 1.76 um, at most 20 um apart and
+placed without regard to any cell, whose via stacks fall on the cells' own rail vias. The shared VDD
+rail carries at most 0.406, 0.967 and 1.151 mA in Metal1, Metal2 and Metal3 (limits 0.8, 1.6 and
+3.2 mA), and each VSS rail rises at most 0.86 mV. Detailed routing ends with 0 violations (`make
+block` of 2026-12-20, build/run/block/flow/flow.log); signoff routed passes its DRC and LVS in the
+signoff run of 2026-12-20.
 
 For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Delay, transition, input
 capacitance and power of each drive beside the kit's buffers are in doc/characterisation.md.
 
 ## X1, Release 1 and Release 2a
 
-This table is kept as Release 2a left it; the Release 2b X1 is in the next section.
+This table is kept as Release 2a left it; the X1 as issue 18 left it is in the next section.
 
 On extracted cells, each release's `signoff run signoff/ectile.toml` with the benches of benches/.
 Release 2a is the run of 2026-12-20 (build/signoff/ectile/spec). Release 1 is the run quoted in this
@@ -89,38 +98,49 @@ README at 9faf8a1 (SIGNOFF PASS), unless the row says otherwise. Each cell gives
   clears its row by 0.005, short of the 0.92 that issue 12 asks as a margin. doc/device-study.md gives
   the extracted figures beside the schematic ones.
 
-## Drives, Release 2b
+## Drives, with issue 18's repairs
 
-On extracted cells, the signoff run of 2026-12-20 at f6a2804 (its spec rows, values.csv). Each drive
-is driven by a cell of its own drive and loaded by n X1 inputs at the end of its wire (benches/drives.tcl,
-fan-out table above). The X1 column is Release 2b's X1, whose gates now take a pc each (doc/template.md).
-Each cell gives tt / ss.
+On extracted cells, the signoff run of 2026-12-20 on the held-input family (its spec rows,
+build/signoff/ectile/spec/table.md). Each drive is driven by a cell of its own drive and loaded by n X1
+inputs at the end of its wire (benches/drives.tcl, fan-out table above). Each cell gives tt / ss.
 
 | figure (row) | X1 | X2 | X4 | X8 | limit |
 |---|---|---|---|---|---|
-| swing / stated swing (xn_swing) | 0.990 / 1.067 | 0.982 / 1.051 | 0.979 / 1.045 | 0.988 / 1.060 | 0.8 to 1.25 |
-| tail current steered (xn_switching) | 98.94 / 96.71 % | 98.85 / 96.68 % | 98.83 / 96.69 % | 98.88 / 96.66 % | at least 95 % |
-| tail / I_T, steered (xn_tail) | 1.012 / 1.045 | 1.005 / 1.029 | 1.003 / 1.023 | 1.008 / 1.036 | 0.85 to 1.15 |
-| tail / I_T at balance (xn_tail_balance) | 0.962 / 0.959 | 0.955 / 0.938 | 0.953 / 0.929 | 0.958 / 0.946 | 0.85 to 1.15 |
-| eye at 10 Gb/s PRBS7 at the loads (xn_rate_10g) | 0.937 / 0.905 | 0.906 / 0.877 | 0.904 / 0.867 | 0.903 / 0.869 | at least 0.9 |
-| energy per bit at 10 Gb/s (xn_tran, energy_fj, printed) | 24.07 / 21.83 fJ | 47.80 / 42.95 fJ | 95.35 / 85.32 fJ | 191.7 / 172.9 fJ | |
-| area (lvs, CELL.area_um2) | 54.43 um2 | 108.86 um2 | 217.73 um2 | 333.85 um2 | |
+| swing / stated swing (xn_swing) | 0.990 / 1.067 | 0.982 / 1.051 | 0.979 / 1.045 | 0.986 / 1.057 | 0.8 to 1.25 |
+| tail current steered (xn_switching) | 98.94 / 96.71 % | 98.85 / 96.68 % | 98.83 / 96.69 % | 98.86 / 96.64 % | at least 95 % |
+| tail / I_T, steered (xn_tail) | 1.012 / 1.045 | 1.005 / 1.029 | 1.003 / 1.023 | 1.007 / 1.034 | 0.85 to 1.15 |
+| tail / I_T at balance (xn_tail_balance) | 0.962 / 0.959 | 0.955 / 0.938 | 0.953 / 0.929 | 0.957 / 0.943 | 0.85 to 1.15 |
+| eye at 10 Gb/s PRBS7 at the loads (xn_rate_10g) | 0.938 / 0.906 | 0.909 / 0.875 | 0.905 / 0.874 | 0.902 / 0.874 | at least 0.9 |
+| energy per bit at 10 Gb/s (xn_tran, energy_fj, printed) | 24.07 / 21.83 fJ | 47.80 / 42.96 fJ | 95.38 / 85.36 fJ | 191.6 / 172.6 fJ | |
+| area (lvs, CELL.area_um2) | 54.43 um2 | 108.86 um2 | 214.10 um2 | 333.85 um2 | |
 
 - Every DC row holds on every drive at both corners, and the drives scale: energy per bit is n times
   the X1's within 2 %, and swing, steering and tail ratio stay within 0.03 of the X1's.
-- The eye misses 0.9 at ss on every drive. The eye at the drive's own pins is no better (0.874,
-  0.867 and 0.872 at ss), so it is the wire's capacitance, about a fifth more load than the n X1
-  inputs, that the drives lack the margin for; the X1 row is met with no wire at all. With the wire
-  taken out X2 reads 0.900 and X8 0.904 at ss (exploratory runs, not kept).
-- The X1 of Release 2b keeps its one-stage eye (0.937 / 0.905) and its 8th chain cell reads
-  0.962 / 0.875, against 0.963 / 0.878 in Release 2a.
+- The eye misses 0.9 at ss on X2, X4 and X8, by the wire to their loads (Release 2b read 0.877,
+  0.867 and 0.869; with the wire taken out X2 read 0.900 and X8 0.904 at ss in exploratory runs, not
+  kept). The X1 keeps its one-stage eye (0.938 / 0.906) and its 8th chain cell reads 0.964 / 0.878.
+- The X8 of ectile_array_2_4_8, fed at its bias cell only, now sees a VSS rise of 3.13 / 3.22 mV
+  against the 5 mV budget (vss_drop_x8_rise met; Release 2b read 7.76 / 8.08 mV on Metal1 rails).
 
-Release 2b is not signed off. Its signoff run ends SIGNOFF OPEN: every failure is on signoff/pending,
-with its value. The misses are the X1 rows of Release 2a (x1_chain_eye_8 at ss and three 3-sigma
-rows), the eye of each drive at ss (x2_rate_10g, x4_rate_10g, x8_rate_10g), and the VSS rise at
-the X8 of ectile_array_2_4_8 fed at its bias cell alone (vss_drop_x8_rise, 8.08 mV at ss against
-5 mV). signoff/pending also names two design gaps that no signoff row measures (design:vdd_entry,
-design:static_input_current) and the plan's rows for Release 2c and later, so no release is made.
+What issue 18 changed (the repairs from the Release 2 review, doc/design_review.rst):
+
+- **Held input (review G2).** Straps, head plates, joint, output bar and via rows of every drive
+  carry the whole tail current; the X1 keeps Metal1, the X2 and up use Metal2 and Metal3.
+  design:static_input_current leaves signoff/pending.
+- **Rails.** Stacked Metal1 to Metal3 rails, solved as a resistor network with every input held
+  either way; no cell needs a strap of its own (design:vdd_entry leaves signoff/pending, and
+  tests template-7.3 and 7.4 leave the listed misses). The block's PDN lost its entry straps.
+- **Tail spread.** study/tail_mc.cir splits the tail ratio's sigma by part (doc/device-study.md): the
+  bias cell's IREF mirror and replica tail copy set most of it, and no tail or replica area at the
+  same W/L holds both 3-sigma rows. x1_tail_high_3sigma (1.165 at ss) stays on signoff/pending for a
+  bias cell redesign. x1_tail_balance_3sigma (0.850 at tt) and x1_switching_3sigma (95.20 % at ss) now
+  pass, but no device of the tail or bias cell changed: the redraw dealt the 30 fixed seeds' draws to
+  other devices, and both sit at their limits (review G4).
+
+This is not a release. Its signoff run ends SIGNOFF OPEN: every failure is on signoff/pending, with
+its value. The misses are x1_chain_eye_8 at ss, x1_tail_high_3sigma at ss and the eye of each drive
+at ss (x2_rate_10g, x4_rate_10g, x8_rate_10g). signoff/pending also holds the aim of 0.92 for
+x1_rate_10g and the plan's cells, views, rows and faults for Release 2c and later.
 
 ## Use
 

@@ -52,8 +52,8 @@ current with 1/n of the X1's load resistor at the same stated swing, so every bu
   transition, swing, charge or current of zero or less is refused. A delay may be negative, since with
   a slow input the output can cross its middle first.
 - Each run also prints how far the output still lies from its settled level at the end, as a share of
-  the swing. More than 5 % fails the job. The make char run of 2026-12-20 read at most 2.7 % (X8 at
-  tt, 800 ps and 480 fF) and 1.4 % at ss.
+  the swing. More than 5 % fails the job. The make char runs of 2026-12-20, of Release 2b and of
+  issue 18, read at most 2.7 % (X8 at tt, 800 ps and 480 fF) and 1.4 % at ss.
 
 ### Against the previous decks
 
@@ -141,8 +141,8 @@ X1 loads lie inside every drive's axis. max_capacitance is the end of each drive
   tool books C VDD^2 / 2 for each net toggle, while a CML cell draws a constant current, so the
   entries are negative and the totals come right. signoff's energy check uses the same definition.
 - Verilog `specify` delays are the cell_rise and cell_fall entries at [2][1] (20 ps, 5 n fF) of the tt
-  library, with the index beside each delay: 12.5 and 15.7 ps (X1), 12.8 and 15.9 ps (X2), 12.9 and
-  16.0 ps (X4), 12.4 and 15.9 ps (X8) (verilog/).
+  library, with the index beside each delay: 12.6 and 15.8 ps (X1), 12.7 and 15.9 ps (X2), 12.7 and
+  15.9 ps (X4), 12.4 and 15.9 ps (X8) (verilog/ of issue 18's family).
 
 ## Corners
 
@@ -154,65 +154,66 @@ X1 loads lie inside every drive's axis. max_capacitance is the end of each drive
 ## Results
 
 Each drive n beside the kit's sg13g2_buf_n at tt, input transition 20 ps, loads of n and 4 n X1
-inputs (one X1 input 4.926 fF). Delay and transition are the slower of rise and fall. Made by `tclsh
-char/compare.tcl 20` (2026-12-20) from lib/ectile_typ_1p20V_25C.lib of the make char run of that day
+inputs (one X1 input 4.873 fF). Delay and transition are the slower of rise and fall. Made by `tclsh
+char/compare.tcl 20` (2026-12-20) from lib/ectile_typ_1p20V_25C.lib of the make char run on issue 18's family
 and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, by bilinear interpolation of their tables.
 
 | cell | delay n X1 (ps) | transition n X1 (ps) | delay 4n X1 (ps) | transition 4n X1 (ps) | input cap (fF) | static power (uW) | energy per edge 4n X1 (fJ) | power at 10 Gb/s 4n X1 (uW) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| ectile_cmlbuf_1 | 15.7 | 28.9 | 32.7 | 66.1 | 4.93 | 243 | -14.2 | 242.5 | 54.43 |
-| sg13g2_buf_1 | 63.0 | 30.5 | 105.1 | 89.0 | 2.26 | 0.00011 | 6.03 | 101.1 | 7.26 |
-| ectile_cmlbuf_2 | 15.8 | 28.6 | 32.8 | 65.9 | 10.17 | 483 | -28.5 | 481.7 | 108.86 |
-| sg13g2_buf_2 | 73.6 | 32.2 | 115.6 | 89.7 | 2.62 | 0.000182 | 10.4 | 194 | 9.07 |
-| ectile_cmlbuf_4 | 15.9 | 28.5 | 32.9 | 65.8 | 20.89 | 963 | -57 | 960.6 | 217.73 |
-| sg13g2_buf_4 | 86.9 | 36.9 | 135.2 | 93.0 | 3.70 | 0.000337 | 19.6 | 381.7 | 14.52 |
-| ectile_cmlbuf_8 | 15.8 | 28.3 | 32.8 | 65.6 | 40.33 | 1940 | -114 | 1928 | 333.85 |
-| sg13g2_buf_8 | 77.2 | 33.0 | 118.9 | 90.2 | 8.57 | 0.000693 | 39.8 | 766.7 | 23.59 |
+| ectile_cmlbuf_1 | 15.6 | 28.9 | 32.4 | 65.6 | 4.87 | 243 | -14.1 | 242.5 | 54.43 |
+| sg13g2_buf_1 | 62.8 | 30.3 | 104.5 | 88.2 | 2.26 | 0.00011 | 6.02 | 100.3 | 7.26 |
+| ectile_cmlbuf_2 | 15.7 | 28.7 | 32.5 | 65.5 | 9.91 | 483 | -28.2 | 481.7 | 108.86 |
+| sg13g2_buf_2 | 73.5 | 32.0 | 114.9 | 88.9 | 2.62 | 0.000182 | 10.4 | 192.4 | 9.07 |
+| ectile_cmlbuf_4 | 15.8 | 28.6 | 32.5 | 65.4 | 19.90 | 963 | -56.4 | 960.5 | 214.10 |
+| sg13g2_buf_4 | 86.7 | 36.7 | 134.5 | 92.2 | 3.70 | 0.000337 | 19.6 | 378.5 | 14.52 |
+| ectile_cmlbuf_8 | 15.8 | 28.4 | 32.5 | 65.4 | 37.46 | 1.93e+03 | -113 | 1926 | 333.85 |
+| sg13g2_buf_8 | 77.1 | 32.8 | 118.3 | 89.4 | 8.57 | 0.000693 | 39.8 | 760.4 | 23.59 |
 
 - Energy per edge is the mean of rise_power and fall_power of pin Y (ours) or X (the kit's) at 20 ps
   and 4 n X1 inputs, the internal energy each Liberty states. Ours is negative by the definition above.
 - Power at 10 Gb/s is what a power tool makes of each Liberty on PRBS data at 4 n X1 inputs: static
   power, and for each output net 5e9 edges a second, each its internal energy plus C VDD^2 / 2. Ours
   counts both output nets. A CML buffer draws its tail current at any rate, so ours is its static
-  power; each of the kit's buffers draws 40 to 42 % of the drive beside it there, at four to five and
+  power; each of the kit's buffers draws 39 to 42 % of the drive beside it there, at four to five and
   a half times its delay.
 - Drive n at n and 4 n X1 inputs keeps the X1's delay within 0.2 ps and its transition within
   0.6 ps: the family scales as drawn. The kit's buffers do not, since each of them is sized for its own load range.
 - The X1's transition is 20 to 80 % of 0.42 V, the kit's of 1.2 V, so the two are not the same slope.
 - The X8 is 6.1 times the X1's area, not 8, since its width budget stops at the tap reach
-  (sizing/drives.tcl); X2 and X4 are 2 and 4 times.
+  (sizing/drives.tcl); X2 is 2 times and X4 3.9 times, as issue 18 took 0.48 um off the X4.
 
 The same at ss, from the kit's sg13g2_stdcell_slow_1p08V_125C.lib (`tclsh char/compare.tcl 20 ss`,
-2026-12-20; one X1 input 4.945 fF):
+2026-12-20, issue 18's family; one X1 input 4.894 fF):
 
 | cell | delay n X1 (ps) | transition n X1 (ps) | delay 4n X1 (ps) | transition 4n X1 (ps) | input cap (fF) | static power (uW) |
 |---|---|---|---|---|---|---|
-| ectile_cmlbuf_1 | 16.8 | 30.3 | 36.2 | 71.1 | 4.95 | 226 |
-| sg13g2_buf_1 | 94.7 | 47.5 | 160.9 | 138.2 | 2.12 | 0.000532 |
-| ectile_cmlbuf_2 | 17.0 | 30.1 | 36.3 | 71.0 | 10.19 | 445 |
-| sg13g2_buf_2 | 110.4 | 50.0 | 177.0 | 138.9 | 2.45 | 0.000882 |
-| ectile_cmlbuf_4 | 17.1 | 30.0 | 36.4 | 71.0 | 20.91 | 884 |
-| sg13g2_buf_4 | 132.9 | 57.7 | 208.3 | 144.2 | 3.46 | 0.00165 |
-| ectile_cmlbuf_8 | 16.9 | 29.6 | 36.1 | 70.7 | 40.46 | 1790 |
-| sg13g2_buf_8 | 115.6 | 51.3 | 182.8 | 139.9 | 8.00 | 0.00337 |
+| ectile_cmlbuf_1 | 16.8 | 30.2 | 35.9 | 70.6 | 4.89 | 226 |
+| sg13g2_buf_1 | 94.5 | 47.1 | 160.0 | 136.9 | 2.12 | 0.000532 |
+| ectile_cmlbuf_2 | 16.9 | 30.1 | 36.0 | 70.6 | 9.92 | 445 |
+| sg13g2_buf_2 | 110.1 | 49.7 | 176.0 | 137.6 | 2.45 | 0.000882 |
+| ectile_cmlbuf_4 | 17.0 | 30.0 | 36.0 | 70.6 | 19.90 | 884 |
+| sg13g2_buf_4 | 132.6 | 57.4 | 207.2 | 143.0 | 3.46 | 0.00165 |
+| ectile_cmlbuf_8 | 16.8 | 29.8 | 35.8 | 70.5 | 37.52 | 1.79e+03 |
+| sg13g2_buf_8 | 115.3 | 51.0 | 181.9 | 138.7 | 8.00 | 0.00337 |
 
 Release 2a's X1, from the same command on its lib/ (this note's Results at 976cbbc), read 15.6 ps and
 28.8 ps at one X1 input, 32.3 ps and 65.3 ps at four, 4.85 fF and 243 uW. With a pc on every pair
 finger and the new decks together, the X1's delay and transition tables lie within 0.23 ps of Release
 2a's (lib/ at 976cbbc against the make char run of 2026-12-20, entry by entry).
 
-signoff on the views, from `signoff run signoff/ectile.toml -j 3 --out build/run/char/signoff --only
-logic,liberty,arcs,rebuilt` (2026-12-20) after `make char lib verilog`.
+signoff on the views, from the whole `signoff run signoff/ectile.toml` of 2026-12-20 on issue 18's
+family, after `make char lib verilog` (build/signoff/ectile/report.json).
 
 | check | tt and ss | worst |
 |---|---|---|
-| logic | 32 of 32 buffer items passed (35 of 36 in all) | the one miss is bench array_drives of ectile_array_2_4_8, vss_drop_x8_rise, outside char/ |
+| logic | 36 of 36 passed | the buffers, and the benches that stand in for the bias cell and the arrays |
 | liberty | 64 of 64 passed | OpenSTA and Yosys read both files with no complaint |
-| arcs | 168 of 168 passed | delay: A to Y rise of the X1 at tt, 360 ps and 20 fF, 25.66 ps in the table against 25.98 ps in ngspice (1.2 %); transition: A_N to Y_N fall of the X4 at tt, 360 ps and 160 fF, 279.5 ps against 280.9 ps |
+| arcs | 168 of 168 passed | delay: A to Y fall of the X2 at ss, 360 ps and 80 fF, 117.6 ps in the table against 118.1 ps in ngspice; transition: the same arc, 309 ps against 310.1 ps |
 | rebuilt | 9 of 9 passed | lib/ equals build/lib |
 
-- The arcs check also compares a delay of -2.84 ps in the table with -2.75 ps in ngspice (A_N to Y_N
-  rise of the X1 at tt, 360 ps and 5 fF), 0.10 ps apart.
+- The arcs check also compares a delay of -2.713 ps in the table with -2.598 ps in ngspice (A_N to
+  Y_N rise of the X1 at tt, 360 ps and 5 fF), 0.115 ps apart, the largest relative gap (4.4 %) on the
+  smallest delay.
 
 ## Cost
 

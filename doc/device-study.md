@@ -256,13 +256,14 @@ Magic's extract section has no sheet for gate poly, so we hold eq. 3 against two
 drive's pair as the family generator draws it, one pc a finger strapped in Metal1 to a via1 under the
 pin. study/eq3.tcl makes every comparison and fails on a miss or on a missing or garbled input (deck
 study/eq3.sp, report study/eq3.txt; Magic script study/eq3_extract.tcl; tests tests/eq3.test). The
-figures are of build/study/eq3_check.txt, run 2026-12-20 on one core (2.2 s for the deck, the four
-extractions and the check) with build/mag of 07:45 that day.
+figures are of build/study/eq3_check.txt, run 2026-12-20 (`make build/study/eq3_check.txt`) on the
+cells of issue 18's family; Release 2b's run took 2.2 s on one core for the deck, the four extractions
+and the check.
 
 - Contacts: Magic's pc resistors in parallel (extresist network of A and of A_N) against eq. 3's contact
   term R_CONT / (N_CONT N_F), R_CONT 15 ohm. Tolerance 2 %.
 - Gate net: Magic's resistance from the pin to all gates tied together, against the contact and metal
-  term. The term holds the pin's Metal2 from its far end, the input via1 (9 ohm a cut), the Metal1
+  term. The term holds the pin's Metal2 from its label's lower left corner, the input via1 (9 ohm a cut), the Metal1
   strap as a ladder with a pc rung at each finger, and the contacts, at the extract section's nominal
   values. Tolerance 2 %.
 - Poly: eq. 3's poly term at rsh_rsil against the RF model's distributed poly part, at tt and ss.
@@ -275,10 +276,14 @@ Contact and metal part, A (A_N reads the same at every drive), ohm.
 
 | drive | fingers | eq. 3 contacts | Magic contacts | pin M2 + via1 + strap | term | Magic, pin to gates | ratio |
 |---|---|---|---|---|---|---|---|
-| X1 | 2 x 1.18 um | 7.50 | 7.57 | 0.35 + 9.00 + 0.17 | 17.02 | 17.02 | 1.000 |
-| X2 | 7 x 0.68 um | 2.14 | 2.15 | 0.35 + 9.00 + 0.61 | 12.11 | 12.11 | 1.000 |
-| X4 | 17 x 0.56 um | 0.88 | 0.88 | 0.39 + 9.00 + 1.04 | 11.32 | 11.30 | 0.999 |
-| X8 | 22 x 0.86 um | 0.68 | 0.68 | 0.48 + 9.00 + 1.62 | 11.78 | 11.78 | 1.000 |
+| X1 | 2 x 1.18 um | 7.50 | 7.57 | 0.06 + 9.00 + 0.17 | 16.73 | 16.73 | 1.000 |
+| X2 | 7 x 0.68 um | 2.14 | 2.15 | 0.06 + 9.00 + 0.61 | 11.82 | 11.82 | 1.000 |
+| X4 | 17 x 0.56 um | 0.88 | 0.88 | 0.06 + 9.00 + 1.15 | 11.10 | 11.10 | 1.000 |
+| X8 | 23 x 0.82 um | 0.65 | 0.65 | 0.06 + 9.00 + 1.88 | 11.60 | 11.60 | 1.000 |
+
+- The pin's Metal2 run starts at the label's lower left corner, where Magic's extresist drives the
+  net. Release 2b took the stripe's far end, the same point while the input vias sat at the stripe's
+  top (0.35 to 0.48 ohm of Metal2 on those cells); issue 18 moved the two apart and the term with it.
 
 Poly part, ohm. eq. 3 at rsh_rsil and at RSHG; the model's part at one end (4 b W_F); the model's whole
 [rg] with its fixed part (rgo 40 ohm a device and the poly from contact to channel) and its area part
@@ -289,7 +294,7 @@ Poly part, ohm. eq. 3 at rsh_rsil and at RSHG; the model's part at one end (4 b 
 | X1 | 10.59 / 12.07 | 4.54 | 4.54 | 1.000 / 1.000 | 84.2 | 40.6 / 42.5 |
 | X2 | 1.74 / 1.99 | 0.75 | 0.75 | 1.000 / 1.000 | 61.4 | 40.2 / 21.0 |
 | X4 | 0.59 / 0.67 | 0.25 | 0.25 | 1.000 / 1.000 | 50.7 | 40.1 / 10.5 |
-| X8 | 0.70 / 0.80 | 0.30 | 0.30 | 1.000 / 1.000 | 45.4 | 40.1 / 5.3 |
+| X8 | 0.64 / 0.73 | 0.27 | 0.27 | 1.000 / 1.000 | 45.4 | 40.1 / 5.3 |
 
 - rsh_rsil steers sizing (7.0 ohm/sq at res_typ, sizing/drives.tcl gate_sheet_ohm; the check holds the
   two equal). It is the kit's sheet of silicided gate poly (the rsil resistor), with corners. RSHG

@@ -1,7 +1,8 @@
 # Ectile row template
 
 The template dates from Release 1. Release 2a lowers the row from 30 to 18 tracks for the redrawn X1
-and runs the tap's ptap from edge to edge. Every row cell is drawn on it by layout/ and checked against
+and runs the tap's ptap from edge to edge. Issue 18 stacks the rails on Metal1 to Metal3 and sizes
+every buffer's current path for a held input, at the same height. Every row cell is drawn on it by layout/ and checked against
 it by tech/invariants.tcl (tests/template.test). The values live in tech/template.tcl; each number below
 names the file, command or run that made it. Rule values come from the kit's Magic tech file through
 tech/rules.tcl unless a line says otherwise.
@@ -20,7 +21,9 @@ tech/rules.tcl unless a line says otherwise.
 
 We set the height from the X1 column (layout/cells/ectile_cmlbuf.tcl at drive 1, sizing of sizing/x1.tcl).
 The figures below are measured on build/gds/ectile_cmlbuf_1.gds from `make` at Release 2a, with y
-from the VSS edge. Release 2b moves only the gate wiring above the pair (next section).
+from the VSS edge. Release 2b moves only the gate wiring above the pair (next section). Issue 18 moves
+the output bars, pins and loads; those rows give its figures from the X1's plan
+(::ectile::buffer::plan and load_rows), with Release 2a's in brackets.
 
 | part of the X1 column | y (um) |
 |---|---|
@@ -28,12 +31,12 @@ from the VSS edge. Release 2b moves only the gate wiring above the pair (next se
 | tail, 8 fingers of 2.5 um, diffusion | 1.105 to 3.605 |
 | tail node bar (Metal1) | 3.765 to 3.925 |
 | pair, two fingers of 1.18 um a side, diffusion | 4.145 to 5.325 |
-| output bars (Metal1) | 4.165 to 5.695 |
+| output bars, Metal2 over the drains (Metal1) | 5.06 to 5.26 (4.165 to 5.695) |
 | gate bars with the A and A_N poly contacts | to 6.13 |
-| Metal2 pins A, A_N, Y, Y_N | 5.445 to 6.445 |
-| the two folded loads beside the pair, rppd poly with heads (2 x 2 segments of 0.5 by 1.79 um) | 4.34 to 6.99 |
-| their pSD | 4.16 to 7.17 |
-| VDD rail (Metal1) | from 7.16 |
+| Metal2 pins A, A_N (Y and Y_N rise from their bars) | 5.47 to 6.445 (5.445 to 6.445) |
+| the two folded loads beside the pair, rppd poly with heads (2 x 2 segments of 0.5 by 1.79 um) | 4.32 to 6.97 (4.34 to 6.99) |
+| their pSD | 4.14 to 7.15 (4.16 to 7.17) |
+| VDD rail (Metal1 and Metal2; Metal3 from 6.76) | from 7.16 |
 
 - The loads stand beside the pair and over the tail's diffusion, which spans 0.73 to 6.47 um of the
   7.20 um width. They set the height. Their pSD keeps pSD.j (0.30 um) from the tail's diffusion, and
@@ -49,21 +52,24 @@ from the VSS edge. Release 2b moves only the gate wiring above the pair (next se
 - Release 1 stacked one 0.5 by 3.37 um load a side above a pair of 1.43 um fingers and a tail of
   4.05 um fingers, in 30 tracks (12.6 um).
 
-## Buffer family (Release 2b)
+## Buffer family (Release 2b, held-input metal of issue 18)
 
 One generator, layout/cells/ectile_cmlbuf.tcl, draws every drive; cdl/cmlbuf.tcl writes each CDL
 from the same plan (::ectile::buffer::plan). Drive n has n unit tail currents (8n tail fingers of
 2.5 um at L 0.3 um), 1/n of the unit load (two rppd segments a side, n x 0.5 um wide) and the unit's
 pair density (eq. 4), so every drive has the stated swing of 0.42 V and any drive switches any other.
 
-| drive | I_T | width (um) | width budget (um) | pair fingers a side | finger bound | widest finger the row holds | load segment (um) | VDD strap, output bar, node bar (um) |
-|---|---|---|---|---|---|---|---|---|
-| X1 | 200 uA | 7.20 | 7.20 | 2 x 1.18 um | width | 1.73 um | 0.50 x 1.79 | 0.16, 0.21, 0.16 |
-| X2 | 400 uA | 14.40 | 14.40 | 7 x 0.68 um | width | 1.73 um | 1.00 x 1.77 | 0.20, 0.21, 0.16 |
-| X4 | 800 uA | 28.80 | 28.80 | 17 x 0.56 um | width | 1.54 um | 2.00 x 1.76 | 0.40, 0.40, 0.20 |
-| X8 | 1600 uA | 44.16 | 43.20 | 22 x 0.86 um | width | 0.96 um | 4.00 x 1.76 | 0.80, 0.80, 0.40 |
+| drive | I_T | width (um) | width budget (um) | pair fingers a side | finger bound | widest finger the row holds | load segment (um) | load metal | VDD strap (um) | output bar, Metal2 (um) | node bar, Metal1 (um) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| X1 | 200 uA | 7.20 | 7.20 | 2 x 1.18 um | width | 1.86 um | 0.50 x 1.79 | Metal1 | 0.20, Metal1 | 0.20 | 0.16 |
+| X2 | 400 uA | 14.40 | 14.40 | 7 x 0.68 um | width | 1.86 um | 1.00 x 1.77 | Metal2 | 0.20, Metal2 and Metal3 | 0.20 | 0.20 |
+| X4 | 800 uA | 28.32 | 28.80 | 17 x 0.56 um | width | 1.68 um | 2.00 x 1.76 | Metal2 | 0.40, Metal2 and Metal3 | 0.40 | 0.40 |
+| X8 | 1600 uA | 44.16 | 43.20 | 23 x 0.82 um | width | 1.28 um | 4.00 x 1.76 | Metal2 | 0.80, Metal2 and Metal3 | 0.80 | 0.80 |
 
-The figures are the plan's (`make gds` prints the finger choice of each drive, 2026-12-20).
+The figures are the plan's (`::ectile::buffer::report`, the line `make gds` prints for each drive,
+2026-12-20 at the commit of issue 18's family). Issue 18 took the X4 from 28.80 to 28.32 um and
+moved the X8 from 22 fingers of 0.86 um to 23 of 0.82 um: the wider node bar and the Metal2 bars
+change the stack under the pins and so the widest finger each drive's column holds.
 
 - **Finger choice (eq. 3, review R6).** At the drive's pair width the plan tries every finger count,
   each finger rounded up to 10 nm and contacted once at its top. A count is allowed when its finger
@@ -79,10 +85,26 @@ The figures are the plan's (`make gds` prints the finger choice of each drive, 2
 - **X8 is set by its tail.** 64 tail fingers at the contacted pitch of 0.68 um need 44.16 um, 0.96 um
   over the budget; the pair and loads use 42.6 um of the 43.20. The tail is the replica's unit finger
   and its length, which the plan keeps for every drive.
-- **Metal1 for the current.** Each side of a drive carries I_T/2 on average under data. The VDD straps
-  and output bars are sized for that at the technology LEF's 1 mA/um, and the tail node bar for I_T/4,
-  a bound on what flows along it. A static input puts the whole I_T on one side; that case is not
-  sized (signoff/pending, design:static_input_current).
+- **Held input (issue 18, review G2).** A static input puts the whole I_T on one side, so every
+  piece on a side's current path is sized for I_T at the technology LEF's DC density (Metal1
+  1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via cut): the VDD strap, the loads' head pads and
+  joint, the output bar over the drains (Metal2, a via1 on every drain) and the plate over the inner
+  bottom head. The tail node bar carries at most I_T/2 at the middle and its outer parts their share
+  of the fingers beside them. Where a head's Metal1 pad carries I_T (the X1, 0.2 mA) the strap and
+  joint stay Metal1 with a via1 row; from the X2 up the joint is a Metal2 plate over the top heads,
+  and the VDD strap is Metal2 and Metal3 joined by a via2 field of 12 cuts a mA (sizing/drives.tcl
+  `strap_via2_per_ma`, the fields at most three cuts one way for Vn.b1), so the strap meets all three
+  rail layers. The generator writes a probe list beside each .mag (build/mag/CELL.probes):
+  tech/invariants.tcl `held_check` reads each named piece back from the .mag, its width across the
+  current and its via cuts, in both held states (tests/family.test 6.*, with a bar too narrow by one
+  grid step, one via too few, a probe on no metal and a missing or garbled probe list of our own in
+  tests/cases/held/). The probes name the pieces, so a piece the generator leaves off its list is
+  not read; the X8's layout held to its drawn metal through LVS and DRC is what covers that.
+- **Cost.** No drive grew: the heights stay 18 tracks, the X1, X2 and X8 keep their widths and the X4
+  is 0.48 um narrower. An X1 drawn like the X2, with the Metal2 strap and joint plate, read 0.899
+  of the eye at ss and missed x1_rate_10g (spec group of `signoff run`, 2026-12-20, extracted cells,
+  layout not kept); with its Metal1 strap and joint it reads 0.905 again, which is why the X1 keeps
+  Metal1.
 - **Gate wiring.** Every pair finger has its own pc at its top, and the pcs of a side are strapped in
   Metal1 out to the input's via. The strap keeps a Metal2 pitch (0.48 um) from the output bar, more
   than M1.b, since that coupling is gate to drain and the gain doubles it at the input: a strap at
@@ -94,15 +116,21 @@ The figures are the plan's (`make gds` prints the finger choice of each drive, 2
 
 | item | value | source |
 |---|---|---|
-| VSS, VDD | Metal1, centred on the bottom and top edges | template |
-| rail width | 0.80 um (0.40 um inside each cell) | rail budget below |
+| VSS, VDD | a stack of Metal1, Metal2 and Metal3 on each of the bottom and top edges | template `rail_layers` (issue 18) |
+| Metal1 and Metal2 of each rail | 0.80 um (0.40 um inside each cell) | rail budget below |
+| Metal3 of VDD | 1.60 um (0.80 um inside each cell) | a held X8 row, below |
+| Metal3 of VSS | 0.80 um | keeps clear of VBN's track by M3.b |
+| rail vias | a via1 and a via2 on every Metal2 pitch, at x = 0.24 + k x 0.48 um, 0.24 um in from the cell's edge across the rail | template `rail_via_pitch`, `rail_via_inset` |
+| Metal4 strap | 1.76 um, a stack of 2 x 4 cuts a level, its columns at +-0.24 and +-0.72 um of its centre | template `strap_width`, block/pdn.tcl |
 | VBN | Metal3, full width, on track 2 (y = 0.84 um), 0.20 um wide | M3.a; track chosen to clear the VSS rail by more than M1.e |
 | A, A_N, Y, Y_N | Metal2 stripes on the Metal2 tracks | lef/ectile_cmlbuf_1.lef |
 
-Rail budget (finding R11). The technology LEF allows 1 mA per um of Metal1 width (DCCURRENTDENSITY
-AVERAGE 1). We budget the densest row at 0.04 mA of tail current per um of row and feed the rails by
-straps every 20 um. Two flipped rows share a rail, and a span fed at both ends carries half of each
-row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and needs 0.8 um.
+Rail budget (finding R11). The technology LEF allows 1 mA per um of Metal1, 2 mA per um of Metal2 to
+Metal4 and 0.4 for each via level (DCCURRENTDENSITY AVERAGE), which we read as mA a cut: as mA per
+um2 a 0.19 um cut would carry 14 uA, which every via of the kit's own cells would break. We budget
+the densest row at 0.04 mA of tail current per um of row and feed the rails by straps every 20 um.
+Two flipped rows share a rail, and a span fed at both ends carries half of each row's span current,
+so a Metal1 rail alone would carry 2 x 0.04 x 20 / 2 = 0.8 mA and needs 0.8 um.
 
 - ectile_cmlbuf_1 draws 200 uA over 7.20 um, 0.028 mA/um, inside the budget. ectile_bias draws
   210 uA over 24.48 um, 0.0086 mA/um. Both currents are those of sizing/cells.tcl. The 210 uA is the
@@ -111,44 +139,64 @@ row's span current, so a rail carries at most 2 x 0.04 x 20 / 2 = 0.8 mA and nee
   leaves on VSS 0.011 mA/um.
 - tests/template.test 5.* hold each drawn cell to the budget, with its current read from
   sizing/cells.tcl, the one place it is written. A cell with no stated current fails there.
-- Where a cell draws its current matters as much as how much (Release 2b). tech/invariants.tcl
-  reads each cell's rail contacts from its .mag, shares the cell's current among them, tries straps
-  20 um apart at every position and doubles the result for the two rows on a rail (tests/template.test
-  7.*). Each drive takes its load current on VDD at its two side edges, beside its loads:
 
-  | row, two rows on each rail | VDD rail (mA) | VSS rail (mA) | VSS rise between straps (mV) |
-  |---|---|---|---|
-  | tap, bias, three X1, tap | 0.705 | 0.605 | 0.47 |
-  | six X1 between taps | 0.758 | 0.605 | 0.47 |
-  | X8 between taps | 3.045 | 0.762 | 0.60 |
-  | X2 and X4 between taps | 1.463 | 0.740 | 0.59 |
+Where a cell draws its current matters as much as how much. Each drive takes its load current at its
+two VDD straps, one beside each output's loads, and a held input puts all of it on one of them. On
+Metal1 alone a row of X8 put 3.0 mA into the rail at one place (Release 2b). Issue 18 stacks the rails
+instead, so that the current runs up to Metal2 and Metal3 where it enters:
 
-  The rows with X2 and up break the 0.8 mA of the rail (template-7.3 and 7.4 are listed misses, and
-  signoff/pending holds design:vdd_entry). No strap pitch mends it while the loads sit at the cell's
-  ends; a wider VDD rail for rows with X2 and up, or straps over the taps beside each drive, would.
-- A block with straps further apart than 20 um breaks the budget, and so does a block with X2 and up
-  whose straps are 20 um apart but placed anywhere. The routed block's PDN (block/plan.tcl) puts a VDD
-  strap on the Metal4 track nearest each VDD feed of an X2, X4 and X8, reading the feeds from the
-  cell's .mag. Two feeds closer than the strap separation of 1.44 um share one strap. Each net then
-  takes straps at most 20 um apart, with no row end more than 10 um from one. tech/invariants.tcl
-  `rail_straps_check` takes the rows as placed and the strap list, and each rail takes the rows on
-  both sides of it (tests/block.test 9.*, tests/template.test 8.*). `make block` of 2026-12-20, 22
-  straps (14 VDD, 11 of them on entries, and 8 VSS):
+- tech/rails.tcl solves each rail as a ladder of its layers at half a Metal2 pitch a node, with the
+  cells' rail vias and each strap's stack joining the layers (20 ohm a cut, the LEF's RESISTANCE),
+  the layers at their sheet resistance, and the straps as ideal supplies at their stacks' columns.
+  It gives each layer's greatest current, the greatest current through a cut of cell and of strap
+  vias, and the rise.
+- tech/invariants.tcl reads each cell's feeds from its .mag: every piece of metal that meets a rail
+  layer from inside the cell, traced through vias to the output it serves (Y or Y_N), and the cell's
+  rail vias. A buffer's VDD feeds are solved in both held states, the worse taken at every node,
+  and the flipped twin row on the same rail is counted twice. Straps 20 um apart are tried at every
+  position on the Metal4 tracks (tests/template.test 6.* and 7.*, tests/rails.test).
 
-  | rail | along the rail into a strap (mA) | up one strap (mA) | rise (mV) |
-  |---|---|---|---|
-  | VSS under row 0 | 0.295 | 0.574 | 0.193 |
-  | VDD, shared | 0.330 | 0.900 | 0.068 |
-  | VSS over row 1 | 0.281 | 0.565 | 0.171 |
+Densest rows, with their flipped twins, straps 20 um apart at their worst position, every input held
+either way (tech/invariants.tcl `rail_figures`, run on the cells of `make` at issue 18's family,
+2026-12-20; limits from the LEF at the widths above):
 
-- The X8's VDD feeds are centred midway between Metal4 tracks, so an entry strap covers 0.57 um of
-  the 0.80 um feed. One track further off, the right entry of row 0's X8 puts 0.810 mA on the rail.
-  Straps at an even pitch (eight pairs 15.36 um apart) would put 0.989 mA on it.
-- Each via stack under a 0.80 um strap has 2 x 2 cuts a level. At the technology LEF's 0.4 for Via1
-  to Via3, read as mA per cut, a level carries 1.600 mA; the most loaded stack carries 0.900 mA. The
-  flow reads the cuts back and stops on any excess. The LEF format can also be read as mA per um2 of
-  cut, which would leave 14 uA a cut and fail every via of the kit's own cells; we did not find the
-  kit's figure in the files on this machine.
+| row | VDD Metal1 / 0.8 mA | VDD Metal2 / 1.6 mA | VDD Metal3 / 3.2 mA | VSS Metal1, Metal2, Metal3 (mA) | a via1, via2 cut (mA, 0.4) | VSS spread (mV, 5) |
+|---|---|---|---|---|---|---|
+| tap, bias, three X1, tap | 0.524 | 0.158 | 0.420 | 0.240, 0.188, 0.353 | 0.019, 0.016 | 0.58 |
+| six X1 between taps, twice | 0.554 | 0.204 | 0.727 | 0.187, 0.183, 0.560 | 0.021, 0.022 | 0.53 |
+| X8 between taps, three times | 0.692 | 1.461 | 2.200 | 0.239, 0.250, 0.739 | 0.017, 0.033 | 0.96 |
+| X2 and X4 between taps, twice | 0.355 | 0.867 | 1.067 | 0.237, 0.182, 0.573 | 0.014, 0.026 | 0.53 |
+
+- A strap's stack carries at most 0.248 mA a cut of via3 in these rows (X8), against 0.4.
+- The X8 row is the one that sets the stack: its VDD Metal2 keeps 9 % and its Metal3 31 % of their
+  limits. With VDD's Metal3 at 0.8 um the same row breaks all three layers (Metal1 0.851 mA, Metal2
+  1.694 mA, Metal3 1.985 mA against 1.6; the same run with the width set in the template dict, not
+  kept), so VDD's Metal3 is 1.6 um. VSS's keeps 0.8 um, as the tails draw along the whole cell.
+- Metal2 rails keep the 0.61 um band of the third review (S3) along each edge, and the cells' own
+  metal meets them only from inside (tech/invariants.tcl band check). Metal3 keeps 1.01 um along the
+  VDD edge, so the bias cell's REP, REF and RT tracks run below it.
+- Issue 18 adds `rppd_side_edge`, the greater of the pSD growth plus half its spacing and the
+  salicide block's need (0.41 um): the loads of every drive now keep it from the side edges.
+
+The routed block's PDN (block/plan.tcl `strap_plan`, block/pdn.tcl) places Metal4 straps of 1.76 um
+at most 20 um apart, spread evenly on the Metal4 tracks, with no strap of any cell's own, and
+connects them to the Metal1 followpins with `-cut_pitch {0.48 0.48}`, so that pdngen's cuts fall on
+the cells' rail vias. tech/invariants.tcl `rail_straps_check` takes the rows as placed and the straps
+as read back from the database; each rail takes the rows on both sides of it (tests/block.test 9.*).
+`make block` of 2026-12-20 on issue 18's family (build/run/block/flow/flow.log): 7 VDD and 8 VSS
+straps of 1.76 um, 23 via stacks, detailed routing with 0 violations.
+
+| rail | Metal1 (mA) | Metal2 (mA) | Metal3 (mA) | a cut of via1, via2, via3 under a strap (mA) | rise (mV) |
+|---|---|---|---|---|---|
+| VSS under row 0 | 0.153 | 0.100 | 0.195 | 0.013, 0.015, 0.061 | 0.86 |
+| VDD, shared | 0.406 | 0.967 | 1.151 | 0.006, 0.022, 0.156 | 2.23 |
+| VSS over row 1 | 0.152 | 0.096 | 0.195 | 0.013, 0.015, 0.060 | 0.68 |
+
+- The most loaded stack carries 1.233 mA on 8 cuts a level (3.2 mA), and the most loaded strap
+  1.233 mA against 3.52 mA of Metal4. The flow reads the cuts back and stops on any excess.
+- Release 2b needed a VDD strap on every VDD entry of the X2, X4 and X8 (11 of its 14 VDD straps)
+  and 0.80 um straps; issue 18 removes them, and with them the rule that a block must know where
+  each cell takes VDD.
 
 VBN choice for the routed block (block/pdn.tcl). VBN is a `joined` port that connects by abutment
 inside a row. In the routed block each row has its own bias cell and its own VBN net (VBN0, VBN1),
@@ -248,30 +296,30 @@ The tail current and the swing are referenced to the local VSS. We budget 5 mV o
 bias cell and the tails it serves, about 4 % of tail current at the tail's gm/ID near 8 per volt
 quoted in finding R10.
 
-- With the 0.8 um rail (0.135 ohm/sq in the technology LEF) and two rows at the 0.04 mA/um budget,
-  the drop at the middle of a 20 um span fed at both ends is 0.169 ohm/um x 0.08 mA/um x 20^2 / 8 =
-  0.68 mV. The strap pitch is therefore set by the rail current, not by the drop.
-- The array ectile_array_3 (tap, bias, three X1, tap, 48.00 um) fed at the bias cell's end only, with
-  rc parasitics, holds this (finding R10). benches/array_dc.sp in the signoff run of 2026-12-20
-  (`signoff run signoff/ectile.toml`, bench array_dc), in both input states.
+- With a Metal1 rail of 0.8 um alone (0.135 ohm/sq in the technology LEF) and two rows at the
+  0.04 mA/um budget, the drop at the middle of a 20 um span fed at both ends is 0.169 ohm/um x
+  0.08 mA/um x 20^2 / 8 = 0.68 mV. The strap pitch is therefore set by the rail current, not by the
+  drop. The stacked rail's network gives at most 0.96 mV of VSS spread in the densest rows (rails
+  section), the held X8's tails included.
+- The arrays are fed at the bias cell's end only, with rc parasitics (finding R10), in the signoff
+  run of 2026-12-20 on issue 18's family (`signoff run signoff/ectile.toml`, benches array_dc and
+  array_drives), in both input states. ectile_array_3 is tap, bias, three X1, tap (48.00 um);
+  ectile_array_2_4_8 is tap, X2, X4, tap, bias, tap, X8, tap (115.20 um), the X8 farthest from the
+  bias on one side and the X2 and X4 on the other.
 
-| corner | VSS rise at the farthest X1 | its swing / stated swing | its steering |
-|---|---|---|---|
-| tt | 2.06 mV | 0.992 to 0.994 | 98.5 to 98.6 % |
-| ss | 2.11 mV | 1.079 to 1.081 | 96.2 to 96.3 % |
+| array, cell | corner | VSS rise (mV) | swing / stated swing | steering |
+|---|---|---|---|---|
+| ectile_array_3, farthest X1 | tt | 1.01 | 1.008 to 1.009 | 98.75 to 98.78 % |
+| ectile_array_3, farthest X1 | ss | 1.02 | 1.091 | 96.41 to 96.44 % |
+| ectile_array_2_4_8, X8 | tt | 3.13 | 1.005 to 1.009 | 98.57 to 98.58 % |
+| ectile_array_2_4_8, X8 | ss | 3.22 | 1.082 to 1.086 | 96.22 to 96.24 % |
+| ectile_array_2_4_8, X2 and X4 | tt | not printed | 0.994 to 0.998 | 98.42 to 98.58 % |
+| ectile_array_2_4_8, X2 and X4 | ss | not printed | 1.066 to 1.075 | 96.17 to 96.30 % |
 
-  Both are inside the 5 mV budget and the rows vss_drop_swing and vss_drop_switching.
-- The array ectile_array_2_4_8 (tap, X2, X4, tap, bias, tap, X8, tap, 115.68 um) fed at its bias cell
-  only, with rc parasitics, puts the X8 farthest from the bias on one side and the X2 and X4 on the
-  other (benches/array_drives.sp, `signoff sim signoff/ectile.toml array_drives`, 2026-12-20):
-
-  | corner | VSS rise at the X8 | X8 swing / stated | X8 steering | X2, X4 swing / stated | X2, X4 steering |
-  |---|---|---|---|---|---|
-  | tt | 7.76 mV | 0.972 to 0.993 | 98.21 to 98.25 % | 0.949 to 0.975 | 97.38 to 98.30 % |
-  | ss | 8.08 mV | 1.059 to 1.079 | 95.95 to 96.06 % | 1.036 to 1.051 | 95.37 to 96.12 % |
-
-  The X8's rise misses the 5 mV budget (signoff/pending). Fed from one end its own 44.16 um of rail
-  drops about 6 mV, so no array fed at the bias alone meets it; straps 20 um apart give 0.60 mV.
+- Every row holds: vss_drop_swing, vss_drop_switching, vss_drop_rise and the X8's rows, with
+  vss_drop_x8_rise at 3.22 mV against the 5 mV budget. On Metal1 rails (Release 2b) the same X8 saw
+  7.76 / 8.08 mV and the X1 2.06 / 2.11 mV: the Metal2 and Metal3 of the stack carry the X8's
+  1.6 mA along its 44.16 um.
 
 ## CI time budget
 
