@@ -326,25 +326,28 @@ quoted in finding R10.
 CI must finish within 60 minutes on a 2-core machine (finding R12). .ci/run prints the time of each
 step; the figures below are from the run named.
 
-| step | budget | 2 cores, Release 2a | 2 cores, Release 2b |
-|---|---|---|---|
-| apt packages | 2 min | 4 s | 2 s |
-| venv with liberty-parser | 2 min | 25 s | 12 s |
-| build (make all) | 3 min | 10 s | 8 s |
-| study (decks, eq. 3 check and tap reach) | 8 min | 349 s | 268 s |
-| abutment arrays (make arrays) | 1 min | 5 s | 3 s |
-| routed block (make block) | 3 min | 5 s | 8 s |
-| characterisation (make char) | 10 min | 496 s (192 decks, X1) | 236 s (8 decks, X1 to X8) |
-| tests (tclsh tests/all.tcl) | 3 min | 86 s | 88 s |
-| signoff run, whole | 20 min | 433 s | 557 s |
-| total | 60 min | 1413 s | 1182 s |
+| step | budget | 2 cores, Release 2a | 2 cores, Release 2b | 2 cores, issue 18 |
+|---|---|---|---|---|
+| apt packages | 2 min | 4 s | 2 s | 3 s |
+| venv with liberty-parser | 2 min | 25 s | 12 s | 11 s |
+| build (make all) | 3 min | 10 s | 8 s | 6 s |
+| study (decks, eq. 3 check and tap reach) | 8 min | 349 s | 268 s | 185 s |
+| abutment arrays (make arrays) | 1 min | 5 s | 3 s | 2 s |
+| routed block (make block) | 3 min | 5 s | 8 s | 8 s |
+| characterisation (make char) | 10 min | 496 s (192 decks, X1) | 236 s (8 decks, X1 to X8) | 153 s (8 decks) |
+| tests (tclsh tests/all.tcl) | 3 min | 86 s | 88 s | 103 s |
+| signoff run, whole | 20 min | 433 s | 557 s | 388 s |
+| total | 60 min | 1413 s | 1182 s | 859 s |
 
 Each run is `taskset -c 6,7 bash .ci/run` in a fresh clone, with no locale and an empty HOME (nproc 2).
 Release 2a's is at commit "Release 2a documents" (499 passed, 0 failed); Release 2b's at 34e8187
-(733 passed, 0 failed). Both end with signoff OPEN on the rows of signoff/pending. The budget column is
-what each step may grow to as more cells, drives and corners arrive.
+(733 passed, 0 failed); issue 18's at 712e62e (842 passed, 0 failed). Each ends with signoff OPEN on
+the rows of signoff/pending. The budget column is what each step may grow to as more cells, drives
+and corners arrive.
 
 - Release 2b characterises four buffers in less time than Release 2a took for one: each buffer and
   corner is one ngspice run that walks its whole grid (doc/characterisation.md).
 - The signoff run grows by the drive benches (about 3.7 minutes of one core at each corner's
   transients) and the three drives' arcs; the spec group takes 461 s of its 557 s.
+- Issue 18's run is the fastest so far; its spec group takes 328 s of signoff's 388 s, and the
+  faults group 60 s. Nothing else ran on the machine during it.
