@@ -536,6 +536,13 @@ proc ::ectile::invariants::labelled_piece {nets label} {
     return -1
 }
 
+# Cuts in a via area of Magic's units, one a drawn via square: Magic
+# cuts a via into several tiles where it stands on a contact.
+proc ::ectile::invariants::cut_count {area unit} {
+    set square [expr {round([::ectile::rules::get {V1.a + 2 * M2.c}] / $unit)}]
+    return [expr {int(floor($area / double($square * $square) + 1e-9))}]
+}
+
 # FEEDS OF ONE CELL
 # Returns a dict: width (um), and for vdd and vss, feeds {x0 x1 layer
 # group} (um from the cell's left edge, layer Metal1 to Metal3, group the
@@ -563,7 +570,6 @@ proc ::ectile::invariants::rail_feeds {magpath} {
             dict set outputs $piece $name
         }
     }
-    set square [expr {round([::ectile::rules::get {V1.a + 2 * M2.c}] / $unit)}]
     set order {metal1 Metal1 metal2 Metal2 metal3 Metal3}
     set feeds [dict create width [format %.3f [expr {($x1 - $x0) * $unit}]]]
     set step [expr {[$t pitch] / 2.0}]
@@ -617,7 +623,7 @@ proc ::ectile::invariants::rail_feeds {magpath} {
         }
         dict for {at sum} $area {
             lassign $at node level
-            set cuts [expr {int(floor($sum / double($square * $square) + 1e-9))}]
+            set cuts [cut_count $sum $unit]
             if {$cuts > 0} {
                 lappend vias [list [format %.3f [expr {$node * $step}]] $level $cuts]
             }
@@ -1083,14 +1089,12 @@ proc ::ectile::invariants::section {mag layer x y along} {
     return 0.0
 }
 
-# Cuts of a via layer inside a box, by area, one a drawn via square:
-# Magic cuts a via into several tiles where it stands on a contact.
+# Cuts of a via layer inside a box, by area (cut_count).
 proc ::ectile::invariants::cuts_in {mag layer x0 y0 x1 y1} {
     if {$layer ni {via1 via2}} {
         error "held: no via layer \"$layer\""
     }
     set unit [dict get $mag unit]
-    set square [expr {round([::ectile::rules::get {V1.a + 2 * M2.c}] / $unit)}]
     set area 0
     foreach {l box} [dict get $mag rects] {
         if {$l ne $layer} continue
@@ -1100,7 +1104,7 @@ proc ::ectile::invariants::cuts_in {mag layer x0 y0 x1 y1} {
             incr area [expr {($bx1 - $bx0) * ($by1 - $by0)}]
         }
     }
-    return [expr {int(floor($area / double($square * $square) + 1e-9))}]
+    return [cut_count $area $unit]
 }
 
 # The probes of a .probes file, each checked for its form.

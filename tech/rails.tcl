@@ -360,116 +360,18 @@ proc ::ectile::rails::substitute {b U rhs} {
 }
 
 # FIGURES
-# From the node voltages: mA through ohm gives mV.
+# From the node voltages: the sizes of the solution's quantities, read as
+# sized_figures reads the worst sizes of a switched line, and the spread
+# of the lowest layer's nodes.
 proc ::ectile::rails::figures {net stacks v} {
-    set L [dict get $net layers]
+    set q [quantities $net $stacks $v]
+    set figures [sized_figures $net $stacks [lmap value $q {expr {abs($value)}}]]
     set nodes [dict get $net nodes]
-    set step [dict get $net step]
-    set names [dict get $net names]
-    set via_r [dict get $net via_r]
-    set via_ma [dict get $net via_ma]
-    set worst [dict create ratio -1.0 what {} x_um {}]
-
-    # line segments
-    set segments [dict create]
-    for {set l 0} {$l < $L} {incr l} {
-        set g [lindex [dict get $net seg_g] $l]
-        set best 0.0
-        set at 0
-        for {set i 0; set u $l} {$i < $nodes - 1} {incr i; incr u $L} {
-            set current [expr {abs([lindex $v $u] - [lindex $v [expr {$u + $L}]]) * $g}]
-            if {[greater $current $best]} {
-                set best $current
-                set at $i
-            }
-        }
-        set x [expr {($at + 0.5) * $step}]
-        set ratio [expr {$best / [lindex [dict get $net limit] $l]}]
-        dict set segments [lindex $names $l] [dict create current_ma $best x_um $x \
-            limit_ma [lindex [dict get $net limit] $l] ratio $ratio]
-        if {[greater $ratio [dict get $worst ratio]]} {
-            set worst [dict create ratio $ratio what [lindex $names $l] x_um $x]
-        }
-    }
-
-    # vias, per cut: a cut of level k passes its voltage over its ohm
-    set vias [dict create]
-    for {set k 0} {$k < $L} {incr k} {
-        set r [lindex $via_r $k]
-        set best 0.0
-        set x {}
-        if {$k < $L - 1} {
-            foreach i [lindex [dict get $net cell_nodes] $k] {
-                set u [expr {$i * $L + $k}]
-                set current [expr {abs([lindex $v $u] - [lindex $v [expr {$u + 1}]]) / $r}]
-                if {$x eq "" || [greater $current $best]} {
-                    set best $current
-                    set x [expr {$i * $step}]
-                }
-            }
-        }
-        set ratio [expr {$best / [lindex $via_ma $k]}]
-        dict set vias $k cell [dict create current_ma $best x_um $x limit_ma [lindex $via_ma $k] ratio $ratio]
-        if {$x ne "" && [greater $ratio [dict get $worst ratio]]} {
-            set worst [dict create ratio $ratio what "level $k cell vias" x_um $x]
-        }
-        set best 0.0
-        set x {}
-        foreach stack $stacks {
-            lassign $stack sx first last share cols
-            foreach i $cols {
-                set u [expr {$i * $L + $k}]
-                set above [expr {$k < $L - 1 ? [lindex $v [expr {$u + 1}]] : 0.0}]
-                set current [expr {abs([lindex $v $u] - $above) / $r}]
-                if {$x eq "" || [greater $current $best]} {
-                    set best $current
-                    set x $sx
-                }
-            }
-        }
-        set ratio [expr {$best / [lindex $via_ma $k]}]
-        dict set vias $k strap [dict create current_ma $best x_um $x limit_ma [lindex $via_ma $k] ratio $ratio]
-        if {[greater $ratio [dict get $worst ratio]]} {
-            set worst [dict create ratio $ratio what "level $k strap stacks" x_um $x]
-        }
-    }
-
-    # rise of the lowest layer, and its spread: the most that one point
-    # of the rail lies above another
-    set rise 0.0
-    set at 0
-    set high ""
-    set low ""
-    for {set i 0; set u 0} {$i < $nodes} {incr i; incr u $L} {
-        set value [expr {abs([lindex $v $u])}]
-        if {[greater $value $rise]} {
-            set rise $value
-            set at $i
-        }
-        if {$high eq "" || $value > $high} {
-            set high $value
-        }
-        if {$low eq "" || $value < $low} {
-            set low $value
-        }
-    }
-
-    # current up each strap
-    set top [expr {$L - 1}]
-    set g_top [expr {[lindex [dict get $net strap_cuts] $top] / [lindex $via_r $top]}]
-    set straps {}
-    foreach stack $stacks {
-        lassign $stack sx first last share cols
-        set total 0.0
-        foreach i $cols {
-            set total [expr {$total + [lindex $v [expr {$i * $L + $top}]] * $share * $g_top}]
-        }
-        lappend straps [dict create x_um $sx current_ma [expr {abs($total)}]]
-    }
-
-    return [dict create segments $segments vias $vias \
-        rise_mv [dict create mv $rise x_um [expr {$at * $step}]] spread_mv [dict create mv [expr {$high - $low}]] \
-        straps $straps worst $worst]
+    set first [expr {[llength $q] - [llength $stacks] - $nodes}]
+    set sizes [lmap value [lrange $q $first [expr {$first + $nodes - 1}]] {expr {abs($value)}}]
+    set spread [expr {[tcl::mathfunc::max {*}$sizes] - [tcl::mathfunc::min {*}$sizes]}]
+    dict set figures spread_mv [dict create mv $spread]
+    return $figures
 }
 
 # SOLVE AT GIVEN STRAPS

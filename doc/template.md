@@ -120,7 +120,7 @@ change the stack under the pins and so the widest finger each drive's column hol
 | Metal1 and Metal2 of each rail | 0.80 um (0.40 um inside each cell) | rail budget below |
 | Metal3 of VDD | 1.60 um (0.80 um inside each cell) | a held X8 row, below |
 | Metal3 of VSS | 0.80 um | keeps clear of VBN's track by M3.b |
-| rail vias | a via1 and a via2 on every Metal2 pitch, at x = 0.24 + k x 0.48 um, 0.24 um in from the cell's edge across the rail | template `rail_via_pitch`, `rail_via_inset` |
+| rail vias | a via1 and a via2 at x = k x 0.48 um, none on a side edge, 0.24 um inside the cell's bottom and top edges | template `rail_via_pitch`, `rail_via_inset`, layout/draw.tcl `rail_vias` |
 | Metal4 strap | 1.76 um, a stack of 2 x 4 cuts a level, its columns at +-0.24 and +-0.72 um of its centre | template `strap_width`, block/pdn.tcl |
 | VBN | Metal3, full width, on track 2 (y = 0.84 um), 0.20 um wide | M3.a; track chosen to clear the VSS rail by more than M1.e |
 | A, A_N, Y, Y_N | Metal2 stripes on the Metal2 tracks | lef/ectile_cmlbuf_1.lef |
