@@ -26,13 +26,12 @@ the LEF's and areas the figure CELL.area_um2 of the signoff run of 2026-12-20
 | ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.76 (its GDS box, half rails included) | 420.48 |
 | ectile_array_2_4_8 | abutment array: tap, X2, X4, tap, bias, tap, X8, tap (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 115.20 x 8.76 | 1009.2 |
 
-IREF. Every row of the specification is run with IREF at 50 uA from an ideal source, as every bench of
-ours feeds it, and the rows met are met there. The tail currents and the swing follow IREF: each X1
-tail unit carries 4 IREF, and the loop sets the swing to IREF's copy across the four reference loads.
-At ss the tails grow faster than IREF above 50 uA, and an IREF well above 50 uA takes the X1's swing
-past x1_swing's upper limit (1.25 of the stated swing), so IREF must be held close to 50 uA. No run of
-ours sweeps IREF, so we state no tolerance. Taking IREF away does not turn the buffers off: the bias
-amplifier then leaves VBN where every tail keeps running. The library has no power-down.
+IREF. Every bench of ours feeds IREF at 50 uA from an ideal source, so every row is read there. The
+tail currents and the swing follow IREF (the ectile_bias row). At ss the tails grow faster than IREF
+above 50 uA, and an IREF well above 50 uA takes the X1's swing past x1_swing's upper limit, so IREF
+must be held close to 50 uA. No run of ours sweeps IREF, so we state no tolerance. Taking IREF away
+does not turn the buffers off: the bias amplifier then leaves VBN where every tail keeps running. The
+library has no power-down.
 
 Every row cell carries its VDD and VSS rails as a stack of Metal1, Metal2 and Metal3 (VDD's Metal3
 1.60 um, the rest 0.80 um), joined by a via1 and a via2 on every Metal2 pitch, and has its pins

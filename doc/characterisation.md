@@ -35,14 +35,13 @@ current with 1/n of the X1's load resistor at the same stated swing, so every bu
   same.
 - The input pair moves together, as `legal = "A ^ A_N"` says. Each input is a straight ramp between
   the stated levels VDD - S and VDD, S = 0.42 V, crossing the middle at the edge time, with 20 to 80 %
-  of the swing in the table's input transition. This is signoff's default driver.
-- The tables hold for A and A_N switching together. In a path of these buffers they do not: a
-  buffer's Y rises before its Y_N falls (cell_rise 12.6 ps against cell_fall 15.8 ps at 20 ps and
-  5 fF, tt, lib/), so the next cell's pair arrives skewed. A cell whose A_N lags its A is slower on
-  its rise arc than the tables, by more than signoff's 5 % or 2 ps, and one whose A_N leads is faster
-  on its fall arc. STA over a CML path then reads a rising edge early, and a duty-cycle drift from
-  cell to cell that the cells do not have. A single-ended table cannot carry that skew, so the tables
-  stay as they are and CML paths are timed in ngspice (benches/x1_chain.sp for a chain of X1).
+  of the swing in the table's input transition. This is signoff's default driver. The tables hold for
+  that pair alone. In a path a buffer's Y rises before its Y_N falls (cell_rise 12.6 ps against
+  cell_fall 15.8 ps at 20 ps and 5 fF, tt, lib/), so the next cell's pair arrives skewed: a cell whose
+  A_N lags its A is slower on its rise arc than the tables, by more than signoff's 5 % or 2 ps, and
+  one whose A_N leads is faster on its fall arc. STA over a CML path then reads a rising edge early,
+  and a duty-cycle drift from cell to cell that the cells do not have. A single-ended table cannot
+  carry that skew, so CML paths are timed in ngspice (benches/x1_chain.sp for a chain of X1).
 - Both outputs carry the grid point's load to ground, as signoff loads them.
 - Each transient starts from the operating point of one input state and switches the pair once: A
   rises in the first (the rise of Y and the fall of Y_N), falls in the second. So one pair of runs
