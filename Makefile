@@ -106,7 +106,8 @@ include block/block.mk
 include char/char.mk
 
 # TESTS AND SIGNOFF
-test: all study
+# The tests read the arrays' and the routed block's GDS (LU.b as worded).
+test: all study arrays block
 	@t0=$$(date +%s); tclsh tests/all.tcl; rc=$$?; echo "=== test: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 # Sign-off runs after the tests, so their output never interleaves.

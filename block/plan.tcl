@@ -23,7 +23,7 @@ namespace eval ::ectile::block {
 }
 
 # TAP REACH
-# The kit's LU.b deck passes this many X1 between two taps
+# LU.b, read as worded, reaches this many X1 between two taps
 # (study/tap_reach.txt), so the reach is that count of X1 widths.
 proc ::ectile::block::tap_reach {cells x1_width} {
     if {![string is integer -strict $cells] || $cells < 1} {
@@ -37,17 +37,18 @@ proc ::ectile::block::tap_reach {cells x1_width} {
 # The length of the tap reach that a cell uses up, in X1 widths where it
 # is not the cell's own width.
 # - ectile_bias: three X1.  Its N+ diffusion lies within 9.04 um of its
-#   left edge and its right 15.44 um holds only rppd.  signoff drc passes
-#   tap, bias, three X1, tap (ectile_array_3) and flags four
+#   left edge and its right 15.44 um holds only rppd.  Two X1 fit beside
+#   it between taps, as layout/array.py's SPAN and tests/array.test hold
+#   on ectile_array_3, and a third leaves N+ beyond LU.b
 #   (tests/faults/tap_reach.patch).  That holds with the diffusion on the
 #   left, so only for rows in R0 or MX.
 # - ectile_cmlbuf_8: the whole reach, so that it has a tap span of its
-#   own.  At 44.16 um it is wider than the reach measured on X1, and its
-#   tail diffusion runs from 0.17 um of one edge to 0.17 um of the other,
-#   so no X1 count says what may share its span.  signoff routed's DRC
-#   holds tap, X8, tap in both row orientations.
+#   own.  At 44.16 um it is wider than the reach, and it ties itself under
+#   VSS (layout/draw.tcl vss_ties), so LU.b holds across it; the taps
+#   beside it only bound its neighbours' spans, which this count does not
+#   credit to the X8's own ptap.
 namespace eval ::ectile::block {
-    variable reach_x1s {ectile_bias 3 ectile_cmlbuf_8 6}
+    variable reach_x1s {ectile_bias 3 ectile_cmlbuf_8 5}
 }
 
 proc ::ectile::block::reach_width {master width x1_width} {

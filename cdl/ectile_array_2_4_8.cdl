@@ -1,5 +1,5 @@
-* ectile_array_2_4_8: abutment array at the fixed pitch, tap, X2, X4, tap,
-* bias, tap, X8 and tap.  VBN is one net across every cell; the cells' own
+* ectile_array_2_4_8: abutment array at the fixed pitch, tap, X2, tap, X4,
+* tap, bias, tap, X8 and tap.  VBN is one net across every cell; the cells' own
 * subcircuits come from cdl/.
 .SUBCKT ectile_array_2_4_8 A_1 A_N_1 Y_1 Y_N_1 A_2 A_N_2 Y_2 Y_N_2 A_3 A_N_3 Y_3 Y_N_3
 + IREF VBN VDD VSS
@@ -7,10 +7,11 @@
 *.PININFO A_3:I A_N_3:I Y_3:O Y_N_3:O IREF:I VBN:B VDD:B VSS:B
 XTAP1 VBN VDD VSS ectile_tap
 XBUF1 A_1 A_N_1 Y_1 Y_N_1 VBN VDD VSS ectile_cmlbuf_2
-XBUF2 A_2 A_N_2 Y_2 Y_N_2 VBN VDD VSS ectile_cmlbuf_4
 XTAP2 VBN VDD VSS ectile_tap
-XBIAS IREF VBN VDD VSS ectile_bias
+XBUF2 A_2 A_N_2 Y_2 Y_N_2 VBN VDD VSS ectile_cmlbuf_4
 XTAP3 VBN VDD VSS ectile_tap
-XBUF3 A_3 A_N_3 Y_3 Y_N_3 VBN VDD VSS ectile_cmlbuf_8
+XBIAS IREF VBN VDD VSS ectile_bias
 XTAP4 VBN VDD VSS ectile_tap
+XBUF3 A_3 A_N_3 Y_3 Y_N_3 VBN VDD VSS ectile_cmlbuf_8
+XTAP5 VBN VDD VSS ectile_tap
 .ENDS

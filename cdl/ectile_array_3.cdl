@@ -1,4 +1,5 @@
-* ectile_array_3: abutment array at the fixed pitch, tap, bias, three X1 and tap.
+* ectile_array_3: abutment array at the fixed pitch, tap, bias, two X1, tap, X1
+* and tap.
 * VBN is one net across every cell; the cells' own subcircuits come from cdl/.
 .SUBCKT ectile_array_3 A_1 A_N_1 Y_1 Y_N_1 A_2 A_N_2 Y_2 Y_N_2 A_3 A_N_3 Y_3 Y_N_3
 + IREF VBN VDD VSS
@@ -8,6 +9,7 @@ XTAP1 VBN VDD VSS ectile_tap
 XBIAS IREF VBN VDD VSS ectile_bias
 XBUF1 A_1 A_N_1 Y_1 Y_N_1 VBN VDD VSS ectile_cmlbuf_1
 XBUF2 A_2 A_N_2 Y_2 Y_N_2 VBN VDD VSS ectile_cmlbuf_1
-XBUF3 A_3 A_N_3 Y_3 Y_N_3 VBN VDD VSS ectile_cmlbuf_1
 XTAP2 VBN VDD VSS ectile_tap
+XBUF3 A_3 A_N_3 Y_3 Y_N_3 VBN VDD VSS ectile_cmlbuf_1
+XTAP3 VBN VDD VSS ectile_tap
 .ENDS

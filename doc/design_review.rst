@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 We keep here the thirteen findings of the design review of the plan, the four cases of the second
-review, the cases of the third and the findings of the fourth and fifth, with the test or run that
-holds each. A row whose part is not built yet names the step that will hold it; its part is on
+review, the cases of the third and the findings of the fourth and fifth, and the rule breaks of a
+sign-off run outside the project (issue 29), with the test or run that holds each. A row whose part is not built yet names the step that will hold it; its part is on
 signoff/pending.
 
 First review
@@ -48,11 +48,14 @@ First review
        the deck measures LU.b with octagon steps.
      - high
      - rppd and ptap kept 0.335 um and 0.185 um from side edges (growth plus half the pSD spacing, both
-       from cifoutput); tap reach measured with the kit's own deck: 6 X1 between taps, 3 at a row end,
-       and 3 with the bias cell in the span.
+       from cifoutput); tap reach with LU.b read as worded, every portion of N+ within 20 um of a ptap
+       (the deck reads it by the nearest edge): 5 X1 between taps, 2 at a row end, and 2 with the bias
+       cell in the span; the X8, wider than two taps reach, ties itself under VSS.
      - tests/template.test 2.9, 2.10 (one grid step inside each edge) and 3.* on the drawn cells;
-       signoff abutment; tech/tap_reach.py (study/tap_reach.txt); signoff drc on ectile_array_3 and the
-       fault tests/faults/tap_reach.patch (one X1 more fails LU.b).
+       signoff abutment; tech/tap_reach.py (study/tap_reach.txt); tech/tie_reach.py on the arrays and
+       the routed block (tests/array.test 3.*, tests/block.test 10.1, tests/ties.test) and the fault
+       tests/faults/tap_reach.patch (a third X1 beside the bias cell, caught by tech/tie_reach.py;
+       the deck passes it).
    * - R5
      - The eq. 3 comparison cannot catch a factor of 2.
      - high
@@ -270,9 +273,10 @@ study/NAME.txt) and `signoff run signoff/ectile.toml` on extracted cells.
      - An NWell in the bias cell breaks the row's rules and moves the tap reach.
      - medium
      - The amplifier uses nMOS and rppd only. The tap reach was measured again with the redrawn bias
-       cell in the span: three X1 fit between taps beside it.
-     - tests/template.test 3.* (no NWell in any row cell); signoff drc on ectile_array_3 and the fault
-       tests/faults/tap_reach.patch (a fourth X1 fails LU.b); study/tap_reach.txt.
+       cell in the span: two X1 fit between taps beside it, with LU.b read as worded.
+     - tests/template.test 3.* (no NWell in any row cell); tests/array.test 3.* on ectile_array_3 and
+       the fault tests/faults/tap_reach.patch (a third X1 leaves N+ beyond LU.b);
+       study/tap_reach.txt.
 
 Fifth review
 ------------
@@ -327,3 +331,38 @@ signoff/pending).
      - Each neighbour runs only the row and corner that failed it (issue 20).
      - Not built yet (plan:sweep:energy).
 
+Rule breaks of issue 29
+-----------------------
+
+A sign-off run of commit 1818f87 outside the project read LU.b and the wide-line spacing more
+strictly than our `signoff run` and the kit's deck. The names are that run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - M2.e, M3.e
+     - ectile:abutment:rows_7.56um/M2.e and M3.e, ectile:drc:ectile_array_2_4_8/M2.e and M3.e: the
+       0.40 and 0.80 um VDD straps of the X4 and X8 stood 0.105 um inside the side edge, so two
+       abutting cells put them 0.21 um apart over 2.6 um, against 0.24 um beside a line over 0.39 um.
+     - high
+     - Metal keeps half its wide-line spacing from the side edges: 0.11 um on Metal1, 0.12 um on
+       Metal2 and Metal3 (tech/template.tcl m1_edge, m2_edge, m3_edge).
+     - tech/invariants.tcl on every drawn cell (tests/template.test 3.*) and tests/template.test
+       2.27 to 2.31 (one grid step inside each edge, VBN in pieces).
+   * - LU.b
+     - ectile:drc:ectile_array_2_4_8/LU.b, ectile:drc:ectile_array_3/LU.b,
+       ectile:routed:drc/KLayout: LU.b: N+ of the X2 and X4 span, of the X8's middle, of the first X1
+       beside the bias cell and of the routed block lay beyond 20 um of every ptap. The kit's deck
+       flags an N+ active only where no part of it comes near a ptap.
+     - high
+     - LU.b read as worded (tech/tie_reach.py): 5 X1 between taps, 2 at a row end, 2 beside the bias
+       cell; the X8 ties itself under VSS; ectile_array_3 and ectile_array_2_4_8 and the block's rows
+       take a tap more.
+     - tests/ties.test; tests/array.test 3.*; tests/block.test 10.1; tests/template.test 4.*
+       against study/tap_reach.txt; the fault tests/faults/tap_reach.patch.

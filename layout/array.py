@@ -19,20 +19,20 @@ PITCH_UM = 0.48
 BOUNDARY = (189, 4)
 TEXT_PURPOSE = 25
 
-# X1 count between the taps, with the bias cell in the span: the largest the
-# kit's deck passes (LU.b), from signoff drc on this count and one more.
+# X1 count of each array.  SPAN of them share the bias cell's span between
+# two taps: the most that LU.b as worded allows (tech/tie_reach.py, held by
+# tests/array.test); the rest follow in a span of their own.
 ARRAYS = {"ectile_array_3": 3}
+SPAN = 2
 
 # Rails, VBN and IREF are labelled once, on the bias cell, so the array is
 # fed at that end and the far cells see the rails' resistance.
 SHARED = ("VBN", "VDD", "VSS")
 
-# The larger drives, cell by cell.  X2 and X4 fill the six-X1 reach between
-# two taps, and the X8 has a span of its own, beyond the bias cell's, so that
-# it is the tail farthest from the feed.  The deck would also pass bias and
-# X8 in one span, with N+ 34.7 um from a ptap, which LU.b's wording forbids
-# (study/tap_reach.txt).
-ROWS = {"ectile_array_2_4_8": (TAP, X2, X4, TAP, BIAS, TAP, X8, TAP)}
+# The larger drives, cell by cell, each between two taps: X2 and X4
+# together pass the five-X1 reach.  The X8 ties itself under VSS and stands
+# beyond the bias cell, so that it is the tail farthest from the feed.
+ROWS = {"ectile_array_2_4_8": (TAP, X2, TAP, X4, TAP, BIAS, TAP, X8, TAP)}
 
 
 class Failure(Exception):
@@ -78,7 +78,8 @@ def read_cells(layout, folder, cells):
 # PLACEMENT
 def row_cells(name):
     if name in ARRAYS:
-        return [TAP, BIAS] + [BUFFER] * ARRAYS[name] + [TAP]
+        rest = ARRAYS[name] - SPAN
+        return [TAP, BIAS] + [BUFFER] * min(SPAN, ARRAYS[name]) + [TAP] + ([BUFFER] * rest + [TAP] if rest > 0 else [])
     if name in ROWS:
         return list(ROWS[name])
     raise Failure(f"array: unknown array {name}; known: {' '.join(sorted({**ARRAYS, **ROWS}))}")

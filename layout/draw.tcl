@@ -193,6 +193,35 @@ proc ::ectile::draw::rail_vias {width} {
     }
 }
 
+# VSS TIES
+# A ptap under the VSS rail from edge to edge less ptap_edge, for a cell
+# that is wider than a tap on each side can reach.  Centred on the VSS edge
+# like ectile_tap's, so a flipped row's ties or tap merge with it.  The
+# contacts sit on whole pitches, where ectile_tap's contact falls too, so
+# that a tap in the flipped row keeps Cnt.b from them.
+proc ::ectile::draw::vss_ties {width} {
+    set r ::ectile::rules::get
+    set t ::ectile::template::get
+    set a [$r Cnt.a]
+    set enclosure [$r Cnt.c]
+    set side [::ectile::template::ceil_to [expr {max($a + 2 * $enclosure, [$r Act.a])}] [expr {2 * [$t grid]}]]
+    set h [expr {$side / 2.0}]
+    set x0 [$t ptap_edge]
+    set x1 [expr {$width - [$t ptap_edge]}]
+    rect ptap $x0 [expr {-$h}] $x1 $h
+    set pitch [$t pitch]
+    set count 0
+    for {set x $pitch} {$x < $width} {set x [expr {$x + $pitch}]} {
+        if {$x - $a / 2.0 - $enclosure < $x0 - 1e-9 || $x + $a / 2.0 + $enclosure > $x1 + 1e-9} continue
+        rect ptapc [expr {$x - $a / 2.0}] [expr {-$a / 2.0}] [expr {$x + $a / 2.0}] [expr {$a / 2.0}]
+        incr count
+    }
+    if {$count == 0} {
+        error "vss_ties: no contact fits a cell of $width um"
+    }
+    return $count
+}
+
 # Label the rails and VBN as ports; call after the cell is drawn.
 proc ::ectile::draw::frame_pins {width first_index {vbn_direction input}} {
     set t ::ectile::template::get

@@ -5,8 +5,11 @@
 #   drives                 the drives the library builds
 #   width_budget_pitches   row width one unit of drive may take, in Metal2
 #                          pitches: the X1's own width
-#   reach_pitches          the tap reach, six X1 between two taps
-#                          (study/tap_reach.txt); no drive's budget passes it
+#   cap_pitches            the most row any drive's budget may take: six
+#                          X1, the tap reach the family was sized on.  LU.b
+#                          as worded reaches five X1 (study/tap_reach.txt),
+#                          and a drive wider than a tap on each side can
+#                          reach ties itself to VSS (layout/draw.tcl)
 #   gate_sheet_ohm         gate poly sheet in eq. 3, cornerRES.lib's
 #                          rsh_rsil at res_typ (study/gate_res.txt)
 #   gate_contact_ohm       one pc contact (ihp-sg13g2-extract.tech)
@@ -22,7 +25,7 @@ namespace eval ::ectile::sizing {
     variable family [dict create \
         drives {1 2 4 8} \
         width_budget_pitches 15 \
-        reach_pitches 90 \
+        cap_pitches 90 \
         gate_sheet_ohm 7.0 \
         gate_contact_ohm 15.0 \
         finger_step_um 0.01 \
@@ -73,7 +76,7 @@ proc ::ectile::sizing::drive {n key} {
             return [format %.2f [expr {round($l * 100.0) / 100.0}]]
         }
         width_budget_pitches {
-            return [expr {min($n * [family width_budget_pitches], [family reach_pitches])}]
+            return [expr {min($n * [family width_budget_pitches], [family cap_pitches])}]
         }
     }
     error "sizing: drive $n has no $key"

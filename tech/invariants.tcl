@@ -335,6 +335,36 @@ proc ::ectile::invariants::check {magpath lefpath} {
         }
     }
 
+    # metal edge policy: cell metal keeps half its wide-line spacing from
+    # the side edges, but for the rails, VBN's track and metal that runs
+    # edge to edge
+    set metal_edges [list metal1 [$t m1_edge] metal2 [$t m2_edge] metal3 [$t m3_edge]]
+    set vbn0 [expr {$y0 + ([$t vbn_y] - [$t vbn_width] / 2.0) / $unit}]
+    set vbn1 [expr {$y0 + ([$t vbn_y] + [$t vbn_width] / 2.0) / $unit}]
+    foreach {layer box} [dict get $mag rects] {
+        set found {}
+        foreach {metal members} $implied {
+            if {$layer in $members} {
+                lappend found $metal
+            }
+        }
+        lassign $box bx0 by0 bx1 by1
+        if {$bx0 <= $x0 && $bx1 >= $x1} continue
+        foreach metal $found {
+            set index [lsearch {metal1 metal2 metal3} $metal]
+            set vss_half [expr {[lindex [dict get [$t rail_widths] vss] $index] / 2.0 / $unit}]
+            set vdd_half [expr {[lindex [dict get [$t rail_widths] vdd] $index] / 2.0 / $unit}]
+            if {$by1 <= $y0 + $vss_half + 1e-6 || $by0 >= $y1 - $vdd_half - 1e-6} continue
+            if {$metal eq "metal3" && $by0 >= $vbn0 - 1e-6 && $by1 <= $vbn1 + 1e-6} continue
+            set edge [dict get $metal_edges $metal]
+            set left [expr {($bx0 - $x0) * $unit}]
+            set right [expr {($x1 - $bx1) * $unit}]
+            if {min($left, $right) < $edge - 1e-6} {
+                lappend problems "$layer lies [format %.3f [expr {min($left, $right)}]] um from a side edge, under the $metal edge of $edge um"
+            }
+        }
+    }
+
     # no NWell in row cells
     foreach {layer box} [dict get $mag rects] {
         if {[string match *nwell* $layer] || $layer in {ntapdiff ntapdiffcont nsubdiff nsubdiffcont}} {

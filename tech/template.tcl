@@ -206,17 +206,21 @@ proc ::ectile::template::build {} {
     dict set value rppd_side_edge [snap [expr {max([dict get $value rppd_edge], $sal_over + [$r Sal.b] / 2.0,
                                                     $sal_over + [deck_rule EXTB.b] / 2.0)}]]
 
-    # other layers keep half their spacing from the side edges
+    # other layers keep half their spacing from the side edges; metal keeps
+    # half of its wide-line spacing (M1.e, M2.e, M3.e), as two cells that
+    # abut may put a wide line against any line of the other
     dict set value diff_edge [snap [expr {[$r Act.b] / 2.0}]]
     dict set value poly_edge [snap [expr {[$r Gat.b] / 2.0}]]
-    dict set value m1_edge [snap [expr {[$r M1.b] / 2.0}]]
-    dict set value m2_edge [snap [expr {[$r M2.b] / 2.0}]]
+    dict set value m1_edge [snap [expr {max([$r M1.b], [$r M1.e]) / 2.0}]]
+    dict set value m2_edge [snap [expr {max([$r M2.b], [$r M2.e]) / 2.0}]]
+    dict set value m3_edge [snap [expr {max([$r M3.b], [$r M3.e]) / 2.0}]]
 
-    # latch-up reach and VSS drop budget; the cell counts are the kit
-    # deck's LU.b measure of study/tap_reach.txt, held by tests/template.test
+    # latch-up reach and VSS drop budget; the cell counts are LU.b read as
+    # worded, every portion of N+ within reach of a ptap (tech/tie_reach.py
+    # in study/tap_reach.txt), held by tests/template.test
     dict set value lu_reach [$r LU.b]
-    dict set value max_cells_between_taps 6
-    dict set value max_cells_row_end 3
+    dict set value max_cells_between_taps 5
+    dict set value max_cells_row_end 2
     dict set value vss_drop_budget_mv 5.0
     return $value
 }

@@ -43,7 +43,7 @@ proc edited {name map} {
 }
 
 # PLACEMENT
-test array-1.1 {ectile_array_3 is tap, bias, three X1 and tap, abutted on whole pitches} {
+test array-1.1 {ectile_array_3 is tap, bias, two X1, tap, X1 and tap, abutted on whole pitches} {
     set lines [split [string trim [array_py gds build/gds describe 1]] \n]
     set names {}
     set x_next 0.0
@@ -59,7 +59,7 @@ test array-1.1 {ectile_array_3 is tap, bias, three X1 and tap, abutted on whole 
     }
     lassign [lindex $lines end] kind total
     list $names [format %.3f $x_next] $total $bad
-} {{ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_tap} 48.000 48.000 {}}
+} {{ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_1 ectile_tap ectile_cmlbuf_1 ectile_tap} 48.960 48.960 {}}
 
 test array-1.2 {a 5 nm gap between the bias cell and the first X1 fails} {
     string match "failed:*gap of 0.005 um before ectile_cmlbuf_1 at index 2*" \
@@ -102,9 +102,9 @@ proc described {output} {
     return [list $names [format %.3f $x_next] $total $bad]
 }
 
-test array-1.5 {ectile_array_2_4_8 is tap, X2, X4, tap, bias, tap, X8, tap, abutted on whole pitches} {
+test array-1.5 {ectile_array_2_4_8 is tap, X2, tap, X4, tap, bias, tap, X8, tap, abutted on whole pitches} {
     described [array_py name ectile_array_2_4_8 gds build/gds describe 1]
-} {{ectile_tap ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_tap ectile_bias ectile_tap ectile_cmlbuf_8 ectile_tap} 115.200 115.200 {}}
+} {{ectile_tap ectile_cmlbuf_2 ectile_tap ectile_cmlbuf_4 ectile_tap ectile_bias ectile_tap ectile_cmlbuf_8 ectile_tap} 116.160 116.160 {}}
 
 test array-1.6 {a row with two bias cells fails} {
     string match "failed:*one bias cell, where it is fed, not 2*" \
@@ -136,6 +136,35 @@ test array-1.10 {a missing X8 GDS fails and writes no array} {
     set result [array_py name ectile_array_2_4_8 gds $folder output $out]
     list [string match "failed:*ectile_cmlbuf_8.gds*" $result] [file exists $out]
 } {1 0}
+
+# LU.B AS WORDED (tech/tie_reach.py) ON THE BUILT ARRAYS
+# The exit code and the far_portions line.
+proc tie_reach {path} {
+    set code 0
+    if {[catch {exec klayout -zz -r tech/tie_reach.py -rd gds=$path 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            return [list error $output]
+        }
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    set portions ""
+    regexp -line {^far_portions = (\d+)$} $output -> portions
+    return [list $code $portions]
+}
+
+test array-3.1 {every N+ of ectile_array_3 lies within LU.b of a ptap} {
+    tie_reach build/gds/ectile_array_3.gds
+} {0 0}
+
+test array-3.2 {every N+ of ectile_array_2_4_8 lies within LU.b of a ptap} {
+    tie_reach build/gds/ectile_array_2_4_8.gds
+} {0 0}
+
+test array-3.3 {three X1 in the bias cell's span leave N+ beyond LU.b} {
+    set out [file join $scratch span3.gds]
+    array_py gds build/gds placement [file join $cases span3.txt] output $out
+    tie_reach $out
+} {1 2}
 
 # VSS RISE (post step of array_dc)
 test array-2.1 {the greatest VSS piece of the farthest X1, its neighbour's ignored} {

@@ -22,7 +22,7 @@ proc x1s {count} {
 # TAP REACH
 test block-1.1 {reach is the template's X1 count times the X1 width} {
     set reach
-} 43.2
+} 36.0
 
 test block-1.2 {a missing X1 width fails} -body {
     ::ectile::block::tap_reach [$t max_cells_between_taps] ""
@@ -40,12 +40,12 @@ test block-1.4 {the bias cell uses three X1 widths of the reach, an X1 its own w
         [format %.3f [::ectile::block::reach_width ectile_cmlbuf_1 $x1_width $x1_width]]
 } {21.600 7.200}
 
-test block-1.5 {the bias cell's X1 count is the template's count less the array's} {
+test block-1.5 {the bias cell's X1 count is the template's count less the array's span} {
     set f [open [file join $root layout array.py]]
     set text [read $f]
     close $f
-    if {![regexp {\nARRAYS = \{"ectile_array_(\d+)": (\d+)\}} $text -> named count] || $named != $count} {
-        error "layout/array.py: no ARRAYS line of one array named after its X1 count"
+    if {![regexp {\nSPAN = (\d+)\n} $text -> count]} {
+        error "layout/array.py: no SPAN line"
     }
     expr {[$t max_cells_between_taps] - $count}
 } [dict get $::ectile::block::reach_x1s ectile_bias]
@@ -83,7 +83,7 @@ proc reach_of {master} {
 test block-1.7 {the X8, wider than the reach, uses all of it; the X2 and X4 their own widths} {
     list [drawn ectile_cmlbuf_8] [format %.3f [reach_of ectile_cmlbuf_8]] \
         [format %.3f [reach_of ectile_cmlbuf_2]] [format %.3f [reach_of ectile_cmlbuf_4]]
-} {44.160 43.200 14.400 28.320}
+} {44.160 36.000 14.400 28.320}
 
 test block-1.8 {the X8's X1 count is the template's whole count} {
     dict get $::ectile::block::reach_x1s ectile_cmlbuf_8
@@ -99,25 +99,25 @@ proc block_row {count} {
     return [list [::ectile::block::reach_width ectile_bias $bias_width $x1_width] {*}[x1s $count]]
 }
 
-test block-2.1 {the bias and three X1 need taps at their ends only} {
-    ::ectile::block::tap_slots [block_row 3] $reach
-} {0 4}
+test block-2.1 {the bias and two X1 need taps at their ends only} {
+    ::ectile::block::tap_slots [block_row 2] $reach
+} {0 3}
 
-test block-2.2 {six X1 at the reach need no inner tap} {
+test block-2.2 {five X1 at the reach need no inner tap} {
+    ::ectile::block::tap_slots [x1s 5] $reach
+} {0 5}
+
+test block-2.3 {six X1, one past the reach, take a tap before the sixth} {
     ::ectile::block::tap_slots [x1s 6] $reach
-} {0 6}
+} {0 5 6}
 
-test block-2.3 {seven X1, one past the reach, take a tap before the seventh} {
-    ::ectile::block::tap_slots [x1s 7] $reach
-} {0 6 7}
-
-test block-2.4 {the bias and four X1, one past the reach, take a tap before the fourth X1} {
-    ::ectile::block::tap_slots [block_row 4] $reach
-} {0 4 5}
+test block-2.4 {the bias and three X1, one past the reach, take a tap before the third X1} {
+    ::ectile::block::tap_slots [block_row 3] $reach
+} {0 3 4}
 
 test block-2.5 {the bias at its drawn width would take an inner tap} {
-    ::ectile::block::tap_slots [list $bias_width {*}[x1s 3]] $reach
-} {0 3 4}
+    ::ectile::block::tap_slots [list $bias_width {*}[x1s 2]] $reach
+} {0 2 3}
 
 test block-2.6 {a row with no cells fails} -body {
     ::ectile::block::tap_slots {} $reach
@@ -128,7 +128,7 @@ test block-2.7 {a garbled width fails} -body {
 } -returnCodes error -match glob -result {*cell width*}
 
 test block-2.8 {a cell wider than the reach fails} -body {
-    ::ectile::block::tap_slots {43.21} $reach
+    ::ectile::block::tap_slots {36.01} $reach
 } -returnCodes error -match glob -result {*wider than the tap reach*}
 
 test block-2.9 {the X8 alone fills a span} {
@@ -144,11 +144,11 @@ test block-2.11 {the X8 at its drawn width fails as wider than the reach} -body 
     ::ectile::block::tap_slots [list [drawn ectile_cmlbuf_8]] $reach
 } -returnCodes error -match glob -result {*wider than the tap reach*}
 
-test block-2.12 {X4 and X2 fill a span; one X1 more takes a tap, in both orders} {
+test block-2.12 {X4 and X2 pass the reach and take a tap between them; an X1 joins the X2, in both orders} {
     list [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_4] [reach_of ectile_cmlbuf_2]] $reach] \
         [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_4] [reach_of ectile_cmlbuf_2] $x1_width] $reach] \
         [::ectile::block::tap_slots [list $x1_width [reach_of ectile_cmlbuf_2] [reach_of ectile_cmlbuf_4]] $reach]
-} {{0 2} {0 2 3} {0 2 3}}
+} {{0 1 2} {0 1 3} {0 2 3}}
 
 test block-2.13 {the bias with an X4 takes a tap between them, in both orders} {
     list [::ectile::block::tap_slots [list [reach_of ectile_bias] [reach_of ectile_cmlbuf_4]] $reach] \
@@ -238,21 +238,21 @@ proc row_length {sequence} {
     return [format %.3f $length]
 }
 
-test block-6.1 {the block's rows take the netlist's taps, four a row} {
+test block-6.1 {the block's rows take the netlist's taps, five a row} {
     row_plan $::ectile::block::rows $netlist
-} {{r0_tap0 r0_bias r0_buf0 r0_buf1 r0_tap1 r0_buf2 r0_tap2 r0_buf3 r0_tap3} {r1_tap0 r1_buf7 r1_tap1 r1_buf6 r1_tap2 r1_bias r1_buf5 r1_buf4 r1_tap3}}
+} {{r0_tap0 r0_bias r0_buf0 r0_tap1 r0_buf1 r0_tap2 r0_buf2 r0_tap3 r0_buf3 r0_tap4} {r1_tap0 r1_buf7 r1_tap1 r1_buf6 r1_tap2 r1_bias r1_buf5 r1_tap3 r1_buf4 r1_tap4}}
 
 test block-6.2 {the block's rows are of equal length, as abutted rows with no fill must be} {
     lsort -unique [lmap sequence [row_plan $::ectile::block::rows $netlist] {row_length $sequence}]
-} 122.400
+} 123.360
 
 test block-6.3 {the block uses every row cell} {
     lsort -unique [dict values $netlist]
 } {ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8 ectile_tap}
 
 test block-6.4 {a tap that the reach does not ask for fails} -body {
-    row_plan $::ectile::block::rows [dict replace $netlist r0_tap4 ectile_tap]
-} -returnCodes error -match glob -result {*r0_tap4 is in no row*}
+    row_plan $::ectile::block::rows [dict replace $netlist r0_tap5 ectile_tap]
+} -returnCodes error -match glob -result {*r0_tap5 is in no row*}
 
 test block-6.5 {a tap missing from the netlist fails} -body {
     row_plan $::ectile::block::rows [dict remove $netlist r1_tap2]
@@ -286,7 +286,7 @@ test block-6.11 {no rows fail} -body {
 # NETLIST CELLS
 test block-7.1 {the netlist reader gives each instance its master} {
     list [dict size $netlist] [dict get $netlist r1_buf7] [dict get $netlist r0_tap3]
-} {18 ectile_cmlbuf_8 ectile_tap}
+} {20 ectile_cmlbuf_8 ectile_tap}
 
 test block-7.2 {a missing netlist fails} -body {
     ::ectile::block::netlist_cells [file join $root tests cases block nofile.v]
@@ -379,7 +379,7 @@ proc rail_problems {plan} {
 
 test block-9.1 {the block's straps, each net's at most 20 um apart and none on a cell's entry} {
     list [dict get $block_plan VDD] [dict get $block_plan VSS]
-} {{7.920 25.680 43.440 61.200 78.960 96.720 114.480} {5.520 21.360 37.200 53.040 68.880 84.720 100.560 116.880}}
+} {{7.920 25.680 43.440 61.200 79.440 97.200 115.440} {5.520 21.360 37.200 53.040 68.880 85.200 101.040 117.840}}
 
 test block-9.2 {the block's two rows keep every rail within its limits at its own straps, inputs held} {
     rail_problems $block_plan
@@ -390,7 +390,7 @@ test block-9.3 {the block's rail figures: the most in each layer and a strap's v
         set summary [dict get $figures summary]
         list [dict get $figures net] {*}[lmap key {Metal1 Metal2 Metal3 via3_strap spread_mv} {dict get $summary $key}]
     }
-} {{VSS 0.153 0.100 0.195 0.061 0.861} {VDD 0.406 0.967 1.151 0.156 2.234} {VSS 0.152 0.096 0.195 0.060 0.679}}
+} {{VSS 0.150 0.098 0.199 0.062 0.890} {VDD 0.389 0.956 1.148 0.156 2.244} {VSS 0.152 0.096 0.194 0.060 0.680}}
 
 # A third row over the block, upright as row 0, shares row 1's VSS rail:
 # the straps hold for a block stacked on itself.
@@ -398,12 +398,12 @@ test block-9.4 {the block's rows stacked with row 0 again keep the shared VSS ra
     ::ectile::invariants::rail_straps_check [rail_rows [list {*}$placed [lindex $placed 0]]] $block_plan $strap
 } {}
 
-# Without the VDD strap at 114.48 um the VDD rail's end lies 25.68 um
+# Without the VDD strap at 115.44 um the VDD rail's end lies 26.16 um
 # from its last strap, past the plan's budget, yet within its limits.
 test block-9.5 {a VDD strap removed leaves the rails within their limits, with more in Metal3} {
     set summary [dict get [lindex [::ectile::invariants::rail_straps_figures [rail_rows $placed] \
-        [removed VDD 114.480] $strap] 1] summary]
-    list [rail_problems [removed VDD 114.480]] [expr {[dict get $summary Metal3] > 1.151}]
+        [removed VDD 115.440] $strap] 1] summary]
+    list [rail_problems [removed VDD 115.440]] [expr {[dict get $summary Metal3] > 1.148}]
 } {{} 1}
 
 test block-9.6 {a net with no strap fails} -body {
@@ -413,5 +413,20 @@ test block-9.6 {a net with no strap fails} -body {
 test block-9.7 {overlapping straps fail} -body {
     rail_problems [dict replace $block_plan VSS {5.520 6.000}]
 } -returnCodes error -result {rail: VSS straps at 5.520 and 6.000 um overlap}
+
+# LU.B AS WORDED ON THE ROUTED BLOCK (tech/tie_reach.py)
+test block-10.1 {every N+ of the routed block lies within LU.b of a ptap} {
+    set code 0
+    if {[catch {exec klayout -zz -r [file join $root tech tie_reach.py] \
+                    -rd gds=[file join $root build block ectile_block.gds] -rd top=ectile_block 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    set portions ""
+    regexp -line {^far_portions = (\d+)$} $output -> portions
+    list $code $portions
+} {0 0}
 
 cleanupTests

@@ -106,7 +106,7 @@ test family-2.3 {drive 8 load segment is rppd_length at its width} -body {
     expr {abs([drive 8 load_length] - $exact) <= 0.005 + 1e-9}
 } -result 1
 
-test family-2.4 {the width budget grows with the drive up to the tap reach} -body {
+test family-2.4 {the width budget grows with the drive up to its cap} -body {
     lmap n {1 2 4 8} {drive $n width_budget_pitches}
 } -result {15 30 60 90}
 

@@ -121,6 +121,28 @@ test template-2.10 {ptap one grid step inside its pSD edge} {
     problems ptap {"rect 37 -44 155 44" "rect 36 -44 155 44"} {}
 } {{ptapdiff lies 0.180 um from a side edge, under 0.185 um}}
 
+# Metal edges: half of M1.e (0.22 um) and of M2.e and M3.e (0.24 um),
+# 22 and 24 internal units of 5 nm.
+test template-2.27 {Metal2 at its side edge passes} {
+    problems m2side {"rect 28 600 68 1200" "rect 24 600 68 1200"} {}
+} {}
+
+test template-2.28 {Metal2 one grid step inside its side edge} {
+    problems m2side_in {"rect 28 600 68 1200" "rect 23 600 68 1200"} {}
+} {{metal2 lies 0.115 um from a side edge, under the metal2 edge of 0.120 um}}
+
+test template-2.29 {Metal1 one grid step inside the right edge} {
+    problems m1side_in {"<< metal2 >>" "<< metal1 >>\nrect 120 600 171 1200\n<< metal2 >>"} {}
+} {{metal1 lies 0.105 um from a side edge, under the metal1 edge of 0.110 um}}
+
+test template-2.30 {Metal3 one grid step inside the left edge} {
+    problems m3side_in {"rect 0 148 192 188" "rect 0 148 192 188\nrect 23 400 80 1000"} {}
+} {{metal3 lies 0.115 um from a side edge, under the metal3 edge of 0.120 um}}
+
+test template-2.31 {VBN in two pieces on its track passes} {
+    problems vbn_pieces {"rect 0 148 192 188\n<< labels >>" "rect 0 148 100 188\nrect 100 148 192 188\n<< labels >>"} {}
+} {}
+
 # Rail bands of review 3, S3: 0.40 um half rail plus 0.21 um spacing is
 # 0.61 um, 122 internal units of 5 nm.
 test template-2.14 {Metal2 at the VSS rail band passes} {
@@ -138,11 +160,11 @@ test template-2.16 {Metal2 one grid step inside the VDD rail band} {
 # VDD's Metal3 rail is 1.60 um wide, so its band is 0.80 + 0.21 um, 202
 # internal units.
 test template-2.17 {Metal3 one grid step inside the VDD rail band} {
-    problems m3vdd {"<< labels >>" "rect 20 1000 60 1311\n<< labels >>"} {}
+    problems m3vdd {"<< labels >>" "rect 24 1000 64 1311\n<< labels >>"} {}
 } {{metal3 lies 1.005 um from a rail centre, inside the metal3 band of 1.010 um}}
 
 test template-2.23 {Metal3 at the VDD rail band passes} {
-    problems m3edge {"<< labels >>" "rect 20 1000 60 1310\n<< labels >>"} {}
+    problems m3edge {"<< labels >>" "rect 24 1000 64 1310\n<< labels >>"} {}
 } {}
 
 # Stacked rails (issue 18): metal of the rail's net may meet a rail from
@@ -184,7 +206,8 @@ test template-2.26 {a LEF pin with no END fails} -body {
 } -returnCodes error -match glob -result {*PIN VSS has no END*}
 
 # TAP REACH
-# The template's counts must equal a fresh run of the kit's LU.b deck.
+# The template's counts must equal a fresh run of tech/tap_reach.py, which
+# reads LU.b as worded (tech/tie_reach.py).
 proc tap_reach {path} {
     if {![file readable $path]} {
         error "tap reach report $path is missing"
@@ -202,7 +225,7 @@ proc tap_reach {path} {
     return $found
 }
 
-test template-4.1 {cells between taps as the kit's deck measures LU.b} {
+test template-4.1 {cells between taps as LU.b's wording reads} {
     set reach [tap_reach [file join $root build study tap_reach.txt]]
     list [dict get $reach m_between] [dict get $reach m_end] [dict get $reach lu_b_um]
 } [list [::ectile::template::get max_cells_between_taps] [::ectile::template::get max_cells_row_end] [::ectile::template::get lu_reach]]
@@ -481,9 +504,10 @@ test template-6.17 {a garbled via fails} -body {
 } -returnCodes error -result {rail: via has a VSS via at "0.5x"}
 
 # DENSEST ROWS
-# The block's row keeps the rails.  A row of X8, each between taps, is the
-# densest with an X8; X2 and X4 fill the six-X1 reach.
-test template-7.1 {the block's row, tap, bias, three X1 and tap, keeps the rails} {
+# Rows denser than the taps now allow: the bias with three X1, six X1, and
+# X2 with X4 in one span, where LU.b as worded takes two, five and a tap
+# between them.  A row of X8, each between taps, is the densest with an X8.
+test template-7.1 {tap, bias, three X1 and tap keeps the rails} {
     set tap [drawn ectile_tap]
     set x1 [drawn ectile_cmlbuf_1]
     ::ectile::invariants::rail_check [list $tap [drawn ectile_bias] $x1 $x1 $x1 $tap]

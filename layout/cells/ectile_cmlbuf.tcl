@@ -206,6 +206,12 @@ proc ::ectile::buffer::plan {n} {
     set width [::ectile::template::ceil_to [expr {max($need_pair, $need_tail)}] $pitch]
     dict set plan width [format %.2f $width]
     dict set plan set_by [expr {$need_tail > $need_pair ? "tail" : "pair and loads"}]
+    # VSS TIES
+    # With a tap on each side, the cell's middle lies at most half its width
+    # and ptap_edge across and the row height up from a ptap.  Where that
+    # passes LU.b, read as the rule's wording, the cell ties itself.
+    set reach_from_taps [expr {hypot($width / 2.0 + [$t ptap_edge], [$t height])}]
+    dict set plan own_ties [expr {$reach_from_taps > [$t lu_reach] + 1e-9}]
     dict set plan width_budget [format %.2f $budget]
     dict set plan pair_fingers $fingers
     dict set plan pair_finger_width $finger_width
@@ -419,6 +425,9 @@ proc ::ectile::buffer::draw {n magdir gdsdir} {
     puts [report $p]
 
     $d\::frame $name $width
+    if {[dict get $p own_ties]} {
+        $d\::vss_ties $width
+    }
 
     # TAIL
     # The gate bar and its pc sit on the VBN track, so the via stack is straight.

@@ -11,8 +11,8 @@ supply, so the figure we optimise is energy per bit at full switching in the slo
 
 ## Cells built so far
 
-Release 2b with the repairs of issue 18, on a row of 18 tracks (7.56 um, doc/template.md). Sizes are
-the LEF's and areas the figure CELL.area_um2 of the signoff run of 2026-12-20
+Release 2b with the repairs of issues 18 and 29, on a row of 18 tracks (7.56 um, doc/template.md).
+Sizes are the LEF's and areas the figure CELL.area_um2 of the signoff run of 2026-12-24
 (`signoff run signoff/ectile.toml`).
 
 | cell | function | ports | size (um) | area (um2) |
@@ -22,9 +22,9 @@ the LEF's and areas the figure CELL.area_um2 of the signoff run of 2026-12-20
 | ectile_cmlbuf_1 | CML buffer X1 (Y = A, Y_N = A_N), 200 uA, 0.42 V swing | A A_N Y Y_N VBN VDD VSS | 7.20 x 7.56 | 54.43 |
 | ectile_cmlbuf_2 | CML buffer X2, 400 uA, half the X1 load | as X1 | 14.40 x 7.56 | 108.86 |
 | ectile_cmlbuf_4 | CML buffer X4, 800 uA, a quarter of the X1 load | as X1 | 28.32 x 7.56 | 214.10 |
-| ectile_cmlbuf_8 | CML buffer X8, 1.6 mA, an eighth of the X1 load | as X1 | 44.16 x 7.56 | 333.85 |
-| ectile_array_3 | abutment array: tap, bias, three X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.00 x 8.76 (its GDS box, half rails included) | 420.48 |
-| ectile_array_2_4_8 | abutment array: tap, X2, X4, tap, bias, tap, X8, tap (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 115.20 x 8.76 | 1009.2 |
+| ectile_cmlbuf_8 | CML buffer X8, 1.6 mA, an eighth of the X1 load, with its own ptap under VSS, as it is wider than two taps reach | as X1 | 44.16 x 7.56 | 333.85 |
+| ectile_array_3 | abutment array: tap, bias, two X1, tap, X1, tap, with one VBN net (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 48.96 x 8.76 (its GDS box, half rails included) | 428.89 |
+| ectile_array_2_4_8 | abutment array: tap, X2, tap, X4, tap, bias, tap, X8, tap (not a row cell) | IREF VBN VDD VSS and A_k A_N_k Y_k Y_N_k | 116.16 x 8.76 | 1017.6 |
 
 IREF. Every bench of ours feeds IREF at 50 uA from an ideal source, so every row is read there. The
 tail currents and the swing follow IREF (the ectile_bias row). At ss the tails grow faster than IREF
@@ -41,8 +41,8 @@ wider Metal3.
 One generator draws every buffer (layout/cells/ectile_cmlbuf.tcl) and one writes its CDL
 (cdl/cmlbuf.tcl). Drive n has n times the X1's tail current with 1/n of its load, at the X1's pair
 density and stated swing, so any drive switches any other. Its pair's fingers come from the eq. 3
-finger choice within the rules, the row's height and a width budget of n X1 widths, at most the tap
-reach; `make gds` prints each choice and the bound that set it (doc/template.md, buffer family).
+finger choice within the rules, the row's height and a width budget of n X1 widths, at most six;
+`make gds` prints each choice and the bound that set it (doc/template.md, buffer family).
 Every piece on a side's current path is sized for the whole tail current, so an input held either
 way keeps the technology LEF's DC densities (tests/family.test 6.*).
 
@@ -58,14 +58,20 @@ n x 7.20 um plus half its own width of Metal2/Metal3 wire, since that is the loa
 | X8 | 8 | 79.68 | 0.902 / 0.874, ss missed |
 
 The routed block (`make block`, block/) places and routes two rows that together use every row cell
-(122.40 um of cells in a core of 127.20 um, orientations R0 and MX, 18 instances): tap, bias, X1, X2,
-tap, X4, tap, X8, tap, and the same cells in the other order, with one chain of eight buffers from A,
-A_N to Y, Y_N. Its power grid has 7 VDD and 8 VSS Metal4 straps of 1.76 um, at most 20 um apart and
-placed without regard to any cell, whose via stacks fall on the cells' own rail vias. The shared VDD
-rail carries at most 0.406, 0.967 and 1.151 mA in Metal1, Metal2 and Metal3 (limits 0.8, 1.6 and
-3.2 mA), and each VSS rail rises at most 0.86 mV. Detailed routing ends with 0 violations (`make
-block` of 2026-12-20, build/run/block/flow/flow.log); signoff routed passes its DRC and LVS in the
-signoff run of 2026-12-20.
+(123.36 um of cells in a core of 128.16 um, orientations R0 and MX, 20 instances): tap, bias, X1,
+tap, X2, tap, X4, tap, X8, tap, and the same cells in the other order, with one chain of eight
+buffers from A, A_N to Y, Y_N. Its power grid has 7 VDD and 8 VSS Metal4 straps of 1.76 um, at most
+20 um apart and placed without regard to any cell, whose via stacks fall on the cells' own rail vias.
+The shared VDD rail carries at most 0.389, 0.956 and 1.148 mA in Metal1, Metal2 and Metal3 (limits
+0.8, 1.6 and 3.2 mA), and each VSS rail rises at most 0.89 mV. Detailed routing ends with 0
+violations (`make block` of 2026-12-24, build/run/block/flow/flow.log); signoff routed passes its DRC
+and LVS in the signoff run of 2026-12-24.
+
+Latch-up. We read LU.b as worded: every portion of N+ within 20 um of a ptap. The kit's deck, which
+`signoff run` uses, flags an N+ active only where no part of it comes near a ptap, so it passes
+layouts that the rule forbids. tech/tie_reach.py reads every portion; the taps follow from it (five
+X1 between taps, two beside the bias cell), and it passes the arrays and the routed block
+(tests/array.test 3.*, tests/block.test 10.1; doc/template.md, taps and latch-up).
 
 For scale, the kit's CMOS sg13g2_buf_1 is 1.92 x 3.78 um (7.26 um2). Delay, transition, input
 capacitance and power of each drive beside the kit's buffers are in doc/characterisation.md.
@@ -99,7 +105,8 @@ README at 9faf8a1 (SIGNOFF PASS), unless the row says otherwise. Each cell gives
   rows. On the schematic its 8th cell keeps 0.903 of the eye at ss with 1 fF a node, against 0.828.
 - It costs 7 % more energy per bit at ss (4.5 % less at tt), since the replica sets 1.045 I_T at ss
   where Release 1's mirror set 0.962. ectile_bias grows from 78.62 to 185.07 um2, and beside it three
-  X1 fit between two taps where five did in Release 1 (doc/template.md).
+  X1 fit between two taps where five did in Release 1, by the kit's deck (doc/template.md); by LU.b's
+  wording two fit (issue 29).
 - The 8th cell's eye misses 0.9 at ss. Mean less or plus 3 sigma misses three rows, the tail at
   balance at tt, the steered tail at ss and the steering at ss (94.80 %). The one-stage eye at ss
   clears its row by 0.005, short of the 0.92 that issue 12 asks as a margin. doc/device-study.md gives
@@ -178,7 +185,7 @@ x1_rate_10g and the plan's cells, views, rows and faults for Release 2c and late
 
 | path | contents |
 |---|---|
-| tech/ | rules.tcl (rule reader), template.tcl (row template), invariants.tcl, tap_reach.py |
+| tech/ | rules.tcl (rule reader), template.tcl (row template), invariants.tcl, rails.tcl, tap_reach.py (tap reach), tie_reach.py (LU.b as worded) |
 | layout/ | the synthesiser: ectile.tcl, draw.tcl, nmos.tcl, res.tcl, lef.tcl, site.tcl, cells/ (the buffer family in ectile_cmlbuf.tcl), extblock.rb, array.py |
 | block/ | the routed block: netlist, OpenROAD Tcl (flow, tracks, taps, PDN), def2gds.py |
 | cdl/ | hand-written CDL for the tap, the bias cell and the arrays; cmlbuf.tcl writes each buffer's CDL from the layout's plan |

@@ -185,7 +185,7 @@ and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, by bilinear interpolation of the
 - Drive n at n and 4 n X1 inputs keeps the X1's delay within 0.2 ps and its transition within
   0.6 ps: the family scales as drawn. The kit's buffers do not, since each of them is sized for its own load range.
 - The X1's transition is 20 to 80 % of 0.42 V, the kit's of 1.2 V, so the two are not the same slope.
-- The X8 is 6.1 times the X1's area, not 8, since its width budget stops at the tap reach
+- The X8 is 6.1 times the X1's area, not 8, since its width budget stops at six X1
   (sizing/drives.tcl); X2 is 2 times and X4 3.9 times, as issue 18 took 0.48 um off the X4.
 
 The same at ss, from the kit's sg13g2_stdcell_slow_1p08V_125C.lib (`tclsh char/compare.tcl 20 ss`,

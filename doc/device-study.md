@@ -78,8 +78,9 @@ Where Release 2a costs more.
 - Energy per bit at ss rises 7 %, from 20.4 to 21.83 fJ, since the replica sets 1.045 I_T at ss where
   the Release 1 mirror set 0.962. At tt it falls 4.5 %, from 25.2 to 24.07 fJ.
 - The bias cell is 2.35 times larger, and three X1 rather than five fit between two taps beside it
-  (doc/template.md). A row of tap, bias, three X1 and tap still takes 362.9 um2 of cells against
-  411.3 um2 in Release 1 (the areas above).
+  by the kit's deck (doc/template.md); issue 29 reads LU.b as worded, which lets two fit. A row of tap,
+  bias, three X1 and tap still takes 362.9 um2 of cells against 411.3 um2 in Release 1 (the areas
+  above).
 
 What it buys.
 

@@ -78,8 +78,10 @@ change the stack under the pins and so the widest finger each drive's column hol
   the pair's fingers fit the width budget less the loads and their pSD gaps. Of the allowed counts we
   take the least R_G; sizing/drives.tcl `finger_choice` reports the bound that stops one finger more
   (rules, width, or resistance on a tie). tests/family.test holds a case just past each bound.
-- **Width budget.** A drive may take n X1 widths (15 pitches each), at most the six X1 of the tap
-  reach (90 pitches, 43.20 um), so it costs no more row than the X1 it replaces. Eq. 3 alone would
+- **Width budget.** A drive may take n X1 widths (15 pitches each), at most six X1 (90 pitches,
+  43.20 um, sizing/drives.tcl `cap_pitches`), so it costs no more row than the X1 it replaces. Six X1
+  was the deck's tap reach when the family was sized; LU.b as worded reaches five, and the X8, wider
+  than two taps reach, ties itself (taps and latch-up, below). Eq. 3 alone would
   always take the narrowest finger (review R6); the budget is what stops it. The R_G it buys is small
   beside R_L (X8: 1.38 ohm of eq. 3 against 262 ohm), so we take the budget as a plain area bound.
 - **X8 is set by its tail.** 64 tail fingers at the contacted pitch of 0.68 um need 44.16 um, 0.96 um
@@ -158,7 +160,9 @@ instead, so that the current runs up to Metal2 and Metal3 where it enters:
 
 Densest rows, with their flipped twins, straps 20 um apart at their worst position, every input held
 either way (tech/invariants.tcl `rail_figures`, run on the cells of `make` at issue 18's family,
-2026-12-20; limits from the LEF at the widths above):
+2026-12-20, and again on issue 29's cells, 2026-12-24, with the same figures; limits from the LEF at
+the widths above). The first, second and fourth rows are denser than LU.b as worded now lets the taps
+stand (taps and latch-up, below), so they bound the rows we build:
 
 | row | VDD Metal1 / 0.8 mA | VDD Metal2 / 1.6 mA | VDD Metal3 / 3.2 mA | VSS Metal1, Metal2, Metal3 (mA) | a via1, via2 cut (mA, 0.4) | VSS spread (mV, 5) |
 |---|---|---|---|---|---|---|
@@ -228,67 +232,76 @@ We read that one value from the deck's own table, and ectile_tap sizes its ptap 
 0.44 um high and runs from edge to edge less 0.185 um (0.59 um wide), so the taps of flipped rows one
 site apart merge.
 
-Other layers keep half their spacing from the side edges: diffusion 0.105 um (Act.b), poly 0.09 um
-(Gat.b), Metal1 0.09 um (M1.b), Metal2 0.105 um (M2.b).
+Other layers keep half their spacing from the side edges: diffusion 0.105 um (Act.b) and poly 0.09 um
+(Gat.b). Metal keeps half its wide-line spacing, since a cell that abuts may put a wide line against
+any line of ours: Metal1 0.11 um (M1.e), Metal2 and Metal3 0.12 um (M2.e, M3.e).
+
+- The rails, VBN's track and metal that runs from edge to edge are exempt; tech/invariants.tcl holds
+  every other piece of Metal1 to Metal3 of a row cell to its edge (tests/template.test 2.27 to 2.31).
+- At half of M2.b, 0.105 um, the 0.40 and 0.80 um VDD straps of two abutting X4 or X8 stood 0.21 um
+  apart over 2.6 um, and an X2's strap as near an X4's, which breaks M2.e and M3.e (0.24 um beside a
+  line over 0.39 um wide). The kit's deck, run on the abutted cells, did not flag it; the straps
+  join the same VDD rail, so the gap is a notch of one polygon.
 
 ## Taps and latch-up
 
-Row cells are tapless. ectile_tap holds a ptap1 centred on the VSS edge, so the flipped row that shares
-the rail uses it too. LU.b allows 20 um from N+ diffusion to a ptap; rules.tcl reads it from the
-cifoutput drc style (templayer ptap_reach, 32 grows of 0.62 um and one of 0.16 um), since its drc
-statement carries 0. The kit's KLayout deck measures the rule with octagon steps of 0.5 um, so the
-number of cells between taps is taken from the deck itself by tech/tap_reach.py:
+ectile_tap holds a ptap1 centred on the VSS edge, so the flipped row that shares the rail uses it too.
+LU.b allows 20 um from any portion of N+ diffusion to a ptap; rules.tcl reads it from the cifoutput
+drc style (templayer ptap_reach, 32 grows of 0.62 um and one of 0.16 um), since its drc statement
+carries 0.
 
-| item | value | source |
-|---|---|---|
-| LU.b | 20 um | cifoutput drc, templayer ptap_reach |
-| X1 cells between two taps | 6 | study/tap_reach.txt (7 fails) |
-| X1 cells beside a tap at a row end | 3 | study/tap_reach.txt (4 fails) |
-| X1 cells between two taps with ectile_bias in the span | 3 | signoff drc on ectile_array_3 passes, and the fault tests/faults/tap_reach.patch (a fourth X1) is caught by LU.b (signoff run of 2026-12-20) |
-| flipped row sharing VSS | no change | the ptap is centred on the shared edge |
+We read LU.b as worded: every point of N+ active within 20 um of a ptap. The kit's KLayout deck
+flags an N+ active only where no part of it touches the grown ptap, so the nearest edge decides and a
+long or far diffusion passes it. tech/tie_reach.py grows each ptap by a 256-sided polygon inside the
+circle of LU.b and flags every portion of N+ left outside (tests/ties.test). tech/tap_reach.py runs
+both on rows of X1 and gives the counts the template takes:
 
-At the first failing count (7 between taps, 4 at a row end) the deck flags the N+ active of the
-farthest buffer. The nearest gap it flags is 22.515 um and the farthest gap it passes is 17.015 um,
-between taps and at a row end alike. The deck flags an active only if no part of it touches the grown
-ptap, so the nearest edge decides. The tail of the farthest passing buffer ends 21.055 um from the
-ptap, so a stricter, far-edge reading of LU.b would allow fewer cells. We follow the kit's deck.
+| item | LU.b as worded | the kit's deck | source |
+|---|---|---|---|
+| X1 cells between two taps | 5 (6 fails) | 6 (7 fails) | study/tap_reach.txt |
+| X1 cells beside a tap at a row end | 2 (3 fails) | 3 (4 fails) | study/tap_reach.txt |
+| X1 cells between two taps with ectile_bias in the span | 2 (3 fails) | 3 (4 fails) | tests/array.test 3.*, tests/faults/tap_reach.patch |
+| flipped row sharing VSS | no change | no change | the ptap is centred on the shared edge |
 
-- The gaps are from tech/tap_reach.py (`make study`, report study/tap_reach.txt of 2026-12-20) on the
-  present tap and X1.
-- CI runs the measure again on every landing (`make study`, build/study/tap_reach.txt) and
+- The X1 counts are from tech/tap_reach.py (`make study`, report study/tap_reach.txt of 2026-12-24, 28
+  deck runs). CI runs the measure again on every landing (build/study/tap_reach.txt), and
   tests/template.test holds the template's counts to it.
+- Until issue 29 the template took the deck's counts, 6 and 3. Six X1 between taps leave N+ of the
+  middle X1 21.3 um from a ptap, and tap, bias, three X1, tap leaves N+ of the first X1 beyond 20 um
+  of both taps (tests/array.test 3.3), which LU.b's wording forbids.
+- The deck still judges every layout in `signoff run`; tech/tie_reach.py stands beside it on the
+  arrays and the routed block (tests/array.test 3.*, tests/block.test 10.1), and catches the
+  tap_reach fault, which the deck passes.
 
-The routed block's tap script (block/plan.tcl) takes the reach as six X1 widths, 43.2 um, and counts
+Row cells are tapless but for the widest. A buffer ties itself to VSS when a tap on each side cannot
+reach its middle: half its width and the ptap's edge distance across and a row height up, 22.27 um
+for the X8 against 20 (layout/cells/ectile_cmlbuf.tcl `own_ties`). Its ptap runs under the VSS rail
+from edge to edge less 0.185 um, 0.30 um high and centred on the VSS edge, with a contact on every
+whole Metal2 pitch, where ectile_tap's contact falls, so that a tap or tied cell in the flipped row
+keeps Cnt.b (layout/draw.tcl `vss_ties`). The X1, X2 and X4 stay tapless.
+
+The drives (study/tap_reach.txt of 2026-12-24). "far" is the greatest distance from a corner or
+midpoint of an N+ active's box to the nearest ptap's box; "portions" counts what tech/tie_reach.py
+finds beyond 20 um.
+
+| row | deck LU.b items | far (um) | portions beyond LU.b |
+|---|---|---|---|
+| tap, six X1, tap | 0 | 21.325 | 4 |
+| tap, X2, X4, tap | 0 | 22.044 | 2 |
+| tap, X8, tap | 0 | 5.395 | 0 |
+| tap, X8, row end | 0 | 5.395 | 0 |
+| tap, bias, X8, tap | 0 | 11.449 | 0 |
+| tap, X8, X8, tap | 0 | 5.395 | 0 |
+
+- X2 and X4 take a span each in ectile_array_2_4_8 and in the routed block.
+- The X8's own ptap reaches every N+ of its own and of a neighbour within 20 um of it.
+
+The routed block's tap script (block/plan.tcl) takes the reach as five X1 widths, 36.0 um, and counts
 ectile_bias as three X1 of it rather than its 24.48 um: its N+ diffusion lies within 9.04 um of its
-left edge and its right 15.44 um holds only rppd. At its drawn width the block's row (bias and three
-X1, 46.08 um) would take an inner tap. With four X1 after the bias the deck flags the first X1 (the
-tap_reach fault, at x = 29.04 um). The count holds for the bias with its diffusion on the left, as in
-rows of orientation R0 and MX; tests/block.test 1.5 holds it to layout/array.py.
-
-The drives (tech/tap_reach.py, `make study`, study/tap_reach.txt of 2026-12-20, 28 deck runs). "far"
-is the distance from the farthest point of any N+ active to its nearest ptap, as the rule is worded;
-the deck flags an active only if no part of it touches the grown ptap.
-
-| row | deck LU.b items | far (um) |
-|---|---|---|
-| tap, six X1, tap | 0 | 21.325 |
-| tap, X2, X4, tap | 0 | 22.242 |
-| tap, X8, tap | 0 | 22.812 |
-| tap, X8, row end | 0 | 44.305 |
-| tap, bias, X8, tap | 0 | 34.671 |
-| tap, X8, X8, tap | 0 | 44.305 |
-
-- The deck passes every row here, since the X8's tail runs nearly edge to edge. We do not take that
-  reach: the abutment array ectile_array_2_4_8 (tap, X2, X4, tap, bias, tap, X8, tap) and the routed
-  block give the X8 a span of its own, 22.81 um from a ptap at worst, beside the 21.3 um that six X1
-  already take.
-- So no fault of one X8 past the reach can exist while the deck reads LU.b by the nearest edge.
-
-It counts the X8 as the whole reach, so that it has a span of its own: at 44.16 um it is wider than
-the reach measured on X1, and its tail runs nearly edge to edge. signoff routed passes tap, X8, tap in
-R0 and MX. Its N+ reaches 22.8 um from the nearest ptap at its middle (measured on the block's GDS,
-2026-12-20), so this too rests on the deck's nearest-edge reading of LU.b; an every-point reading
-would need a ptap inside the X8.
+left edge and its right 15.44 um holds only rppd. At its drawn width the bias and two X1 (38.88 um)
+would take an inner tap. The count holds for the bias with its diffusion on the left, as in rows of
+orientation R0 and MX; tests/block.test 1.5 holds it to layout/array.py's SPAN. It counts the X8 as
+the whole reach, so that it keeps a span of its own; its ptap does not enter the count.
 
 ## VSS drop budget
 
@@ -302,24 +315,30 @@ quoted in finding R10.
   drop. The stacked rail's network gives at most 0.96 mV of VSS spread in the densest rows (rails
   section), the held X8's tails included.
 - The arrays are fed at the bias cell's end only, with rc parasitics (finding R10), in the signoff
-  run of 2026-12-20 on issue 18's family (`signoff run signoff/ectile.toml`, benches array_dc and
-  array_drives), in both input states. ectile_array_3 is tap, bias, three X1, tap (48.00 um);
-  ectile_array_2_4_8 is tap, X2, X4, tap, bias, tap, X8, tap (115.20 um), the X8 farthest from the
-  bias on one side and the X2 and X4 on the other.
+  run of 2026-12-24 (`signoff run signoff/ectile.toml`, benches array_dc and array_drives), in both
+  input states. ectile_array_3 is tap, bias, two X1, tap, X1, tap (48.96 um); ectile_array_2_4_8 is
+  tap, X2, tap, X4, tap, bias, tap, X8, tap (116.16 um), the X8 farthest from the bias on one side
+  and the X2 and X4 on the other.
 
 | array, cell | corner | VSS rise (mV) | swing / stated swing | steering |
 |---|---|---|---|---|
 | ectile_array_3, farthest X1 | tt | 1.01 | 1.008 to 1.009 | 98.75 to 98.78 % |
-| ectile_array_3, farthest X1 | ss | 1.02 | 1.091 | 96.41 to 96.44 % |
-| ectile_array_2_4_8, X8 | tt | 3.13 | 1.005 to 1.009 | 98.57 to 98.58 % |
-| ectile_array_2_4_8, X8 | ss | 3.22 | 1.082 to 1.086 | 96.22 to 96.24 % |
-| ectile_array_2_4_8, X2 and X4 | tt | not printed | 0.994 to 0.998 | 98.42 to 98.58 % |
+| ectile_array_3, farthest X1 | ss | 1.03 | 1.091 | 96.41 to 96.44 % |
+| ectile_array_2_4_8, X8 | tt | 2.61 | 1.008 to 1.012 | 98.56 % |
+| ectile_array_2_4_8, X8 | ss | 2.67 | 1.084 to 1.088 | 96.20 to 96.22 % |
+| ectile_array_2_4_8, X2 and X4 | tt | not printed | 0.994 to 0.998 | 98.42 to 98.57 % |
 | ectile_array_2_4_8, X2 and X4 | ss | not printed | 1.066 to 1.075 | 96.17 to 96.30 % |
 
 - Every row holds: vss_drop_swing, vss_drop_switching, vss_drop_rise and the X8's rows, with
-  vss_drop_x8_rise at 3.22 mV against the 5 mV budget. On Metal1 rails (Release 2b) the same X8 saw
+  vss_drop_x8_rise at 2.67 mV against the 5 mV budget. On Metal1 rails (Release 2b) the same X8 saw
   7.76 / 8.08 mV and the X1 2.06 / 2.11 mV: the Metal2 and Metal3 of the stack carry the X8's
   1.6 mA along its 44.16 um.
+- The X8's rise reads low. Magic's rc extraction joins the X8's ptap contacts and its devices' bodies
+  at one node of the VSS net, 20 to 190 ohm from each, which runs beside the rails as a conductor the
+  0.30 um ptap strip is not. The same bench on the same array with the X8's ptap and contacts taken
+  out of the GDS before extraction reads 3.14 mV at tt, against 2.61 mV with them (ngspice on a copy
+  of signoff's extraction and deck, 2026-12-24, not kept); issue 18's X8, with no ptap, read 3.13 mV.
+  The budget holds either way.
 
 ## CI time budget
 
