@@ -323,8 +323,9 @@ signoff/pending).
      - medium
      - Each 3-sigma row in the sweep carries a guard band of its standard error (issue 20).
      - Not built yet (plan:sweep:energy). Issue 18's redraw moved two 3-sigma rows across their limits
-       with no change to any device: x1_tail_balance_3sigma and x1_switching_3sigma now pass, as
-       the case foresaw.
+       with no change to any device: x1_tail_balance_3sigma and x1_switching_3sigma passed, as
+       the case foresaw, and issue 29's move of the X1's straps and loads by 0.02 um took
+       x1_switching_3sigma back to 94.82 % at ss.
    * - G5
      - Re-running every row for the chosen point and its neighbours breaks the CI budget.
      - high

@@ -312,6 +312,59 @@ test template-4.7 {a layout with no ptap fails} {
     far_point notap
 } {failure: case: no ptap}
 
+# WORDED COUNT OF THE TAP REACH REPORT
+# tech/tap_reach.py's worded on runs of our own: count and far portions,
+# the last run being the deck's first error.
+set worded_script {
+import importlib.util, os
+spec = importlib.util.spec_from_file_location("tap_reach", "tech/tap_reach.py")
+tr = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tr)
+cases = {
+    "two": [(1, 0), (2, 0), (3, 2)],
+    "gap": [(1, 0), (2, 1), (3, 0), (4, 2)],
+    "none": [(1, 1), (2, 3)],
+    "deck_passes": [(1, 0), (2, 0)],
+}
+runs = [{"count": count, "far": far} for count, far in cases[os.environ["WORDED_CASE"]]]
+try:
+    print(tr.worded("case", runs))
+except tr.Failure as error:
+    print(f"failure: {error}")
+}
+
+proc worded {case} {
+    global root worded_script scratch
+    set script [file join $scratch worded.py]
+    set f [open $script w]
+    puts -nonewline $f $worded_script
+    close $f
+    set here [pwd]
+    cd $root
+    set status [catch {exec env WORDED_CASE=$case klayout -zz -r $script 2>@1} output]
+    cd $here
+    if {$status} {
+        error "worded: $output"
+    }
+    return $output
+}
+
+test template-4.8 {the wording's count is the last run with no far portion} {
+    worded two
+} 2
+
+test template-4.9 {a count that passes after a smaller one failed fails} {
+    worded gap
+} {failure: case: 3 buffers pass LU.b's wording after a smaller count failed}
+
+test template-4.10 {one buffer past the wording fails} {
+    worded none
+} {failure: case: one buffer already breaks LU.b's wording}
+
+test template-4.11 {a deck error that the wording passes fails} {
+    worded deck_passes
+} {failure: case: the deck's first error passes LU.b's wording}
+
 # INVARIANTS ON THE DRAWN CELLS
 foreach cell {ectile_tap ectile_bias ectile_cmlbuf_1 ectile_cmlbuf_2 ectile_cmlbuf_4 ectile_cmlbuf_8} {
     test template-3.$cell "$cell keeps the template" {

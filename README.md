@@ -151,9 +151,21 @@ What issue 18 changed (the repairs from the Release 2 review, doc/design_review.
   pass, but no device of the tail or bias cell changed: the redraw dealt the 30 fixed seeds' draws to
   other devices, and both sit at their limits (review G4).
 
+What issue 29 changed (rule breaks of a sign-off run outside the project, doc/design_review.rst):
+
+- **Edges.** Metal keeps half its wide-line spacing from the side edges (M1.e, M2.e, M3.e), so the
+  VDD straps of the X2 and up stand 0.015 um further in, and the X1's Metal1 straps and loads 0.02 um.
+- **Latch-up.** LU.b is read as worded (tech/tie_reach.py): the arrays and the block's rows take a
+  tap more, and the X8 carries its own ptap under VSS.
+- In the signoff run of 2026-12-24 the drives' rows read as in the table above, but for three: the
+  moved X1 deals the mismatch seeds' draws anew, so x1_switching_3sigma reads 94.82 % at ss and
+  misses, and x1_tail_high_3sigma 1.161 (review G4); the X8's VSS rise in ectile_array_2_4_8 reads
+  2.61 / 2.67 mV, low, because Magic's rc extraction joins the X8's ptap contacts at one node (3.14 mV
+  at tt with the ptap taken out, doc/template.md, VSS drop budget).
+
 This is not a release. Its signoff run ends SIGNOFF OPEN: every failure is on signoff/pending, with
-its value. The misses are x1_chain_eye_8 at ss, x1_tail_high_3sigma at ss and the eye of each drive
-at ss (x2_rate_10g, x4_rate_10g, x8_rate_10g). signoff/pending also holds the aim of 0.92 for
+its value. The misses are x1_chain_eye_8 at ss, x1_tail_high_3sigma and x1_switching_3sigma at ss,
+and the eye of each drive at ss (x2_rate_10g, x4_rate_10g, x8_rate_10g). signoff/pending also holds the aim of 0.92 for
 x1_rate_10g and the plan's cells, views, rows and faults for Release 2c and later.
 
 ## Use
