@@ -61,11 +61,19 @@ proc ::ectile::block::reach_width {master width x1_width} {
     return $width
 }
 
+# SPAN STARTS
+# A cell whose N+ lies at its left edge only: its count of X1 holds with a
+# tap right before it, so a tap goes there whatever the run.
+namespace eval ::ectile::block {
+    variable span_starts {ectile_bias}
+}
+
 # TAP SLOTS
-# Reach widths of a row's cells in order, taps left out.  Returns the indices
-# before which a tap goes: both ends, and wherever the run since the last
+# Reach widths of a row's cells in order, taps left out, and the indices of
+# cells that start a span.  Returns the indices before which a tap goes:
+# both ends, before each span start, and wherever the run since the last
 # tap would pass the reach.
-proc ::ectile::block::tap_slots {widths reach} {
+proc ::ectile::block::tap_slots {widths reach {starts {}}} {
     positive "tap reach" $reach
     if {[llength $widths] == 0} {
         error "block: a row with no cells"
@@ -78,7 +86,7 @@ proc ::ectile::block::tap_slots {widths reach} {
         if {$width > $reach + 1e-9} {
             error "block: a cell of $width um is wider than the tap reach of $reach um"
         }
-        if {$run + $width > $reach + 1e-9} {
+        if {$run > 0 && ($index in $starts || $run + $width > $reach + 1e-9)} {
             lappend slots $index
             set run 0.0
         }
@@ -103,7 +111,9 @@ proc ::ectile::block::row_plan {rows masters widths tap_master reach x1_width} {
     set sequences {}
     set index 0
     foreach members $rows {
+        variable span_starts
         set reach_widths {}
+        set starts {}
         foreach name $members {
             if {![dict exists $masters $name]} {
                 error "block: the netlist has no instance $name"
@@ -115,9 +125,12 @@ proc ::ectile::block::row_plan {rows masters widths tap_master reach x1_width} {
             if {![dict exists $widths $master]} {
                 error "block: no width for $master"
             }
+            if {$master in $span_starts} {
+                lappend starts [llength $reach_widths]
+            }
             lappend reach_widths [reach_width $master [dict get $widths $master] $x1_width]
         }
-        set slots [tap_slots $reach_widths $reach]
+        set slots [tap_slots $reach_widths $reach $starts]
         set sequence {}
         set slot 0
         for {set i 0} {$i <= [llength $members]} {incr i} {

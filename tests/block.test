@@ -155,6 +155,15 @@ test block-2.13 {the bias with an X4 takes a tap between them, in both orders} {
         [::ectile::block::tap_slots [list [reach_of ectile_cmlbuf_4] [reach_of ectile_bias]] $reach]
 } {{0 1 2} {0 1 2}}
 
+test block-2.14 {X1 before the bias take a tap between them, as the bias starts a span} {
+    list [::ectile::block::tap_slots [list $x1_width [reach_of ectile_bias] $x1_width] $reach {1}] \
+        [::ectile::block::tap_slots [list $x1_width $x1_width [reach_of ectile_bias]] $reach {2}]
+} {{0 1 3} {0 2 3}}
+
+test block-2.15 {the bias first in a row takes no second tap} {
+    ::ectile::block::tap_slots [block_row 2] $reach {0}
+} {0 3}
+
 # STRAP PLAN
 # Tracks lie at 0.24 + k 0.48 um; straps of 0.80 um with a gap of 0.24 um
 # keep three tracks (1.44 um) between centres.  No cell takes a strap of
@@ -282,6 +291,10 @@ test block-6.10 {a tap listed as a row member fails} -body {
 test block-6.11 {no rows fail} -body {
     row_plan {} $netlist
 } -returnCodes error -match glob -result {*no rows*}
+
+test block-6.12 {a row plan puts a tap before the bias after an X1} {
+    row_plan {{r0_buf0 r0_bias}} {r0_tap0 ectile_tap r0_tap1 ectile_tap r0_tap2 ectile_tap r0_buf0 ectile_cmlbuf_1 r0_bias ectile_bias}
+} {{r0_tap0 r0_buf0 r0_tap1 r0_bias r0_tap2}}
 
 # NETLIST CELLS
 test block-7.1 {the netlist reader gives each instance its master} {

@@ -300,7 +300,9 @@ The routed block's tap script (block/plan.tcl) takes the reach as five X1 widths
 ectile_bias as three X1 of it rather than its 24.48 um: its N+ diffusion lies within 9.04 um of its
 left edge and its right 15.44 um holds only rppd. At its drawn width the bias and two X1 (38.88 um)
 would take an inner tap. The count holds for the bias with its diffusion on the left, as in rows of
-orientation R0 and MX; tests/block.test 1.5 holds it to layout/array.py's SPAN. It counts the X8 as
+orientation R0 and MX, and with a tap right before it, which the script puts there whatever the run
+(block/plan.tcl `span_starts`, tests/block.test 2.14 and 6.12); tests/block.test 1.5 holds the count
+to layout/array.py's SPAN. It counts the X8 as
 the whole reach, so that it keeps a span of its own; its ptap does not enter the count.
 
 ## VSS drop budget
