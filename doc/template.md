@@ -347,22 +347,23 @@ quoted in finding R10.
 CI must finish within 60 minutes on a 2-core machine (finding R12). .ci/run prints the time of each
 step; the figures below are from the run named.
 
-| step | budget | 2 cores, Release 2a | 2 cores, Release 2b | 2 cores, issue 18 |
-|---|---|---|---|---|
-| apt packages | 2 min | 4 s | 2 s | 3 s |
-| venv with liberty-parser | 2 min | 25 s | 12 s | 11 s |
-| build (make all) | 3 min | 10 s | 8 s | 6 s |
-| study (decks, eq. 3 check and tap reach) | 8 min | 349 s | 268 s | 185 s |
-| abutment arrays (make arrays) | 1 min | 5 s | 3 s | 2 s |
-| routed block (make block) | 3 min | 5 s | 8 s | 8 s |
-| characterisation (make char) | 10 min | 496 s (192 decks, X1) | 236 s (8 decks, X1 to X8) | 153 s (8 decks) |
-| tests (tclsh tests/all.tcl) | 3 min | 86 s | 88 s | 103 s |
-| signoff run, whole | 20 min | 433 s | 557 s | 388 s |
-| total | 60 min | 1413 s | 1182 s | 859 s |
+| step | budget | 2 cores, Release 2a | 2 cores, Release 2b | 2 cores, issue 18 | 2 cores, issue 29 |
+|---|---|---|---|---|---|
+| apt packages | 2 min | 4 s | 2 s | 3 s | 5 s |
+| venv with liberty-parser | 2 min | 25 s | 12 s | 11 s | 32 s |
+| build (make all) | 3 min | 10 s | 8 s | 6 s | 13 s |
+| study (decks, eq. 3 check and tap reach) | 8 min | 349 s | 268 s | 185 s | 375 s |
+| abutment arrays (make arrays) | 1 min | 5 s | 3 s | 2 s | 4 s |
+| routed block (make block) | 3 min | 5 s | 8 s | 8 s | 20 s |
+| characterisation (make char) | 10 min | 496 s (192 decks, X1) | 236 s (8 decks, X1 to X8) | 153 s (8 decks) | 259 s (8 decks) |
+| tests (tclsh tests/all.tcl) | 3 min | 86 s | 88 s | 103 s | 293 s, over |
+| signoff run, whole | 20 min | 433 s | 557 s | 388 s | 777 s |
+| total | 60 min | 1413 s | 1182 s | 859 s | 1778 s |
 
 Each run is `taskset -c 6,7 bash .ci/run` in a fresh clone, with no locale and an empty HOME (nproc 2).
 Release 2a's is at commit "Release 2a documents" (499 passed, 0 failed); Release 2b's at 34e8187
-(733 passed, 0 failed); issue 18's at 712e62e (842 passed, 0 failed). Each ends with signoff OPEN on
+(733 passed, 0 failed); issue 18's at 712e62e (842 passed, 0 failed); issue 29's at 595e78b (868
+passed, 0 failed), on cores 4 and 5 while a second CI ran on cores 6 and 7. Each ends with signoff OPEN on
 the rows of signoff/pending. The budget column is what each step may grow to as more cells, drives
 and corners arrive.
 
@@ -372,3 +373,8 @@ and corners arrive.
   transients) and the three drives' arcs; the spec group takes 461 s of its 557 s.
 - Issue 18's run is the fastest so far; its spec group takes 328 s of signoff's 388 s, and the
   faults group 60 s. Nothing else ran on the machine during it.
+- Issue 29's run takes twice issue 18's, inside the 60 minutes. The tests go past their 3 minute
+  budget: tech/tie_reach.py's runs take one KLayout start each (ties.test 76 s, array.test 51 s).
+  The spec group took 674 s of signoff's 777 s. A run of 1777 s at 7a29f00, on the same machine
+  the same day, gives like figures. We did not find why the spec group runs twice as long as on
+  2026-12-20 with the same benches.
