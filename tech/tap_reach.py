@@ -1,8 +1,6 @@
 import concurrent.futures
 import hashlib
-import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -46,38 +44,17 @@ ROWS = (
 )
 
 
-class Failure(Exception):
-    pass
+# One failure for both scripts, so that main reports tie_reach's too.
+Failure = tie_reach.Failure
 
 
-def kit_paths():
+def kit_runner():
     if not os.environ.get("PDK_ROOT"):
         raise Failure("PDK_ROOT is not set")
-    drc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
-    runner = drc / "run_drc.py"
+    runner = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     if not runner.is_file():
         raise Failure(f"kit DRC runner {runner} is missing")
-    return drc, runner
-
-
-# KIT LAYERS AND RULE
-def deck_layers(drc):
-    text = (drc / "rule_decks" / "layers_def.drc").read_text(encoding="utf-8")
-    layers = {}
-    for name in ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block"):
-        match = re.search(rf"^{name}\s*=\s*get_polygons\((\d+),\s*(\d+)\)", text, re.M)
-        if not match:
-            raise Failure(f"layers_def.drc has no {name}")
-        layers[name] = (int(match.group(1)), int(match.group(2)))
-    return layers
-
-
-def deck_rule(drc):
-    table = json.loads((drc / "rule_decks" / "sg13g2_tech_default.json").read_text(encoding="utf-8"))
-    value = table.get("drc_rules", {}).get("LU_b")
-    if not isinstance(value, (int, float)) or value <= 0:
-        raise Failure("sg13g2_tech_default.json has no usable LU_b")
-    return float(value)
+    return runner
 
 
 # CELLS
@@ -186,13 +163,13 @@ def run_deck(runner, name, path):
 
 
 # SEARCH
-def search(layout, size, runner, case):
+def search(layout, size, runner, layers, lu_b, case):
     runs = []
     for count in range(1, LIMIT + 1):
         name, path, array = build_array(layout, size, case, count)
         errors, flagged, shown = run_deck(runner, name, path)
         runs.append({"count": count, "errors": errors, "flagged": flagged,
-                     "array": array, "command": shown, "far": far_count(array)})
+                     "array": array, "command": shown, "far": far_count(array, layers, lu_b)})
         if errors:
             break
     else:
@@ -204,11 +181,9 @@ def search(layout, size, runner, case):
 
 # LU.b AS WORDED
 # N+ portions beyond LU.b of every ptap (tech/tie_reach.py).
-def far_count(array):
-    folder = tie_reach.deck_folder()
-    layers = tie_reach.deck_layers(folder)
+def far_count(array, layers, lu_b):
     ptap, nact = tie_reach.regions(array, array.top_cell(), layers)
-    return len(tie_reach.far_portions(array, ptap, nact, tie_reach.deck_rule(folder)))
+    return len(tie_reach.far_portions(array, ptap, nact, lu_b))
 
 
 # The largest count whose array has no far portion.  A count passes only
@@ -229,18 +204,9 @@ def worded(case, runs):
 
 
 # GEOMETRY
-# The deck's ptap and nact_fet, read flat from the array for distances only.
+# The deck's ptap and nact_fet (tech/tie_reach.py), as boxes for distances.
 def regions(array, layers):
-    top = array.top_cell()
-
-    def layer(name):
-        return db.Region(top.begin_shapes_rec(array.layer(*layers[name]))).merged()
-
-    pwell = db.Region(top.bbox()).sized(1).not_(layer("pwell_block")).not_(layer("nwell_drw"))
-    activ = layer("activ_drw")
-    psd = layer("psd_drw")
-    ptap = activ.and_(psd).and_(pwell)
-    nact = activ.not_(psd.or_(layer("nsd_block"))).and_(pwell)
+    ptap, nact = tie_reach.regions(array, array.top_cell(), layers)
     dbu = array.dbu
     return ([p.bbox().to_dtype(dbu) for p in ptap.each()],
             [p.bbox().to_dtype(dbu) for p in nact.each()])
@@ -274,11 +240,11 @@ def far_point(array, layers):
     return greatest
 
 
-def run_row(layout, size, runner, layers, case, row):
+def run_row(layout, size, runner, layers, lu_b, case, row):
     name = f"tap_reach_row_{case}"
     name, path, array = build_row(layout, size, name, row)
     errors, flagged, shown = run_deck(runner, name, path)
-    return {"errors": errors, "far": far_point(array, layers), "portions": far_count(array), "command": shown}
+    return {"errors": errors, "far": far_point(array, layers), "portions": far_count(array, layers, lu_b), "command": shown}
 
 
 # Far edge from the nearer tap's ptap edge: over the tails (nearest VSS) and over all.
@@ -308,16 +274,17 @@ def bracket(run, layers):
 def main():
     start = time.time()
     os.chdir(ROOT)
-    drc, runner = kit_paths()
-    layers = deck_layers(drc)
-    lu_b = deck_rule(drc)
+    runner = kit_runner()
+    folder = tie_reach.deck_folder()
+    layers = tie_reach.deck_layers(folder)
+    lu_b = tie_reach.deck_rule(folder)
     layout, size, digest = read_cells()
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
 
     cases = ["between", "end", "between_flip", "end_flip"]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
-    futures = {case: pool.submit(search, layout, size, runner, case) for case in cases}
-    row_futures = {case: pool.submit(run_row, layout, size, runner, layers, case, row)
+    futures = {case: pool.submit(search, layout, size, runner, layers, lu_b, case) for case in cases}
+    row_futures = {case: pool.submit(run_row, layout, size, runner, layers, lu_b, case, row)
                    for case, row in ROWS}
     try:
         runs = {case: futures[case].result() for case in cases}

@@ -138,32 +138,21 @@ test array-1.10 {a missing X8 GDS fails and writes no array} {
 } {1 0}
 
 # LU.B AS WORDED (tech/tie_reach.py) ON THE BUILT ARRAYS
-# The exit code and the far_portions line.
-proc tie_reach {path} {
-    set code 0
-    if {[catch {exec klayout -zz -r tech/tie_reach.py -rd gds=$path 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            return [list error $output]
-        }
-        set code [lindex [dict get $options -errorcode] 2]
-    }
-    set portions ""
-    regexp -line {^far_portions = (\d+)$} $output -> portions
-    return [list $code $portions]
-}
+# The exit code and the far_portions count.
+source [file join $root tests tie_reach.tcl]
 
 test array-3.1 {every N+ of ectile_array_3 lies within LU.b of a ptap} {
-    tie_reach build/gds/ectile_array_3.gds
+    lrange [tie_reach build/gds/ectile_array_3.gds] 0 1
 } {0 0}
 
 test array-3.2 {every N+ of ectile_array_2_4_8 lies within LU.b of a ptap} {
-    tie_reach build/gds/ectile_array_2_4_8.gds
+    lrange [tie_reach build/gds/ectile_array_2_4_8.gds] 0 1
 } {0 0}
 
 test array-3.3 {three X1 in the bias cell's span leave N+ beyond LU.b} {
     set out [file join $scratch span3.gds]
     array_py gds build/gds placement [file join $cases span3.txt] output $out
-    tie_reach $out
+    lrange [tie_reach $out] 0 1
 } {1 2}
 
 # VSS RISE (post step of array_dc)

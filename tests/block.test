@@ -428,18 +428,10 @@ test block-9.7 {overlapping straps fail} -body {
 } -returnCodes error -result {rail: VSS straps at 5.520 and 6.000 um overlap}
 
 # LU.B AS WORDED ON THE ROUTED BLOCK (tech/tie_reach.py)
+source [file join $root tests tie_reach.tcl]
+
 test block-10.1 {every N+ of the routed block lies within LU.b of a ptap} {
-    set code 0
-    if {[catch {exec klayout -zz -r [file join $root tech tie_reach.py] \
-                    -rd gds=[file join $root build block ectile_block.gds] -rd top=ectile_block 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error $output
-        }
-        set code [lindex [dict get $options -errorcode] 2]
-    }
-    set portions ""
-    regexp -line {^far_portions = (\d+)$} $output -> portions
-    list $code $portions
+    lrange [tie_reach [file join $root build block ectile_block.gds] ectile_block] 0 1
 } {0 0}
 
 cleanupTests

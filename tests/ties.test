@@ -15,21 +15,7 @@ proc layout_case {name boxes} {
     return $path
 }
 
-# tech/tie_reach.py on one layout: exit code and its far lines.
-proc tie_reach {path} {
-    set code 0
-    if {[catch {exec klayout -zz -r tech/tie_reach.py -rd gds=$path 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 0]
-        if {$status ne "CHILDSTATUS"} {
-            return [list error $output]
-        }
-        set code [lindex [dict get $options -errorcode] 2]
-    }
-    set far [regexp -all -inline -line {^far = .*$} $output]
-    set portions ""
-    regexp -line {^far_portions = (\d+)$} $output -> portions
-    return [list $code $portions $far]
-}
+source [file join $root tests tie_reach.tcl]
 
 # LU.B AS WORDED, 20 um: ptap 0.3 um square at the origin, N+ to its right
 test ties-1.1 {N+ ending 19.99 um from the ptap passes} {
